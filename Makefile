@@ -1,0 +1,43 @@
+# hasp-lna build
+
+PYTHON ?= python3
+CONFIG := signoff/hasp-lna.toml
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists check test frsnim curve tone clean
+
+all: netlists
+
+# Netlist the leaf cells
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch tools/netlist.sh
+	tools/netlist.sh $< build/xschem
+
+# Run the readout tests
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+# Run the tests and every sign-off configuration
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: netlists
+	$(PYTHON) -m pytest -q tests
+	@echo "pending items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(SIGNOFF_CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# Sweep M1 for the FRSNIM pick
+frsnim:
+	$(PYTHON) -m hasp_lna.frsnim --jobs 2
+
+# Type out the PWL tone of the function bench
+tone:
+	$(PYTHON) benches/tone.py --start 3e-6 --periods 72 --amplitude 0.02 --out benches/tone_function.inc

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, and again from a
+second reading of the plan. Each row gives a failing case found in the plan, its severity, the
+fix that the design carries, and the test or run that shows it fixed. A row whose cover comes with
+a later part of the work names that part, and its items stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R1. No DC block at the input: a 50 ohm source holds the M1 gate near 0 V through Lg, so the
+       core is off in every bench.
+     - serious
+     - Cin, a 9.8 pF cap_cmim in series inside lna_core, with Rb and Cext on the gate side. The
+       FRSNIM sweep carries it.
+     - The sp bench prints the operating point with both ports at 0 V DC: ``gate_v``, ``mid_v``,
+       ``drain_v`` and ``supply_ma`` of a biased core.
+   * - R2. The drain tank's current closes through the supply bond and the paddle, which sit in
+       the input loop.
+     - serious
+     - A 20 pF cap_cmim with a 10 ohm rppd from vdd to vss inside lna_core. The shared paddle still
+       closed an output loop that took mu below 1 near 4 GHz, so the tap's bottom capacitor returns
+       through a 10 ohm rppd (see the design failures).
+     - S11 and mu from the sp bench, which instantiates the whole package.
+   * - R3. The noise bench counts the load's noise.
+     - serious
+     - The load is noiseless (``noisy=0``) and the source sits at 290 K.
+     - ``tests/test_noise.py`` reads a thru (0 dB) and a matched 3 dB attenuator at 290 K
+       (3.01 dB) through the same readout as the noise bench.
+   * - R4. The default device card has no gate or substrate resistance, so the finger sweep is flat.
+     - serious
+     - M1, M2 and Mb use the RF card (``rfmode=1``) in the sweep and in the schematic. The
+       extracted netlist comes with the layout.
+     - ``results/frsnim.md``, whose table shows NFmin moving with the finger count at fixed total
+       widths.
+   * - R5. Mode bits synchronised apart can decode as off between two powered modes.
+     - serious
+     - Taken by the control logic, which is not built yet. Its rule (a mode is taken only when two
+       successive synchronised samples agree) is in the plan.
+     - The logic bench, with the control logic. Pending.
+   * - R6. One .sp analysis cannot cover both the decade sweep and the band.
+     - serious
+     - Two .sp analyses, each written with its own ``wrs2p``. The readouts refuse a file whose grid
+       does not cover their range.
+     - ``tests/test_sparams.py`` and ``tests/test_stability.py``: a band-only file given to mu and
+       a decade-only file given to S11 both fail.
+   * - R7. ready is a blind count, and the bias may still be settling.
+     - serious
+     - bias_cgm drives ``bias_ok`` from a current comparator. PMOS mirror legs at L of 2 um.
+       ``ready`` comes with the control logic.
+     - The startup bench reads the reference current 1 us after vdd reaches 95% and at the end of
+       each run, and prints ``bias_ok``. The function bench refuses its gain when ``bias_ok`` rose
+       after the tone started.
+   * - R8. The 2.4 GHz transients do not fit CI's time.
+     - serious
+     - Coarse steps while the circuit settles and the tone as a PWL source of 40 breakpoints a
+       period over its last 30 ns.
+     - Each transient prints its point count (``points``), and the CI log holds the time of the
+       whole ``signoff run``.
+   * - R9. The conversion curve's digest cannot match when the project is built in another folder.
+     - serious
+     - The digest drops comment lines and makes include paths relative to the project's root.
+     - ``tests/test_digest.py`` builds a netlist in two folders and finds one digest, and finds
+       another after a device size changes.
+   * - Crossings outside the four corners: ff at 1.08 V and 125 C may let a start-up or power-down
+       device with its gate at 0 V leak, and ss at 1.08 V and -40 C with bcs resistors draws more
+       bias current with less headroom than slow_cold.
+     - serious
+     - The startup bench and the sp bench were run once at both crossings, outside CI.
+     - See the crossing runs below.

@@ -1,0 +1,22 @@
+* hasp-lna analog top
+
+.subckt hasp_lna rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd vss
+
+* Coils, trimmed from the FRSNIM pick with the whole package in place
+xlg rf_in g coil l=5.5n q=8
+xls s vss coil l=0.5n q=5
+xld vdd d coil l=6n q=6
+xcore g s d rf_out ibias vdd vss lna_core
+
+* Bias
+xbias en_core ibias idet bias_ok vdd vss bias_cgm
+
+* Test path
+xswitch rf_out det_rf tsw_on vdd vss test_switch
+xdetector det_rf det_p det_n idet det_on vdd vss rf_detector
+
+* Control inputs through kit buffers
+xbuf_en en_core en vdd vss sg13g2_buf_1
+xbuf_det det_on det_en vdd vss sg13g2_buf_1
+xbuf_tsw tsw_on tsw_en vdd vss sg13g2_buf_1
+.ends hasp_lna

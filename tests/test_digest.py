@@ -1,0 +1,153 @@
+"""Netlist digest tests."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from hasp_lna import ReadoutError
+from hasp_lna.digest import PROJECT_NETLISTS, netlist_digest, project_digest
+
+PROJECT_ROOT = Path(__file__).resolve().parent.parent
+
+
+def copy_project(root, cases):
+    """A copy of the project root whose only schematic is the digest cell."""
+    shutil.copytree(PROJECT_ROOT / "tools", root / "tools")
+    shutil.copytree(PROJECT_ROOT / "spice", root / "spice")
+    (root / "xschem").mkdir()
+    shutil.copy(cases / "digest_cell.sch", root / "xschem" / "digest_cell.sch")
+    return root
+
+
+def build_netlist(root, folder):
+    print(f"netlisting digest_cell from {root} into {folder}")
+    result = subprocess.run(["tools/netlist.sh", "xschem/digest_cell.sch", str(folder)], cwd=root,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "digest_cell.spice"
+
+
+@pytest.fixture
+def two_builds(tmp_path, cases, xschem):
+    """The digest cell netlisted from two copies of the project into two other folders."""
+    first = copy_project(tmp_path / "first" / "hasp-lna", cases)
+    second = copy_project(tmp_path / "second" / "nested" / "checkout", cases)
+    return [(root, build_netlist(root, tmp_path / folder))
+            for root, folder in ((first, "out_first"), (second, "elsewhere/out_second"))]
+
+
+def test_same_cell_built_in_two_places_has_one_digest(two_builds):
+    """xschem's absolute sch_path differs between the builds, the digest does not."""
+    (first_root, first), (second_root, second) = two_builds
+    assert first.read_text() != second.read_text()
+    assert str(first_root) in first.read_text()
+    digests = [netlist_digest([first], first_root), netlist_digest([second], second_root)]
+    print(f"digests {digests}")
+    assert digests[0] == digests[1]
+    assert len(digests[0]) == 64 and int(digests[0], 16) >= 0
+
+
+def test_changed_device_size_changes_digest(two_builds, tmp_path):
+    """A wider M1 in one copy gives another digest."""
+    (first_root, first), (second_root, _) = two_builds
+    schematic = second_root / "xschem" / "digest_cell.sch"
+    text = schematic.read_text()
+    assert "w=10u" in text
+    schematic.write_text(text.replace("w=10u", "w=12u"))
+    changed = build_netlist(second_root, tmp_path / "out_changed")
+    assert netlist_digest([first], first_root) != netlist_digest([changed], second_root)
+
+
+def write_top(root, lines):
+    path = root / "build" / "top.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_include_paths_under_root_are_relative(tmp_path):
+    """Absolute .include and .lib paths under the root count as relative to it, others as written."""
+    digests = []
+    for root in (tmp_path / "first", tmp_path / "second" / "nested"):
+        top = write_top(root, [
+            "* Top of the digest test",
+            f".include {root}/spice/coil.spice",
+            f".INCLUDE '{root}/build/xschem/digest_cell.spice'",
+            f".lib \"{root}/spice/models.lib\" typical",
+            ".include spice/package.spice",
+            ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+            "xcell a b 0 digest_cell",
+        ])
+        digests.append(netlist_digest([top], root))
+    assert digests[0] == digests[1]
+
+    # Check that the relative form is what was hashed
+    root = tmp_path / "third"
+    relative = write_top(root, [
+        ".include spice/coil.spice",
+        ".INCLUDE 'build/xschem/digest_cell.spice'",
+        ".lib \"spice/models.lib\" typical",
+        ".include spice/package.spice",
+        ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+        "xcell a b 0 digest_cell",
+    ])
+    assert netlist_digest([relative], root) == digests[0]
+
+    # Check that a path outside the root still counts as written
+    outside = write_top(tmp_path / "fourth", [".include /opt/other/coil.spice"])
+    moved = write_top(tmp_path / "fifth", [".include /opt/elsewhere/coil.spice"])
+    assert netlist_digest([outside], tmp_path / "fourth") != netlist_digest([moved], tmp_path / "fifth")
+
+
+def test_comments_and_blank_lines_do_not_count(tmp_path):
+    """Lines whose first non-blank character is '*', and blank lines, are dropped."""
+    plain = tmp_path / "plain.spice"
+    plain.write_text(".subckt cell a b\nr1 a b 1k\n.ends\n")
+    commented = tmp_path / "commented.spice"
+    commented.write_text("** sch_path: /anywhere/cell.sch\n.subckt cell a b\n\n   * note\n"
+                         "*.PININFO a:B b:B\nr1 a b 1k   \n\n.ends\n")
+    assert netlist_digest([plain], tmp_path) == netlist_digest([commented], tmp_path)
+
+    # Check that a changed device line counts
+    changed = tmp_path / "changed.spice"
+    changed.write_text(".subckt cell a b\nr1 a b 2k\n.ends\n")
+    assert netlist_digest([plain], tmp_path) != netlist_digest([changed], tmp_path)
+
+
+def test_file_order_and_boundaries_count(tmp_path):
+    """The same lines in another order of files, or moved across a file boundary, digest apart."""
+    first = tmp_path / "first.spice"
+    second = tmp_path / "second.spice"
+    first.write_text("r1 a b 1k\n")
+    second.write_text("r2 b c 1k\n")
+    joined = tmp_path / "joined.spice"
+    joined.write_text("r1 a b 1k\nr2 b c 1k\n")
+    forward = netlist_digest([first, second], tmp_path)
+    assert forward != netlist_digest([second, first], tmp_path)
+    assert forward != netlist_digest([joined], tmp_path)
+
+
+def test_project_digest_takes_the_cell_netlists_in_order(tmp_path):
+    """project_digest covers the four cell netlists and the three SPICE levels in their order."""
+    for index, name in enumerate(PROJECT_NETLISTS):
+        path = tmp_path / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"* {name}\nr{index} a b {index + 1}k\n")
+    assert [Path(name).name for name in PROJECT_NETLISTS] == [
+        "lna_core.spice", "bias_cgm.spice", "test_switch.spice", "rf_detector.spice",
+        "coil.spice", "hasp_lna.spice", "package.spice"]
+    expected = netlist_digest([tmp_path / name for name in PROJECT_NETLISTS], tmp_path)
+    assert project_digest(tmp_path) == expected
+
+    # Check that a missing netlist is an error that names it
+    (tmp_path / "build" / "xschem" / "bias_cgm.spice").unlink()
+    with pytest.raises(ReadoutError, match="bias_cgm.spice"):
+        project_digest(tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    """A netlist that is not there is an error, never an empty digest."""
+    with pytest.raises(ReadoutError, match="netlist is missing"):
+        netlist_digest([tmp_path / "absent.spice"], tmp_path)

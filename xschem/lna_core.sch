@@ -1,0 +1,92 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_core} -160 -260 0 0 0.5 0.5 {}
+C {iopin.sym} -160 -200 0 0 {name=p1 lab=g}
+C {iopin.sym} -160 -180 0 0 {name=p2 lab=s}
+C {iopin.sym} -160 -160 0 0 {name=p3 lab=d}
+C {iopin.sym} -160 -140 0 0 {name=p4 lab=out}
+C {iopin.sym} -160 -120 0 0 {name=p5 lab=ibias}
+C {iopin.sym} -160 -100 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -160 -80 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cin model=cap_cmim w=81u l=81u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=g}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate}
+T {DC block, 9.8 pF, -6.8j ohm at 2.4 GHz taken up by Lg} -20 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cext model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=gate}
+C {lab_pin.sym} 200 30 0 0 {name=l4 lab=s}
+T {0.5 pF, the FRSNIM pick, Re(Zin) near 50 ohm with Ls} 180 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M1 l=0.13u w=192u ng=32 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=mid}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=gate}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=s}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
+T {32 x 6 um, the FRSNIM pick at 6 mA} 380 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=192u ng=32 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=d}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=casc}
+C {lab_pin.sym} 620 30 0 0 {name=l11 lab=mid}
+C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
+T {Same as M1, so the shared diffusion can be drawn} 580 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rcasc w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 800 30 0 0 {name=l14 lab=casc}
+T {5 kohm, isolates the cascode gate from supply noise} 780 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=Ccasc model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=casc}
+C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=vss}
+T {2 pF, holds the cascode gate at RF} 980 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 0 0 0 {name=Mb l=0.13u w=6u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=ibias}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ibias}
+C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
+T {One finger of M1, mirror ratio 1:32} 1180 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=Rb w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -30 0 0 {name=l21 lab=ibias}
+C {lab_pin.sym} 1400 30 0 0 {name=l22 lab=gate}
+T {10 kohm gate feed, its noise about 0.1 dB} 1380 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=Cb model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l23 lab=ibias}
+C {lab_pin.sym} 1600 30 0 0 {name=l24 lab=vss}
+T {2 pF, grounds the mirror's noise ahead of Rb} 1580 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=Ctap1 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 270 0 0 {name=l25 lab=d}
+C {lab_pin.sym} 0 330 0 0 {name=l26 lab=out}
+T {Tap top, 0.73 pF, with Ld of 6 nH sets the drain load} -20 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=Ctap2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 270 0 0 {name=l27 lab=out}
+C {lab_pin.sym} 200 330 0 0 {name=l28 lab=tap}
+T {Tap bottom, 0.94 pF with the pad, ratio near 0.44} 180 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=Rtap w=20u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 470 0 0 {name=l41 lab=tap}
+C {lab_pin.sym} 200 530 0 0 {name=l42 lab=vss}
+T {10 ohm, damps the output loop that the shared paddle closes, so mu stays above 1 near 4 GHz} 180 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=Rout w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 270 0 0 {name=l29 lab=out}
+C {lab_pin.sym} 400 330 0 0 {name=l30 lab=vss}
+T {2 kohm, holds out at 0 V DC, 40 times the load} 380 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=Cdec model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 270 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 600 330 0 0 {name=l32 lab=dec}
+T {20 pF, closes the drain tank on chip} 580 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=Rdec w=20u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 270 0 0 {name=l33 lab=dec}
+C {lab_pin.sym} 800 330 0 0 {name=l34 lab=vss}
+T {10 ohm, damps Cdec against the 1 nH supply bond} 780 350 0 0 0.2 0.2 {}
+C {capa.sym} 1000 300 0 0 {name=Cw1 value=20f m=1}
+C {lab_pin.sym} 1000 270 0 0 {name=l35 lab=gate}
+C {lab_pin.sym} 1000 330 0 0 {name=l36 lab=vss}
+T {Wire load estimate, gate net} 980 350 0 0 0.2 0.2 {}
+C {capa.sym} 1200 300 0 0 {name=Cw2 value=20f m=1}
+C {lab_pin.sym} 1200 270 0 0 {name=l37 lab=d}
+C {lab_pin.sym} 1200 330 0 0 {name=l38 lab=vss}
+T {Wire load estimate, drain net} 1180 350 0 0 0.2 0.2 {}
+C {capa.sym} 1400 300 0 0 {name=Cw3 value=10f m=1}
+C {lab_pin.sym} 1400 270 0 0 {name=l39 lab=out}
+C {lab_pin.sym} 1400 330 0 0 {name=l40 lab=vss}
+T {Wire load estimate, output net} 1380 350 0 0 0.2 0.2 {}
