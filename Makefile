@@ -5,9 +5,13 @@ CONFIG := signoff/hasp-lna.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check test frsnim curve tone clean
+.PHONY: all netlists results check test frsnim curve tone crossings clean
 
-all: netlists
+all: netlists results
+
+# Run every bench at typ and write the results table
+results: netlists
+	$(PYTHON) tools/results.py
 
 # Netlist the leaf cells
 netlists: $(NETLISTS)
@@ -41,3 +45,11 @@ frsnim:
 # Type out the PWL tone of the function bench
 tone:
 	$(PYTHON) benches/tone.py --start 3e-6 --periods 72 --amplitude 0.02 --out benches/tone_function.inc
+
+# Run the shortest benches at the crossings of the specification's ranges
+crossings: netlists
+	$(PYTHON) tools/crossings.py
+
+# Take the detector's conversion curve at the typical corner
+curve: netlists
+	$(PYTHON) -m hasp_lna.curve

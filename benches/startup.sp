@@ -18,7 +18,7 @@ xdut en ibias idet bias_ok vdd 0 bias_cgm
 
 * Load each output with its next stage
 vmeter_ibias ibias mirror 0
-xmirror mirror mirror 0 0 sg13_lv_nmos w=6u l=0.13u ng=1
+xmirror mirror mirror 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 vmeter_idet idet diode 0
 xdiode diode diode 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xload ok_load bias_ok vdd 0 sg13g2_inv_1

@@ -4,10 +4,11 @@ hasp-lna test mode, gain read through the detector
 
 * Tone at rf_in as available power into 50 ohm, so an EMF of 20 mV at -30 dBm
 .param tone_dbm=-30
-.param tone={2*sqrt(2*50*1e-3*pow(10, tone_dbm/10))}
+.param tone={2*sqrt(2*50*1e-3*pow(10,tone_dbm/10))}
 .param period={1/2.4g} start=3u
 
-* Supply and controls, which rise together in the transient and hold normal mode in .sp
+* Supply and controls. In the transient the controls are strapped high with the supply,
+* so they have no edges of their own, and in .sp they hold normal mode
 vsupply vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 ven en_drive 0 dc {vdd} pwl(0 0 100n {vdd})
 vdet_en det_en_drive 0 dc 0 pwl(0 0 100n {vdd})
@@ -36,17 +37,23 @@ vport2 rf_out 0 dc 0 portnum 2 z0 50
 
 xdut rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd 0 hasp_lna_pkg
 
-* Voltmeter, with its pin and probe capacitance, and the tester's input on bias_ok
+* Voltmeter with its pin and probe capacitance, and the tester's input on bias_ok
 cmeter_p det_p 0 3p
 cmeter_n det_n 0 3p
 rmeter_p det_p 0 10meg
 rmeter_n det_n 0 10meg
 cbias_ok bias_ok 0 3p
 
-.option method=gear reltol=1e-4
-.control
-set wr_singlescale
+* Board and driver capacitance on the control pins. Without it, the bare node between
+* 1 kohm and the bond wire stalled a transient with 'timestep too small'
+cen en 0 1p
+cdet_en det_en 0 1p
+ctsw_en tsw_en 0 1p
 
+* Tighten reltol, because the RF card's non-quasi-static states in lna_core stalled about
+* one transient in ten with 'timestep too small' at 1e-4
+.option method=gear reltol=5e-5
+.control
 * Normal-mode gain
 sp lin 1 2.4g 2.4g
 let s21_sp_db = db(s_2_1)
@@ -91,13 +98,18 @@ echo "det_diff_mv = $&det_diff_mv"
 echo "pout_dbm = $&pout_dbm"
 echo "points = $&points"
 
-* Write the readings for the readout, closed by an end line
-echo "s21_sp_db = $s21_sp_value" > testmode.txt
-echo "tone_dbm = $&tone_dbm" >> testmode.txt
-echo "det_off_mv = $&det_off_mv" >> testmode.txt
-echo "det_on_mv = $&det_on_mv" >> testmode.txt
-echo "pout_dbm = $&pout_dbm" >> testmode.txt
-echo "points = $&points" >> testmode.txt
-echo "end" >> testmode.txt
+* Write the readings for the readout, closed by an end line, only if the transient ran to its end
+let stop_time = time[length(time)-1]
+if stop_time < 3.0499e-6
+  echo "testmode: the transient stopped at $&stop_time s, no readings written"
+else
+  echo "s21_sp_db = $s21_sp_value" > testmode.txt
+  echo "tone_dbm = $&tone_dbm" >> testmode.txt
+  echo "det_off_mv = $&det_off_mv" >> testmode.txt
+  echo "det_on_mv = $&det_on_mv" >> testmode.txt
+  echo "pout_dbm = $&pout_dbm" >> testmode.txt
+  echo "points = $&points" >> testmode.txt
+  echo "end" >> testmode.txt
+end
 .endc
 .end

@@ -21,3 +21,37 @@ With Ld of 3 nH and tap capacitors of 2 pF and 2.4 pF the core gave 9.7 dB of S2
 The drain resistance was too low, because the large tap capacitors needed a small Ld to resonate.
 Ld of 6 nH with tap capacitors of 0.73 pF and 0.94 pF raised S21 to 13.6 dB with S11 of -15.5 dB at
 2.4 GHz, and Lg and Ls were trimmed to 5.5 nH and 0.5 nH with the package in place.
+
+mu fell to 0.95 near 4 GHz through the shared paddle
+----------------------------------------------------
+
+With the package in place, mu dipped to 0.948 at 4.2 GHz (scratch package run at typical) and to
+0.97 in the sp bench. Eight down-bonds instead of four lifted it above 1, so the cause was the
+output current returning through the paddle inductance that also sits in M1's source loop.
+The package stays as planned. The bottom tap capacitor now returns to vss through a 10 ohm rppd,
+which damps that loop, and mu is 1.04 at every corner for 0.4 dB of gain.
+
+The noise source sat at 317 K
+-----------------------------
+
+The first thru case of the noise tests read 0.39 dB instead of 0 dB. ngspice 45 takes a resistor's
+thermal noise at its ``temp`` parameter plus 300.15 K, so ``temp=16.85`` put the 50 ohm source at
+317 K at every circuit temperature. The noise bench and the test cases now give ``temp=-10.15``,
+which is 290 K, and the thru case read at -40, 27 and 125 C guards it. The FRSNIM sweep also refers
+ngspice's NF and NFmin, which are taken at the circuit temperature, to a 290 K source.
+
+bias_ok rose before the legs carried current
+--------------------------------------------
+
+bias_ok first sensed the NMOS gate of the beta multiplier, which the start-up kick drives directly.
+On the 10 ns ramp at ss, 1.08 V and -40 C with bcs resistors it rose about 50 ns early and fell
+back once. The comparator now has its own PMOS mirror leg and NMOS diode, so it sees only current
+that the legs deliver.
+
+Start-up node coupled above vdd
+-------------------------------
+
+The long pull-down of the start-up node had its gate on en, and the en edge coupled through that
+gate into the node, lifting it 0.3 to 0.46 V above vdd and delaying the restart after an en-low
+pulse by about 40 ns. The long device's gate now sits on vdd and a small short-channel device on en
+switches it, so the node peaks 20 to 30 mV above vdd.

@@ -1,7 +1,7 @@
 """Typical results table"""
 
-import csv
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -22,6 +22,8 @@ FIGURES = [
     ("testmode", "s21_error_db", "S21 inferred from the detector less S21 from .sp", "dB", "within 1.5"),
 ]
 
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
 BEGIN = "<!-- results: written by tools/results.py -->"
 END = "<!-- end of results -->"
 
@@ -29,22 +31,27 @@ END = "<!-- end of results -->"
 def run_bench(bench):
     """Run one bench at typ and return the figures it printed"""
     print(f"results: signoff sim {CONFIG} {bench} --corner typ --samples 0", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "typ", "--samples", "0"],
                             cwd=ROOT, capture_output=True, text=True)
+    folder = ROOT / f"build/signoff/hasp-lna.sim.{bench}/spec/{bench}/typ"
     figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(rf"{bench} typ: (.*)$", line)
-        if match:
-            for item in match.group(1).split(", "):
-                name, _, value = item.partition("=")
-                figures[name] = value
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    figures[match.group(1)] = match.group(2)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode != 0 or not figures:
         sys.stdout.write(result.stdout + result.stderr)
         raise SystemExit(f"results: bench {bench} gave no figures")
-    return figures
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return figures, cpu
 
 
-def table(all_figures):
+def table(all_figures, cpu):
     lines = [
         BEGIN,
         "",
@@ -59,14 +66,26 @@ def table(all_figures):
         "Schematic figures at the typical corner (tt, 1.2 V, 27 C), each from "
         f"`signoff sim {CONFIG} BENCH --corner typ --samples 0`, written by `make results`.",
         "",
+        "| bench | CPU time at typ (s) | time points |",
+        "|---|---|---|",
+    ]
+    for bench in BENCHES:
+        points = all_figures[bench].get("points", all_figures[bench].get("points_slow", "no transient"))
+        lines.append(f"| {bench} | {cpu[bench]:.1f} | {points} |")
+    lines += [
+        "",
+        "CPU time is that of the signoff sim process and its ngspice and readout children, one mismatch-free run.",
+        "",
         END,
     ]
     return "\n".join(lines)
 
 
 def main():
-    all_figures = {bench: run_bench(bench) for bench in BENCHES}
-    text = table(all_figures)
+    all_figures, cpu = {}, {}
+    for bench in BENCHES:
+        all_figures[bench], cpu[bench] = run_bench(bench)
+    text = table(all_figures, cpu)
     out = ROOT / "build/results.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text + "\n")

@@ -20,13 +20,13 @@ C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cext model=cap_cmim w=18.26u l=18.26u
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=s}
 T {0.5 pF, the FRSNIM pick, Re(Zin) near 50 ohm with Ls} 180 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M1 l=0.13u w=192u ng=32 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M1 l=0.13u w=160u ng=32 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=mid}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=s}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {32 x 6 um, the FRSNIM pick at 6 mA} 380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=192u ng=32 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+T {32 x 5 um, the FRSNIM pick at 6 mA} 380 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=160u ng=32 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=d}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=casc}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=mid}
@@ -40,7 +40,7 @@ C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=Ccasc model=cap_cmim w=36u l=36u m=1
 C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=casc}
 C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=vss}
 T {2 pF, holds the cascode gate at RF} 980 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 0 0 0 {name=Mb l=0.13u w=6u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 0 0 0 {name=Mb l=0.13u w=5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=ibias}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=vss}

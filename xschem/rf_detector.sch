@@ -33,7 +33,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vb}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=det_n}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {W/L of 270 keeps 10 uA a device deep in weak inversion, where the shift is A^2 / (8 n^2 UT) and hardly moves with the tail current. 24 um2 of gate for matching} 0 60 0 0 0.2 0.2 {}
+T {W/L of 267 keeps 10 uA a device in weak inversion (gm/Id at 94% of its subthreshold peak), so the shift moves 2% for 25% more tail current. 24 um2 of gate for matching} 0 60 0 0 0.2 0.2 {}
 T {Tails and the idet diode, equal, 1:1 from idet} 0 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=det_p}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l25 lab=idet}
 C {lab_pin.sym} 580 300 0 0 {name=l26 lab=idet}
 C {lab_pin.sym} 620 330 0 0 {name=l27 lab=foot_ref}
 C {lab_pin.sym} 620 300 0 0 {name=l28 lab=vss}
-T {L of 1 um for matching and output resistance, W for about 0.15 V of overdrive so a tail stays saturated with 0.25 V across it} 0 360 0 0 0.2 0.2 {}
+T {L of 1 um for matching and output resistance. W of 4 um puts the knee near 0.2 V, below the 0.3 V a tail sees at 1.08 V on ss} 0 360 0 0 0.2 0.2 {}
 T {Enable, one equal foot switch a leg} 0 440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 520 0 0 {name=l29 lab=foot_p}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 620 520 0 0 {name=l37 lab=foot_ref}
 C {lab_pin.sym} 580 550 0 0 {name=l38 lab=en}
 C {lab_pin.sym} 620 580 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 550 0 0 {name=l40 lab=vss}
-T {Foot switches: a few mV at 20 uA, equal so the three legs keep the same source voltage, open when en is low} -40 610 0 0 0.2 0.2 {}
+T {Foot switches: 3 to 4 mV at 20 uA, equal so the three legs keep one source voltage, open when en is low} -40 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 550 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 520 0 0 {name=l41 lab=divider}
 C {lab_pin.sym} 880 550 0 0 {name=l42 lab=en}
@@ -85,11 +85,11 @@ T {Divider of 54 and 66 kohm: vb at 0.55 vdd (0.59 V at 1.08 V) on 10 uA} -40 96
 C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=R3 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 870 0 0 {name=l53 lab=vb}
 C {lab_pin.sym} 600 930 0 0 {name=l54 lab=gate}
-T {Gate feed of 20 kohm: 150 times the reactance of the DC block and gate at 2.4 GHz} 560 990 0 0 0.2 0.2 {}
+T {Gate feed of 20 kohm: 30 times the gate's reactance at 2.4 GHz, and 40 ns with the DC block} 560 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 870 0 0 {name=l55 lab=gate}
 C {lab_pin.sym} 900 930 0 0 {name=l56 lab=rf}
-T {DC block of 1 pF, ten times the gate, so a 10% cap corner moves the tone at the gate by 1%} 860 1020 0 0 0.2 0.2 {}
+T {DC block of 2 pF, 20 times the gate, so a 10% cap corner moves the tone at the gate by 0.5%} 860 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 0 {name=l57 lab=vb}
 C {lab_pin.sym} 1200 930 0 0 {name=l58 lab=vss}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1500 930 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=C4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 870 0 0 {name=l61 lab=det_n}
 C {lab_pin.sym} 1800 930 0 0 {name=l62 lab=vss}
-T {Source and output filters of 1 pF each: 66 ohm at 2.4 GHz holds the sources, and 1.4 kohm of source conductance settles them within a few ns} 1460 1020 0 0 0.2 0.2 {}
+T {Source and output filters of 1 pF each: 66 ohm at 2.4 GHz holds the sources, and the 1.4 kohm the sources present settles them with the pin and probe in about 6 ns} 1460 1020 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2100 900 0 0 {name=C5 value=10f m=1}
 C {lab_pin.sym} 2100 870 0 0 {name=l63 lab=rf}
 C {lab_pin.sym} 2100 930 0 0 {name=l64 lab=vss}
