@@ -22,6 +22,12 @@ FIGURES = [
     ("testmode", "s21_error_db", "S21 inferred from the detector less S21 from .sp", "dB", "within 1.5"),
 ]
 
+# Benches whose row makes more than one run at typ
+RUN_NOTES = {
+    "startup": ", three transients in one deck",
+    "testmode": ", three runs at 1.08, 1.2 and 1.32 V",
+}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 BEGIN = "<!-- results: written by tools/results.py -->"
@@ -34,7 +40,11 @@ def run_bench(bench):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "typ", "--samples", "0"],
                             cwd=ROOT, capture_output=True, text=True)
-    folder = ROOT / f"build/signoff/hasp-lna.sim.{bench}/spec/{bench}/typ"
+    # Read the typical run, or its 1.2 V run where the row sweeps the supply
+    spec = ROOT / f"build/signoff/hasp-lna.sim.{bench}/spec/{bench}"
+    folder = spec / "typ"
+    if not folder.is_dir():
+        folder = next(iter(sorted(spec.glob("typ_*vdd_1.2"))), folder)
     figures = {}
     for log in ("run.log", "post.log"):
         path = folder / log
@@ -66,12 +76,12 @@ def table(all_figures, cpu):
         "Schematic figures at the typical corner (tt, 1.2 V, 27 C), each from "
         f"`signoff sim {CONFIG} BENCH --corner typ --samples 0`, written by `make results`.",
         "",
-        "| bench | CPU time at typ (s) | time points |",
+        "| bench | CPU time at typ (s) | time points of one run |",
         "|---|---|---|",
     ]
     for bench in BENCHES:
         points = all_figures[bench].get("points", all_figures[bench].get("points_slow", "no transient"))
-        lines.append(f"| {bench} | {cpu[bench]:.1f} | {points} |")
+        lines.append(f"| {bench} | {cpu[bench]:.1f}{RUN_NOTES.get(bench, '')} | {points} |")
     lines += [
         "",
         "CPU time is that of the signoff sim process and its ngspice and readout children, one mismatch-free run.",

@@ -34,6 +34,31 @@ capacitance, and the ground is an exposed paddle with four 1 nH down-bonds share
 ## Results at typical
 
 <!-- results: written by tools/results.py -->
+
+| figure | value | unit | limit | bench |
+|---|---|---|---|---|
+| S21 at 2.4 GHz | 13.4497 | dB | at least 9 | sp |
+| S11, worst from 2.4 to 2.4835 GHz | -13.9874 | dB | at most -8 (-10 stretch) | sp |
+| least mu, 10 MHz to 20 GHz | 1.0397 |  | above 1 | sp |
+| NF at 2.4 GHz | 2.7259 | dB | at most 4.5 (3 stretch) | noise |
+| reference current after start-up, least | 49.344 | uA | at least 10 | startup |
+| supply power, normal mode | 6.75751 | mW | at most 12 | power |
+| whole-circuit gain of a -30 dBm tone | 13.388 | dB | at least 9 | function |
+| S21 inferred from the detector less S21 from .sp | -0.0844 | dB | within 1.5 | testmode |
+
+Schematic figures at the typical corner (tt, 1.2 V, 27 C), each from `signoff sim signoff/hasp-lna.toml BENCH --corner typ --samples 0`, written by `make results`.
+
+| bench | CPU time at typ (s) | time points of one run |
+|---|---|---|
+| sp | 2.1 | no transient |
+| noise | 1.7 | no transient |
+| startup | 2.3, three transients in one deck | 245 |
+| power | 2.9 | 1475 |
+| function | 13.9 | 15376 |
+| testmode | 46.7, three runs at 1.08, 1.2 and 1.32 V | 16944 |
+
+CPU time is that of the signoff sim process and its ngspice and readout children, one mismatch-free run.
+
 <!-- end of results -->
 
 What is not met yet, and every row, cell and fault not built yet, is listed in `signoff/pending`.
