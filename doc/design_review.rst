@@ -72,5 +72,10 @@ a later part of the work names that part, and its items stand in ``signoff/pendi
        device with its gate at 0 V leak, and ss at 1.08 V and -40 C with bcs resistors draws more
        bias current with less headroom than slow_cold.
      - serious
-     - The startup bench and the sp bench were run once at both crossings, outside CI.
-     - See the crossing runs below.
+     - The plan's corners stay as they are. The shortest bench of each block (sp and noise for the
+       core, startup for the bias, testmode for the test path, function for the whole circuit) was run
+       once at ff, 1.08 V, 125 C with bcs and with wcs passives, and at ss, 1.08 V, -40 C with bcs
+       passives. Every row held there was met, so no block needed mending.
+     - ``make crossings`` (``benches/crossings/crossings.toml``), whose figures are kept in
+       ``doc/crossings.md``. The detector row is held at 27 C alone, so its error at 125 C and -40 C
+       is printed there and judges nothing.

@@ -17,19 +17,19 @@ First-cut drain tank gave 9.7 dB of gain
 ----------------------------------------
 
 With Ld of 3 nH and tap capacitors of 2 pF and 2.4 pF the core gave 9.7 dB of S21 at 2.4 GHz
-(scratch package run at typical, ideal 187.5 uA bias), against a budget of 13 dB.
+(schematic, a package deck at typical with an ideal 187.5 uA bias in place of bias_cgm), against a budget of 13 dB.
 The drain resistance was too low, because the large tap capacitors needed a small Ld to resonate.
 Ld of 6 nH with tap capacitors of 0.73 pF and 0.94 pF raised S21 to 13.6 dB with S11 of -15.5 dB at
-2.4 GHz, and Lg and Ls were trimmed to 5.5 nH and 0.5 nH with the package in place.
+2.4 GHz in the same deck, and Lg and Ls were trimmed to 5.5 nH and 0.5 nH with the package in place.
 
 mu fell to 0.95 near 4 GHz through the shared paddle
 ----------------------------------------------------
 
-With the package in place, mu dipped to 0.948 at 4.2 GHz (scratch package run at typical) and to
-0.97 in the sp bench. Eight down-bonds instead of four lifted it above 1, so the cause was the
+With the package in place, mu dipped to 0.948 at 4.2 GHz (schematic, the same package deck at
+typical) and to 0.97 in the sp bench at typical. Eight down-bonds instead of four lifted it above 1, so the cause was the
 output current returning through the paddle inductance that also sits in M1's source loop.
 The package stays as planned. The bottom tap capacitor now returns to vss through a 10 ohm rppd,
-which damps that loop, and mu is 1.04 at every corner for 0.4 dB of gain.
+which damps that loop. mu is now 1.04 at every corner in the sp bench (schematic), for 0.4 dB of gain.
 
 The noise source sat at 317 K
 -----------------------------
@@ -44,7 +44,8 @@ bias_ok rose before the legs carried current
 --------------------------------------------
 
 bias_ok first sensed the NMOS gate of the beta multiplier, which the start-up kick drives directly.
-On the 10 ns ramp at ss, 1.08 V and -40 C with bcs resistors it rose about 50 ns early and fell
+In the startup bench (schematic) on the 10 ns ramp at ss, 1.08 V and -40 C with bcs resistors it
+rose about 50 ns early and fell
 back once. The comparator now has its own PMOS mirror leg and NMOS diode, so it sees only current
 that the legs deliver.
 
@@ -52,6 +53,30 @@ Start-up node coupled above vdd
 -------------------------------
 
 The long pull-down of the start-up node had its gate on en, and the en edge coupled through that
-gate into the node, lifting it 0.3 to 0.46 V above vdd and delaying the restart after an en-low
+gate into the node (startup bench, schematic), lifting it 0.3 to 0.46 V above vdd and delaying the restart after an en-low
 pulse by about 40 ns. The long device's gate now sits on vdd and a small short-channel device on en
 switches it, so the node peaks 20 to 30 mV above vdd.
+
+Detector tail starved at ss and 1.08 V
+--------------------------------------
+
+The detector's enable switch first sat in series at the idet mirror node, where it had only about
+0.53 V of gate drive at ss and 1.08 V, so the idet leg starved (detector block bench, schematic).
+The enable now opens three equal foot switches under the diode and the two tails, which keeps the
+three legs at one source voltage.
+
+Test-mode transient stalled on timestep too small
+-------------------------------------------------
+
+One mismatch sample in ten of the testmode bench stopped with 'timestep too small' at rf_in. The
+fastest states at the stall were the non-quasi-static states of M1 and M2 (``rfmode=1``), and the
+same sample ran with ``rfmode=0``. The testmode deck sets ``reltol=5e-5``, which ran 64 samples
+without a stall for about 12% more points. A curve run also stalled at the bare node between the
+1 kohm control source and its bond wire, which now has 1 pF of board capacitance on each control pin.
+
+An aborted transient read as a result
+-------------------------------------
+
+When the test-mode transient stopped early, its measures returned 0 and -inf with no ngspice error,
+and the readout would have taken them. The deck now writes its readings only when the transient
+reached its end, and the readout refuses a readings file without its end line.

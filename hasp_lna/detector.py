@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hasp_lna import ReadoutError
+from hasp_lna import ReadoutError, read_text
 
 CURVE = Path("results/curve.csv")
 READINGS = "testmode.txt"
@@ -48,12 +48,8 @@ def parse_number(text, where):
 def read_curve(path):
     """Curve from a file written by write_curve, refused if its header or table is incomplete."""
     path = Path(path)
-    try:
-        lines = path.read_text(encoding="utf-8").splitlines()
-    except FileNotFoundError:
-        raise ReadoutError(f"{path}: conversion curve is missing, run make curve") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ReadoutError(f"{path}: conversion curve cannot be read ({error})") from None
+    lines = read_text(path, "conversion curve is missing, run make curve",
+                      "conversion curve cannot be read").splitlines()
 
     # Split the comment header from the table
     header = {}
@@ -129,12 +125,8 @@ def output_power(curve, diff_mv):
 def read_readings(path):
     """The deck's readings, refused if a line is unparsed, a value is missing or the end line is absent."""
     path = Path(path)
-    try:
-        lines = [line.strip() for line in path.read_text(encoding="utf-8").splitlines() if line.strip()]
-    except FileNotFoundError:
-        raise ReadoutError(f"{path}: the deck wrote no readings") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ReadoutError(f"{path}: readings cannot be read ({error})") from None
+    text = read_text(path, "the deck wrote no readings", "readings cannot be read")
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
     if not lines or lines[-1] != "end":
         raise ReadoutError(f"{path}: readings are truncated, the end line is missing")
     readings = {}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hasp_lna import ReadoutError
+from hasp_lna import ReadoutError, read_complete_text
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_TEMPERATURE = 290.0
@@ -24,16 +24,7 @@ ROW = re.compile(rf"\s*({NUMBER})\s+({NUMBER})\s*")
 def read_noise_spectrum(path):
     """Frequency and inoise_spectrum (V/sqrt(Hz)) from a wrdata file of the noise1 plot."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise ReadoutError(f"{path}: file is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ReadoutError(f"{path}: cannot be read ({error})") from None
-    if not text.strip():
-        raise ReadoutError(f"{path}: file is empty")
-    if not text.endswith("\n"):
-        raise ReadoutError(f"{path}: last line has no line end, so the file was cut short")
+    text = read_complete_text(path)
 
     # Accept only the two columns that wrdata writes for one real vector
     rows = []

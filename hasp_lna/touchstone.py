@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from hasp_lna import ReadoutError
+from hasp_lna import ReadoutError, read_complete_text
 
 OPTION_TOKENS = ["hz", "s", "ri", "r"]
 REFERENCE_IMPEDANCE = 50.0
@@ -42,18 +42,7 @@ def check_column_names(comment, where):
 def read_s2p(path):
     """Read a 2-port Touchstone file as wrs2p writes it into an skrf Network."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise ReadoutError(f"{path}: file is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ReadoutError(f"{path}: cannot be read ({error})") from None
-    if not text.strip():
-        raise ReadoutError(f"{path}: file is empty")
-
-    # Refuse a last line without its line end, because a number cut short still parses
-    if not text.endswith("\n"):
-        raise ReadoutError(f"{path}: last line has no line end, so the file was cut short")
+    text = read_complete_text(path)
 
     # Parse option line, comments and data rows
     option_seen = False

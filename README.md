@@ -9,7 +9,9 @@ detector, so a tester can read the gain of each part with a CW tone and a DC vol
 The input device is sized by finger-regulated simultaneous noise and input matching (FRSNIM): the
 finger count, the width per finger and the added capacitor are swept together, and the source
 impedance is placed between the noise optimum and the conjugate input impedance. `make frsnim` runs the
-sweep, and `results/frsnim.md` keeps its result.
+sweep, and `results/frsnim.md` keeps its result. The sweep chose 32 fingers of 5 um and an added 0.5 pF,
+with an Lg of 5.9 nH into a resistive 50 ohm load. With the drain tank and the whole package in place
+(the sp bench), Lg was trimmed to 5.5 nH, where the band's worst S11 is lowest for the same NF.
 
 ## Block diagram
 
@@ -61,7 +63,10 @@ CPU time is that of the signoff sim process and its ngspice and readout children
 
 <!-- end of results -->
 
-What is not met yet, and every row, cell and fault not built yet, is listed in `signoff/pending`.
+Each bench's `minutes` in `signoff/hasp-lna.toml` is set from these times with a margin of ten or more,
+because the slow corners take longer. What is not met yet, and every row, cell and fault not built yet,
+is listed in `signoff/pending`. In this state the model, the control logic and its flow, the layouts of
+lna_core and rf_detector and the planted faults are not built.
 
 ## Using it
 
@@ -77,9 +82,10 @@ Further targets:
 | target | what it does |
 |---|---|
 | `make frsnim` | the FRSNIM sweep of M1, kept in `results/frsnim.csv` and `results/frsnim.md` |
-| `make curve` | the detector's conversion curve at the typical corner, kept in `results/curve.csv` |
+| `make curve` | the detector's conversion curve at the typical corner, kept in `results/curve.csv`; retake it after any change to a cell or to `spice/`, because the testmode bench refuses a curve whose netlist digest differs |
 | `make tone` | types out the PWL tone of the function bench, `benches/tone_function.inc` |
 | `make results` | the typical results table alone |
+| `make crossings` | the shortest benches at crossings of the supply, temperature, process and passive ranges outside the sign-off corners, kept in `doc/crossings.md` |
 
 You need ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's
 sign-off tool, which judges every row of the specification over the corners and mismatch. Its last
