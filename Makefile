@@ -5,7 +5,7 @@ CONFIG := signoff/hasp-lna.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists results check test frsnim curve tone crossings clean
+.PHONY: all netlists results check test frsnim curve crossings clean
 
 all: netlists results
 
@@ -41,10 +41,6 @@ check: netlists
 # Sweep M1 for the FRSNIM pick
 frsnim:
 	$(PYTHON) -m hasp_lna.frsnim --jobs 2
-
-# Type out the PWL tone of the function bench
-tone:
-	$(PYTHON) benches/tone.py --start 3e-6 --periods 72 --amplitude 0.02 --out benches/tone_function.inc
 
 # Run the shortest benches at the crossings of the specification's ranges
 crossings: netlists

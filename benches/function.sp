@@ -13,8 +13,9 @@ rdet det_en_src det_en 1k
 vtsw tsw_en_src 0 0
 rtsw tsw_en_src tsw_en 1k
 
-* Tone of 20 mV EMF (-30 dBm available) from 3 us, typed out by benches/tone.py
-.include benches/tone_function.inc
+* Tone of 20 mV EMF (-30 dBm available) from 3 us, a sine so that the step control resolves it
+* only over the last 30 ns
+vtone tone 0 sin(0 20m 2.4g 3u)
 rsrc tone rf_in 50
 rload rf_out 0 50
 
@@ -30,6 +31,10 @@ bout_c out_c 0 v = v(rf_out) * cos(w0 * time)
 bout_s out_s 0 v = v(rf_out) * sin(w0 * time)
 bin_c in_c 0 v = v(tone) * cos(w0 * time)
 bin_s in_s 0 v = v(tone) * sin(w0 * time)
+
+* Tighten reltol, because gear's numerical damping at 1e-4 read the gain 0.15 dB low against
+* a run held to 5 ps steps
+.option reltol=1e-5
 
 .control
 save rf_out tone bias_ok out_c out_s in_c in_s vsup#branch

@@ -17,22 +17,10 @@ ren en_drive en 1k
 rdet_en det_en_drive det_en 1k
 rtsw_en tsw_en_drive tsw_en 1k
 
-* RF ports of 50 ohm. The tone is one period of 20 linear segments repeated from start,
-* so its breakpoints force fine steps over the last 50 ns alone. The vertices are scaled
-* by 1.00827 so that the 2.4 GHz component has exactly the amplitude tone.
-vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50 pwl(
-+ 0 0 {start} 0
-+ {start+1*period/20} {tone*0.311571} {start+2*period/20} {tone*0.592644}
-+ {start+3*period/20} {tone*0.815704} {start+4*period/20} {tone*0.958917}
-+ {start+5*period/20} {tone*1.008265} {start+6*period/20} {tone*0.958917}
-+ {start+7*period/20} {tone*0.815704} {start+8*period/20} {tone*0.592644}
-+ {start+9*period/20} {tone*0.311571} {start+10*period/20} 0
-+ {start+11*period/20} {-tone*0.311571} {start+12*period/20} {-tone*0.592644}
-+ {start+13*period/20} {-tone*0.815704} {start+14*period/20} {-tone*0.958917}
-+ {start+15*period/20} {-tone*1.008265} {start+16*period/20} {-tone*0.958917}
-+ {start+17*period/20} {-tone*0.815704} {start+18*period/20} {-tone*0.592644}
-+ {start+19*period/20} {-tone*0.311571} {start+period} 0
-+ r={start})
+* RF ports of 50 ohm. The tone is a sine from start, so the step control resolves it only over
+* the last 50 ns. A PWL tone stalled gear integration with 'timestep too small' at its vertices
+* once the test switch was on.
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50 sin(0 {tone} 2.4g {start})
 vport2 rf_out 0 dc 0 portnum 2 z0 50
 
 xdut rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd 0 hasp_lna_pkg
@@ -50,9 +38,10 @@ cen en 0 1p
 cdet_en det_en 0 1p
 ctsw_en tsw_en 0 1p
 
-* Tighten reltol, because the RF card's non-quasi-static states in lna_core stalled about
-* one transient in ten with 'timestep too small' at 1e-4
-.option method=gear reltol=5e-5
+* Tighten reltol, because gear's numerical damping at 1e-4 takes tenths of a dB off a tone
+* that the step control alone resolves
+.option reltol=1e-5
+
 .control
 * Normal-mode gain
 sp lin 1 2.4g 2.4g

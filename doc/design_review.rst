@@ -59,8 +59,9 @@ a later part of the work names that part, and its items stand in ``signoff/pendi
        after the tone started.
    * - R8. The 2.4 GHz transients do not fit CI's time.
      - serious
-     - Coarse steps while the circuit settles and the tone as a PWL source of 40 breakpoints a
-       period over its last 30 ns.
+     - Coarse steps while the circuit settles, and a sine tone over the last 30 to 50 ns only,
+       which the step control resolves. A PWL tone, as planned, stalled gear integration at its
+       vertices with the test switch on (see the design failures).
      - Each transient prints its point count (``points``), and the CI log holds the time of the
        whole ``signoff run``.
    * - R9. The conversion curve's digest cannot match when the project is built in another folder.

@@ -20,7 +20,8 @@ With Ld of 3 nH and tap capacitors of 2 pF and 2.4 pF the core gave 9.7 dB of S2
 (schematic, a package deck at typical with an ideal 187.5 uA bias in place of bias_cgm), against a budget of 13 dB.
 The drain resistance was too low, because the large tap capacitors needed a small Ld to resonate.
 Ld of 6 nH with tap capacitors of 0.73 pF and 0.94 pF raised S21 to 13.6 dB with S11 of -15.5 dB at
-2.4 GHz in the same deck, and Lg and Ls were trimmed to 5.5 nH and 0.5 nH with the package in place.
+2.4 GHz in the same deck, and Ls was trimmed to 0.5 nH with the package in place. Lg was later trimmed to 4.75 nH in the sp bench
+for the best worst-corner S11.
 
 mu fell to 0.95 near 4 GHz through the shared paddle
 ----------------------------------------------------
@@ -68,11 +69,25 @@ three legs at one source voltage.
 Test-mode transient stalled on timestep too small
 -------------------------------------------------
 
-One mismatch sample in ten of the testmode bench stopped with 'timestep too small' at rf_in. The
-fastest states at the stall were the non-quasi-static states of M1 and M2 (``rfmode=1``), and the
-same sample ran with ``rfmode=0``. The testmode deck sets ``reltol=5e-5``, which ran 64 samples
-without a stall for about 12% more points. A curve run also stalled at the bare node between the
-1 kohm control source and its bond wire, which now has 1 pF of board capacitance on each control pin.
+With the test switch on, the test-mode transient stopped with 'timestep too small' at random
+instants of the tone: one mismatch sample in ten at first, then one curve run in eleven, and the
+crossing run at ss, 1.08 V, -40 C with bcs passives. Tighter reltol, a larger itl4, rshunt and a
+lead capacitance on the pins each cleared one case and failed another. The stalls needed the
+non-quasi-static states of M1 or M2 (``rfmode=1``) and the test switch on, and they went away with
+trapezoidal integration, so gear integration across the vertices of the PWL tone was the cause,
+each vertex restarting it on stiff states. The tone is now a sine source, which the step control
+resolves without vertices, and 33 test-mode runs (the curve, the sign-off corners, supplies and
+mismatch samples, and the crossings) ran without a stall. The function bench uses a sine as well.
+A 0.1 pF lead and board capacitance on every pin, added while looking for the cause, stays in the
+package model, because a real pin has it.
+
+Gear damping read the tone's gain low
+-------------------------------------
+
+With the tone as a sine, the function bench read 13.42 dB at reltol 1e-4 against 13.57 dB from a
+run held to 5 ps steps (schematic, typical), because gear integration damps a 2.4 GHz signal on the
+steps that the step control picks at that tolerance. The function and testmode decks set reltol to
+1e-5, which read 13.565 dB in 9 173 points.
 
 An aborted transient read as a result
 -------------------------------------

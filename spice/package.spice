@@ -27,6 +27,18 @@ xb_paddle2 vss_die vss bond
 xb_paddle3 vss_die vss bond
 xb_paddle4 vss_die vss bond
 
+* Lead and board pad on the pin side, an estimate of 0.1 pF a pin. It also keeps the pin from
+* being a bare node between a source resistance and the bond wire, where ngspice's transient
+* stalled with 'timestep too small' once the test switch was on.
+cl_rf_in rf_in vss 0.1p
+cl_rf_out rf_out vss 0.1p
+cl_det_p det_p vss 0.1p
+cl_det_n det_n vss 0.1p
+cl_en en vss 0.1p
+cl_det_en det_en vss 0.1p
+cl_tsw_en tsw_en vss 0.1p
+cl_bias_ok bias_ok vss 0.1p
+
 * Pad capacitance, an estimate because the kit's bondpad model is empty
 cp_rf_in pad_rf_in vss_die 100f
 cp_rf_out pad_rf_out vss_die 100f

@@ -11,12 +11,13 @@ finger count, the width per finger and the added capacitor are swept together, a
 impedance is placed between the noise optimum and the conjugate input impedance. `make frsnim` runs the
 sweep, and `results/frsnim.md` keeps its result. The sweep chose 32 fingers of 5 um and an added 0.5 pF,
 with an Lg of 5.9 nH into a resistive 50 ohm load. With the drain tank and the whole package in place
-(the sp bench), Lg was trimmed to 5.5 nH, where the band's worst S11 is lowest for the same NF.
+(the sp bench), Lg was trimmed to 4.75 nH, which gives the best worst-corner S11 across the band
+and lowers the coil's loss.
 
 ## Block diagram
 
 ```
- rf_in pin --Lbond 1n-- pad --Lg 5.5n (Q 8)--+            +--Ld 6n (Q 6)-- vdd
+ rf_in pin --Lbond 1n-- pad --Lg 4.75n (Q 8)-+            +--Ld 6n (Q 6)-- vdd
                                              g            d
                                   +-------- lna_core ---------+
                   bias_cgm --ibias--> Cin, M1, M2, Cext, tap, |-- out -- pad --Lbond 1n-- rf_out pin
@@ -39,25 +40,25 @@ capacitance, and the ground is an exposed paddle with four 1 nH down-bonds share
 
 | figure | value | unit | limit | bench |
 |---|---|---|---|---|
-| S21 at 2.4 GHz | 13.4497 | dB | at least 9 | sp |
-| S11, worst from 2.4 to 2.4835 GHz | -13.9874 | dB | at most -8 (-10 stretch) | sp |
-| least mu, 10 MHz to 20 GHz | 1.0397 |  | above 1 | sp |
-| NF at 2.4 GHz | 2.7259 | dB | at most 4.5 (3 stretch) | noise |
+| S21 at 2.4 GHz | 13.6038 | dB | at least 9 | sp |
+| S11, worst from 2.4 to 2.4835 GHz | -14.0671 | dB | at most -8 (-10 stretch) | sp |
+| least mu, 10 MHz to 20 GHz | 1.0471 |  | above 1 | sp |
+| NF at 2.4 GHz | 2.7253 | dB | at most 4.5 (3 stretch) | noise |
 | reference current after start-up, least | 49.344 | uA | at least 10 | startup |
 | supply power, normal mode | 6.75751 | mW | at most 12 | power |
-| whole-circuit gain of a -30 dBm tone | 13.388 | dB | at least 9 | function |
-| S21 inferred from the detector less S21 from .sp | -0.0844 | dB | within 1.5 | testmode |
+| whole-circuit gain of a -30 dBm tone | 13.5653 | dB | at least 9 | function |
+| S21 inferred from the detector less S21 from .sp | -0.0705 | dB | within 1.5 | testmode |
 
 Schematic figures at the typical corner (tt, 1.2 V, 27 C), each from `signoff sim signoff/hasp-lna.toml BENCH --corner typ --samples 0`, written by `make results`.
 
 | bench | CPU time at typ (s) | time points of one run |
 |---|---|---|
-| sp | 2.1 | no transient |
-| noise | 1.7 | no transient |
-| startup | 2.3, three transients in one deck | 245 |
-| power | 2.9 | 1475 |
-| function | 13.9 | 15376 |
-| testmode | 46.7, three runs at 1.08, 1.2 and 1.32 V | 16944 |
+| sp | 1.9 | no transient |
+| noise | 1.8 | no transient |
+| startup | 2.4, three transients in one deck | 245 |
+| power | 2.7 | 1525 |
+| function | 10.9 | 9173 |
+| testmode | 52.9, three runs at 1.08, 1.2 and 1.32 V | 15509 |
 
 CPU time is that of the signoff sim process and its ngspice and readout children, one mismatch-free run.
 
@@ -83,7 +84,6 @@ Further targets:
 |---|---|
 | `make frsnim` | the FRSNIM sweep of M1, kept in `results/frsnim.csv` and `results/frsnim.md` |
 | `make curve` | the detector's conversion curve at the typical corner, kept in `results/curve.csv`; retake it after any change to a cell or to `spice/`, because the testmode bench refuses a curve whose netlist digest differs |
-| `make tone` | types out the PWL tone of the function bench, `benches/tone_function.inc` |
 | `make results` | the typical results table alone |
 | `make crossings` | the shortest benches at crossings of the supply, temperature, process and passive ranges outside the sign-off corners, kept in `doc/crossings.md` |
 
