@@ -5,7 +5,7 @@ hasp-lna test mode, gain read through the detector
 * Tone at rf_in as available power into 50 ohm, so an EMF of 20 mV at -30 dBm
 .param tone_dbm=-30
 .param tone={2*sqrt(2*50*1e-3*pow(10,tone_dbm/10))}
-.param period={1/2.4g} start=3u
+.param start=3u
 
 * Supply and controls. In the transient the controls are strapped high with the supply,
 * so they have no edges of their own, and in .sp they hold normal mode

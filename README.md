@@ -9,10 +9,10 @@ detector, so a tester can read the gain of each part with a CW tone and a DC vol
 The input device is sized by finger-regulated simultaneous noise and input matching (FRSNIM): the
 finger count, the width per finger and the added capacitor are swept together, and the source
 impedance is placed between the noise optimum and the conjugate input impedance. `make frsnim` runs the
-sweep, and `results/frsnim.md` keeps its result. The sweep chose 32 fingers of 5 um and an added 0.5 pF,
-with an Lg of 5.9 nH into a resistive 50 ohm load. With the drain tank and the whole package in place
-(the sp bench), Lg was trimmed to 4.75 nH, which gives the best worst-corner S11 across the band
-and lowers the coil's loss.
+sweep, and `results/frsnim.md` keeps its result. The sweep (schematic) chose 32 fingers of 5 um and an
+added 0.5 pF, with an Lg of 5.9 nH into a resistive 50 ohm load. With the drain tank and the whole
+package in place, Lg was trimmed to 4.75 nH, which gave the best worst-corner S11 of the values tried
+from 4.5 to 5.5 nH in the sp bench at the four corners, and lowers the coil's loss.
 
 ## Block diagram
 
