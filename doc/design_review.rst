@@ -77,6 +77,6 @@ a later part of the work names that part, and its items stand in ``signoff/pendi
        core, startup for the bias, testmode for the test path, function for the whole circuit) was run
        once at ff, 1.08 V, 125 C with bcs and with wcs passives, and at ss, 1.08 V, -40 C with bcs
        passives. Every row held there was met, so no block needed mending.
-     - ``make crossings`` (``benches/crossings/crossings.toml``), whose figures are kept in
+     - ``make crossings`` (``tools/crossings.py``, which derives its configuration from the sign-off one), whose figures are kept in
        ``doc/crossings.md``. The detector row is held at 27 C alone, so its error at 125 C and -40 C
        is printed there and judges nothing.

@@ -34,6 +34,19 @@ BEGIN = "<!-- results: written by tools/results.py -->"
 END = "<!-- end of results -->"
 
 
+def read_figures(folder):
+    """Figures that a run's deck and readout printed as 'name = number'"""
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    figures[match.group(1)] = match.group(2)
+    return figures
+
+
 def run_bench(bench):
     """Run one bench at typ and return the figures it printed"""
     print(f"results: signoff sim {CONFIG} {bench} --corner typ --samples 0", flush=True)
@@ -45,14 +58,7 @@ def run_bench(bench):
     folder = spec / "typ"
     if not folder.is_dir():
         folder = next(iter(sorted(spec.glob("typ_*vdd_1.2"))), folder)
-    figures = {}
-    for log in ("run.log", "post.log"):
-        path = folder / log
-        if path.exists():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    figures[match.group(1)] = match.group(2)
+    figures = read_figures(folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode != 0 or not figures:
         sys.stdout.write(result.stdout + result.stderr)

@@ -54,11 +54,11 @@ Schematic figures at the typical corner (tt, 1.2 V, 27 C), each from `signoff si
 | bench | CPU time at typ (s) | time points of one run |
 |---|---|---|
 | sp | 1.9 | no transient |
-| noise | 1.8 | no transient |
-| startup | 2.4, three transients in one deck | 245 |
-| power | 2.7 | 1525 |
-| function | 10.9 | 9173 |
-| testmode | 52.9, three runs at 1.08, 1.2 and 1.32 V | 15509 |
+| noise | 1.7 | no transient |
+| startup | 2.3, three transients in one deck | 245 |
+| power | 3.0 | 1525 |
+| function | 11.0 | 9173 |
+| testmode | 53.7, three runs at 1.08, 1.2 and 1.32 V | 15509 |
 
 CPU time is that of the signoff sim process and its ngspice and readout children, one mismatch-free run.
 
