@@ -1,11 +1,14 @@
 # hasp-lna build
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN := lna_core rf_detector
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CONFIG := signoff/hasp-lna.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists results check test frsnim curve crossings clean
+.PHONY: all netlists layout results check test frsnim curve crossings clean
 
 all: netlists results
 
@@ -15,6 +18,13 @@ results: netlists
 
 # Netlist the leaf cells
 netlists: $(NETLISTS)
+
+# Draw the core cells with the kit's PCells
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
 
 build/xschem/%.spice: xschem/%.sch tools/netlist.sh
 	tools/netlist.sh $< build/xschem

@@ -12,10 +12,13 @@ C {iopin.sym} -160 -140 0 0 {name=p4 lab=out}
 C {iopin.sym} -160 -120 0 0 {name=p5 lab=ibias}
 C {iopin.sym} -160 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -160 -80 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cin model=cap_cmim w=81u l=81u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cin1 model=cap_cmim w=57.28u l=57.28u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=g}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate}
-T {DC block, 9.8 pF, -6.8j ohm at 2.4 GHz taken up by Lg} -20 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=Cin2 model=cap_cmim w=57.28u l=57.28u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -180 0 0 {name=l43 lab=g}
+C {lab_pin.sym} 0 -120 0 0 {name=l44 lab=gate}
+T {DC block, 2 x 4.9 pF, -6.8j ohm at 2.4 GHz taken up by Lg. Two units, because one MIM may not pass 5625 um2. Top plate on g, so the bottom plate's substrate capacitance adds to the gate like Cext} -20 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cext model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=s}
@@ -70,10 +73,19 @@ C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=Rout w=0.5u l=4u model=rppd body=vss sp
 C {lab_pin.sym} 400 270 0 0 {name=l29 lab=out}
 C {lab_pin.sym} 400 330 0 0 {name=l30 lab=vss}
 T {2 kohm, holds out at 0 V DC, 40 times the load} 380 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=Cdec model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 600 330 0 0 {name=l32 lab=dec}
-T {20 pF, closes the drain tank on chip} 580 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=Cdec1 model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 270 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 600 330 0 0 {name=l46 lab=dec}
+C {sg13g2_pr/cap_cmim.sym} 600 450 0 0 {name=Cdec2 model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 420 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 600 480 0 0 {name=l48 lab=dec}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=Cdec3 model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 570 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 600 630 0 0 {name=l50 lab=dec}
+C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=Cdec4 model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 720 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 600 780 0 0 {name=l52 lab=dec}
+T {20 pF as 4 x 5 pF, closes the drain tank on chip. Bottom plates on dec, next to ground through Rdec} 580 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=Rdec w=20u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 0 {name=l33 lab=dec}
 C {lab_pin.sym} 800 330 0 0 {name=l34 lab=vss}
