@@ -8,7 +8,7 @@ CONFIG := signoff/hasp-lna.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout results check test frsnim curve crossings clean
+.PHONY: all netlists layout layout-png results check test frsnim curve crossings clean
 
 all: netlists results
 
@@ -25,6 +25,11 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
+
+# Draw the layouts again and write their committed pictures
+layout-png:
+	@mkdir -p build/gds
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds --png doc/layout_$$cell.png || exit 1; done
 
 build/xschem/%.spice: xschem/%.sch tools/netlist.sh
 	tools/netlist.sh $< build/xschem
