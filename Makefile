@@ -8,7 +8,7 @@ CONFIG := signoff/hasp-lna.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png results check test frsnim curve crossings clean
+.PHONY: all netlists layout layout-png results check test frsnim curve crossings mismatch clean
 
 all: netlists results
 
@@ -64,3 +64,7 @@ crossings: netlists
 # Take the detector's conversion curve at the typical corner
 curve: netlists
 	$(PYTHON) -m hasp_lna.curve
+
+# Run 100 mismatch samples of the core, bias and test-path benches at typ
+mismatch: netlists
+	$(PYTHON) -m hasp_lna.mismatch
