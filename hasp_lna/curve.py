@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from hasp_lna import ReadoutError
+from hasp_lna.digest import run_digest
 from hasp_lna.detector import CONFIG, CURVE, READINGS, project_kit, read_readings, write_curve
 
 BENCH = "testmode"
@@ -52,6 +53,17 @@ def toml_table(name, table, array=False):
     return lines
 
 
+def cell_lines(config):
+    """The cells, their layout keys and the spice options of a configuration, as TOML lines."""
+    lines = []
+    for name in ("library", "spice"):
+        if name in config:
+            lines += toml_table(name, config[name]) + [""]
+    for cell in config.get("cell", []):
+        lines += toml_table("cell", cell, array=True) + [""]
+    return lines
+
+
 def curve_config(config):
     """A configuration that runs the test-mode deck alone, at the typical corner, without its readout."""
     corner = next((entry for entry in config.get("corner", []) if entry["name"] == CORNER), None)
@@ -62,9 +74,7 @@ def curve_config(config):
     lines += toml_table("models", {"no_liberty": "the detector's conversion curve, from the project's "
                                                  "own cells and test-mode deck"}) + [""]
     lines += toml_table("corner", corner, array=True) + [""]
-    for name in ("library", "spice"):
-        if name in config:
-            lines += toml_table(name, config[name]) + [""]
+    lines += cell_lines(config)
     deck = {key: bench[key] for key in ("name", "deck", "minutes", "may_fail") if key in bench}
     lines += toml_table("bench", deck, array=True) + [""]
     lines += toml_table("spec", {"name": "curve_difference", "figure": f"{BENCH}.det_diff_mv", "min": 0,
@@ -93,10 +103,12 @@ def run_tones(root, config_path, out, tones, cores, log):
         raise ReadoutError(f"signoff sim exited with {process.returncode}")
 
 
-def collect(out, tones):
-    """Readings of every run, one for each requested tone."""
+def collect(out, tones, root):
+    """Readings of every run, one for each requested tone, and the digest of the cells they simulated."""
     found = {}
+    digests = set()
     for path in sorted((out / "spec" / BENCH).glob(f"*/{READINGS}")):
+        digests.add(run_digest(path.parent, root))
         readings = read_readings(path)
         if "pout_dbm" not in readings:
             raise ReadoutError(f"{path}: readings lack pout_dbm")
@@ -109,7 +121,11 @@ def collect(out, tones):
     missing = [f"{tone:g}" for tone in tones if tone not in found]
     if missing:
         raise ReadoutError(f"no readings for the tones {', '.join(missing)} dBm in {out}")
-    return [found[tone] for tone in tones]
+
+    # Refuse a sweep whose runs simulated different cells
+    if len(digests) != 1:
+        raise ReadoutError(f"the runs in {out} simulated {len(digests)} different sets of cells")
+    return [found[tone] for tone in tones], digests.pop()
 
 
 def main(argv=None):
@@ -120,12 +136,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     root = Path(args.root).resolve()
 
-    from hasp_lna.digest import project_digest
     try:
-        # Note the netlists the curve is taken from
-        digest = project_digest(root)
-        print(f"curve: netlist digest {digest}", flush=True)
-
         # Write the configuration for the sweep
         config = load_config(root)
         text, corner = curve_config(config)
@@ -138,19 +149,17 @@ def main(argv=None):
         # Run the tones and read them back
         log = []
         run_tones(root, config_path.relative_to(root), WORK / "signoff", TONES_DBM, args.cores, log)
-        runs = collect(work / "signoff", TONES_DBM)
+        runs, digest = collect(work / "signoff", TONES_DBM, root)
+        print(f"curve: netlist digest {digest}", flush=True)
         for readings in runs:
             diff = readings["det_on_mv"] - readings["det_off_mv"]
             print(f"curve: tone {readings['tone_dbm']:7.2f} dBm  difference {diff:9.4f} mV  "
                   f"output {readings['pout_dbm']:7.2f} dBm", flush=True)
 
-        # Refuse a sweep during which the netlists changed
-        if project_digest(root) != digest:
-            raise ReadoutError("the netlists changed while the curve was taken")
-
         # Write the curve and the sweep's report beside it
         header = {
-            "generator": "hasp_lna.curve (make curve), benches/testmode.sp through signoff sim, "
+            "generator": "hasp_lna.curve (make curve), benches/testmode.sp through signoff sim on the cells "
+                         "that signoff/hasp-lna.toml simulates, "
                          f"tones {TONES_DBM[0]:g} to {TONES_DBM[-1]:g} dBm",
             "kit": project_kit(root),
             "corner": corner_words(corner),

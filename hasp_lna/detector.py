@@ -184,12 +184,12 @@ def main(argv=None, digest_function=None):
         else:
             raise ReadoutError("no readings given and SIGNOFF_DIR is not set")
 
-        # Load and check the curve
+        # Load the curve and check it against the cells that this run simulated
         if digest_function is None:
-            from hasp_lna.digest import project_digest as digest_function
+            from hasp_lna.digest import run_digest as digest_function
         curve_path = Path(args.curve) if args.curve else root / CURVE
         curve = read_curve(curve_path)
-        digest = digest_function(root)
+        digest = digest_function(readings_path.parent, root)
         check_curve(curve, digest, project_kit(root))
         print(f"detector: curve {curve_path}, {len(curve.diff_mv)} points, digest {digest[:12]} matches")
 

@@ -8,11 +8,11 @@ from pathlib import Path
 
 from hasp_lna import ReadoutError
 
-PROJECT_NETLISTS = (
-    "build/xschem/lna_core.spice",
-    "build/xschem/bias_cgm.spice",
-    "build/xschem/test_switch.spice",
-    "build/xschem/rf_detector.spice",
+# The cells as a run simulates them (schematic or extracted), written by signoff into each run folder
+CELLS = "cells.spice"
+
+# The hand-written levels above the cells, which signoff copies into the deck itself
+LEVELS = (
     "spice/coil.spice",
     "spice/hasp_lna.spice",
     "spice/package.spice",
@@ -63,10 +63,9 @@ def netlist_digest(paths, root):
     return digest.hexdigest()
 
 
-def project_digest(root):
-    """Digest of the cell netlists and the SPICE levels above them under root."""
-    root = Path(root)
-    paths = [root / name for name in PROJECT_NETLISTS]
+def run_digest(folder, root):
+    """Digest of the cells that a run folder simulated and the SPICE levels above them under root."""
+    paths = [Path(folder) / CELLS] + [Path(root) / name for name in LEVELS]
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
         raise ReadoutError(f"netlists missing: {', '.join(missing)}")
@@ -74,9 +73,13 @@ def project_digest(root):
 
 
 def main(arguments):
-    root = Path(arguments[0]) if arguments else Path.cwd()
+    if len(arguments) not in (1, 2):
+        print("usage: python3 -m hasp_lna.digest RUN_FOLDER [ROOT]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[0])
+    root = Path(arguments[1]) if len(arguments) == 2 else Path.cwd()
     try:
-        print(project_digest(root))
+        print(run_digest(folder, root))
     except ReadoutError as error:
         print(f"digest: error: {error}", file=sys.stderr)
         return 1

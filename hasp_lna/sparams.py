@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from hasp_lna import ReadoutError
-from hasp_lna.stability import mu_min
+from hasp_lna.stability import RF_LOW, WIDE_HIGH, least_mu
 from hasp_lna.touchstone import points_between, point_at, read_s2p, require_linear_grid
 
 GAIN_FREQUENCY = 2.4e9
@@ -37,10 +37,15 @@ def readouts(band_path, wide_path):
     band = read_s2p(band_path)
     wide = read_s2p(wide_path)
     require_linear_grid(band, BAND_LOW, BAND_HIGH, BAND_STEP)
+    mu_whole, mu_whole_hz = least_mu(wide)
+    mu_rf, mu_rf_hz = least_mu(wide, RF_LOW, WIDE_HIGH)
     return {
         "s21_db": s21_db(band, GAIN_FREQUENCY),
         "s11_db": worst_s11_db(band, BAND_LOW, BAND_HIGH),
-        "mu_min": mu_min(wide),
+        "mu_min": mu_whole,
+        "mu_min_ghz": mu_whole_hz / 1e9,
+        "mu_rf_min": mu_rf,
+        "mu_rf_ghz": mu_rf_hz / 1e9,
     }
 
 

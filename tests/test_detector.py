@@ -118,7 +118,7 @@ def test_bad_deck_output_fails(name, message):
 
 def run_main(capsys, *arguments, digest=SQUARE_LAW_DIGEST):
     status = detector.main(["--root", str(ROOT), "--curve", str(SQUARE_LAW), *arguments],
-                           digest_function=lambda root: digest)
+                           digest_function=lambda folder, root: digest)
     return status, capsys.readouterr()
 
 

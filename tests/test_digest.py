@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from hasp_lna import ReadoutError
-from hasp_lna.digest import PROJECT_NETLISTS, netlist_digest, project_digest
+from hasp_lna.digest import CELLS, LEVELS, netlist_digest, run_digest
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
@@ -129,22 +129,30 @@ def test_file_order_and_boundaries_count(tmp_path):
     assert forward != netlist_digest([joined], tmp_path)
 
 
-def test_project_digest_takes_the_cell_netlists_in_order(tmp_path):
-    """project_digest covers the four cell netlists and the three SPICE levels in their order."""
-    for index, name in enumerate(PROJECT_NETLISTS):
-        path = tmp_path / name
+def test_run_digest_takes_the_run_cells_and_the_levels_in_order(tmp_path):
+    """run_digest covers the run folder's cells and the three SPICE levels of the root in their order."""
+    root = tmp_path / "root"
+    run = tmp_path / "runs" / "typ"
+    run.mkdir(parents=True)
+    (run / CELLS).write_text("* The cells of bench sp\nr0 a b 1k\n")
+    for index, name in enumerate(LEVELS, 1):
+        path = root / name
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(f"* {name}\nr{index} a b {index + 1}k\n")
-    assert [Path(name).name for name in PROJECT_NETLISTS] == [
-        "lna_core.spice", "bias_cgm.spice", "test_switch.spice", "rf_detector.spice",
-        "coil.spice", "hasp_lna.spice", "package.spice"]
-    expected = netlist_digest([tmp_path / name for name in PROJECT_NETLISTS], tmp_path)
-    assert project_digest(tmp_path) == expected
+    assert [Path(name).name for name in LEVELS] == ["coil.spice", "hasp_lna.spice", "package.spice"]
+    expected = netlist_digest([run / CELLS] + [root / name for name in LEVELS], root)
+    assert run_digest(run, root) == expected
+
+    # Check that an extracted capacitor changed in the run's cells changes the digest
+    (run / CELLS).write_text("* The cells of bench sp\nr0 a b 1k\nc0 a 0 1.2f\n")
+    assert run_digest(run, root) != expected
 
     # Check that a missing netlist is an error that names it
-    (tmp_path / "build" / "xschem" / "bias_cgm.spice").unlink()
-    with pytest.raises(ReadoutError, match="bias_cgm.spice"):
-        project_digest(tmp_path)
+    (root / "spice" / "hasp_lna.spice").unlink()
+    with pytest.raises(ReadoutError, match="hasp_lna.spice"):
+        run_digest(run, root)
+    with pytest.raises(ReadoutError, match=CELLS):
+        run_digest(tmp_path / "empty", root)
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -18,7 +18,7 @@ def test_attenuator_from_ngspice(ngspice, cases, run_module, figures):
     result = run_module("hasp_lna.sparams", signoff_dir=folder)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert set(printed) == {"s21_db", "s11_db", "mu_min"}
+    assert set(printed) == {"s21_db", "s11_db", "mu_min", "mu_min_ghz", "mu_rf_min", "mu_rf_ghz"}
     assert printed["s21_db"] == pytest.approx(ATTENUATOR_S21_DB, abs=2e-4)
     assert printed["s11_db"] < -80
 

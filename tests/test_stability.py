@@ -5,7 +5,7 @@ import pytest
 import skrf
 
 from hasp_lna import ReadoutError
-from hasp_lna.stability import mu, mu_min
+from hasp_lna.stability import RF_LOW, WIDE_HIGH, least_mu, mu, mu_min
 from hasp_lna.touchstone import read_s2p
 
 
@@ -86,3 +86,37 @@ def test_wide_grid_that_does_not_cover_fails(tmp_path, write_s2p, two_port, grid
     network = read_s2p(write_s2p(tmp_path / "wide.s2p", grid, two_port(grid, s21=3, s22=0.5)))
     with pytest.raises(ReadoutError, match=message):
         mu_min(network)
+
+
+@pytest.mark.parametrize("order", ["deeper first", "deeper last"])
+def test_rf_margin_apart_from_the_low_frequency_floor(tmp_path, write_s2p, wide_grid, two_port, order):
+    """A unilateral two-port with |S22| 0.95 at 10 MHz and dips of 0.9 and 0.8 above 1 GHz.
+
+    mu = 1/|S22|, so the whole range reads 1/0.95 at 10 MHz and the range above 1 GHz reads
+    1/0.9 at the deeper dip, wherever it lies of the two.
+    """
+    s = two_port(wide_grid, s21=3, s22=0.5)
+    s[0, 1, 1] = 0.95
+    first, second = int(np.argmin(np.abs(wide_grid - 3e9))), int(np.argmin(np.abs(wide_grid - 13e9)))
+    deeper, shallower = (first, second) if order == "deeper first" else (second, first)
+    s[deeper, 1, 1] = 0.9j
+    s[shallower, 1, 1] = -0.8
+    network = read_s2p(write_s2p(tmp_path / "wide.s2p", wide_grid, s))
+
+    whole, whole_hz = least_mu(network)
+    assert whole == pytest.approx(1 / 0.95, rel=1e-6) and whole_hz == pytest.approx(10e6, rel=1e-6)
+    rf, rf_hz = least_mu(network, RF_LOW, WIDE_HIGH)
+    print(f"least mu {whole:.4f} at {whole_hz / 1e9:.3f} GHz, above 1 GHz {rf:.4f} at {rf_hz / 1e9:.3f} GHz")
+    assert rf == pytest.approx(1 / 0.9, rel=1e-6)
+    assert rf_hz == pytest.approx(wide_grid[deeper], rel=1e-6)
+
+
+def test_sp_readout_prints_the_rf_margin(ngspice, cases, run_module, figures):
+    """The unilateral deck has mu = 3 everywhere, so both least values read 3."""
+    folder = ngspice(cases / "sparams_unilateral.sp")
+    result = run_module("hasp_lna.sparams", signoff_dir=folder)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["mu_min"] == pytest.approx(3, abs=1e-4)
+    assert printed["mu_rf_min"] == pytest.approx(3, abs=1e-4)
+    assert 1 <= printed["mu_rf_ghz"] <= 20

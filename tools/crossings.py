@@ -9,7 +9,7 @@ from results import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from hasp_lna.curve import load_config, toml_table, toml_value  # noqa: E402
+from hasp_lna.curve import cell_lines, load_config, toml_table, toml_value  # noqa: E402
 
 CONFIG = Path("build/crossings/crossings.toml")
 
@@ -42,9 +42,7 @@ def crossing_config():
     lines += toml_table("models", {"no_liberty": "crossing runs outside CI"}) + [""]
     for corner in CORNERS:
         lines += toml_table("corner", corner, array=True) + [""]
-    for name in ("library", "spice"):
-        if name in config:
-            lines += toml_table(name, config[name]) + [""]
+    lines += cell_lines(config)
     for bench in config["bench"]:
         if bench["name"] in BENCHES:
             lines += toml_table("bench", bench, array=True) + [""]
