@@ -80,3 +80,60 @@ a later part of the work names that part, and its items stand in ``signoff/pendi
      - ``make crossings`` (``tools/crossings.py``, which derives its configuration from the sign-off one), whose figures are kept in
        ``doc/crossings.md``. The detector row is held at 27 C alone, so its error at 125 C and -40 C
        is printed there and judges nothing.
+   * - F1. bias_ok rises about 0.6 us before the core draws its current, because the M1 gate
+       charges through Rb and Cin after the reference is up (typ: bias_ok at 1.19 us with the
+       core at 0.25 mA, 5.6 mA near 1.8 us).
+     - serious
+     - ready counts 64 cycles (2 us) from the synchronised bias_ok, which must cover the gate's
+       charge at every corner. The count comes with the control logic.
+     - The function bench with the control logic in front, which prints the core current at ready
+       against its settled value at every corner. Pending with the control logic.
+   * - F2. The least mu over 10 MHz to 20 GHz (1.04) sits at 10 MHz, where mu is 1/abs(S22) set
+       by the 2 kohm rppd at out, so it hides the RF margin.
+     - moderate
+     - The row stays on the whole range. The sp readout also prints the least mu above 1 GHz and
+       its frequency (``mu_rf_min``, ``mu_rf_ghz``), and the README shows both.
+     - ``tests/test_stability.py``, a unilateral two-port whose least mu at 10 MHz and whose
+       deeper RF dip are found apart, with the dips in both orders, and the sp bench at every
+       corner.
+   * - F3. The drain's swing limits large signals: the drain sits near 1.12 V at typ, M2 leaves
+       saturation below about 0.65 V and the tap divides by about 2.5, so the output tops out
+       near -5 dBm. A model of M1's gm3 alone reads IIP3 too high.
+     - serious
+     - The model includes the output stage's limit, and a two-tone and a one-tone transient of
+       the transistors check it. Both come with the model.
+     - ``make iip3`` and the model bench. Pending with the model.
+   * - F4. The detector's error reaches -1.74 dB at ff, 1.08 V and 125 C (crossing run,
+       schematic). The row holds at 27 C alone.
+     - moderate
+     - The datasheet states the test mode at 27 C and gives the error against temperature.
+     - The datasheet with the model's detector error against temperature. Pending with the
+       datasheet. ``doc/crossings.md`` prints the error at the crossings.
+   * - F5. Extraction moves the input match and the RF devices' gate network (about 80 fF more
+       at the M1 gate).
+     - serious
+     - The input match is re-centred on the extracted core, and NF and S11 of the schematic and
+       of the extracted core stand side by side in the README.
+     - The sp and noise benches on the extracted netlists at the four corners (``signoff run``),
+       and the README's results table.
+   * - F6. Cin (81 x 81 um) and Cdec (115 x 115 um) exceed the kit's largest MIM device
+       (5625 um2, MIM.g).
+     - serious
+     - Cin is two units of 57.28 um square and Cdec four units of 57.5 um square, as repeated
+       instances. The FRSNIM point (``make frsnim``) and S11 and NF at the four corners were
+       run again and did not move by more than 0.01 dB.
+     - DRC of lna_core in ``signoff run signoff/lna_core.toml``.
+   * - F7. On the extracted netlist no device probe reaches M1.
+     - serious
+     - Every inner net that a bench or the model probes (gate, mid, casc, tap, dec) is labelled on
+       metal in the top cell of lna_core, so it keeps its name in the extracted netlist. The model
+       takes terminal quantities of the cells.
+     - The sp bench, which reads ``v(xdut.xdie.xcore.gate)`` and ``v(xdut.xdie.xcore.mid)`` on the
+       extracted netlist. The model comes with the next step.
+   * - F8. The conversion curve goes stale when the netlists change under it.
+     - serious
+     - The curve is taken through ``signoff sim`` on the cells that the rows simulate, and its
+       digest is taken over the ``cells.spice`` that signoff writes into each run folder, with the
+       SPICE levels above. The testmode readout compares that digest in its own run folder.
+     - ``tests/test_digest.py``, in which an extracted capacitor changed in a run's cells changes
+       the digest, and the testmode bench at every corner and sample.
