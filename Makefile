@@ -8,12 +8,12 @@ CONFIG := signoff/hasp-lna.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png results check test frsnim curve crossings mismatch clean
+.PHONY: all netlists layout extracted layout-png results check test frsnim curve crossings mismatch clean
 
 all: netlists results
 
 # Run every bench at typ and write the results table
-results: netlists
+results: netlists layout extracted
 	$(PYTHON) tools/results.py
 
 # Netlist the leaf cells
@@ -25,6 +25,17 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
+
+# Extract lna_core and merge each RF device's fingers into one multi-finger device
+EXTRACTED := build/extracted_rf/lna_core.spice
+
+extracted: $(EXTRACTED)
+
+build/magic/lna_core.spice: build/gds/lna_core.gds build/xschem/lna_core.spice signoff/lna_core.toml
+	signoff extract signoff/lna_core.toml lna_core -D merged= --to build/magic --out build/magic/signoff
+
+build/extracted_rf/lna_core.spice: build/magic/lna_core.spice hasp_lna/fingers.py
+	$(PYTHON) -m hasp_lna.fingers $< $@
 
 # Draw the layouts again and write their committed pictures
 layout-png:
@@ -44,7 +55,7 @@ clean:
 # Run the tests and every sign-off configuration
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlists
+check: netlists layout extracted
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
@@ -58,13 +69,13 @@ frsnim:
 	$(PYTHON) -m hasp_lna.frsnim --jobs 2
 
 # Run the shortest benches at the crossings of the specification's ranges
-crossings: netlists
+crossings: netlists layout extracted
 	$(PYTHON) tools/crossings.py
 
 # Take the detector's conversion curve at the typical corner
-curve: netlists
+curve: netlists layout extracted
 	$(PYTHON) -m hasp_lna.curve
 
 # Run 100 mismatch samples of the core, bias and test-path benches at typ
-mismatch: netlists
+mismatch: netlists layout extracted
 	$(PYTHON) -m hasp_lna.mismatch

@@ -3,7 +3,7 @@
 .subckt hasp_lna rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd vss
 
 * Coils, trimmed from the FRSNIM pick with the whole package in place
-xlg rf_in g coil l=4.75n q=8
+xlg rf_in g coil l=5.25n q=8
 xls s vss coil l=0.5n q=5
 xld vdd d coil l=6n q=6
 xcore g s d rf_out ibias vdd vss lna_core

@@ -18,11 +18,11 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate}
 C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=Cin2 model=cap_cmim w=57.28u l=57.28u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -180 0 0 {name=l43 lab=g}
 C {lab_pin.sym} 0 -120 0 0 {name=l44 lab=gate}
-T {DC block, 2 x 4.9 pF, -6.8j ohm at 2.4 GHz taken up by Lg. Two units, because one MIM may not pass 5625 um2. Top plate on g, so the bottom plate's substrate capacitance adds to the gate like Cext} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cext model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+T {DC block, 2 x 4.9 pF, -6.8j ohm at 2.4 GHz taken up by Lg. Two units, because one MIM may not pass 5625 um2. Top plate on g, so the bottom plates' substrate capacitance, about 80 fF, loads the gate, where Cext and Lg take it into the match} -20 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cext model=cap_cmim w=16.33u l=16.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=s}
-T {0.5 pF, the FRSNIM pick, Re(Zin) near 50 ohm with Ls} 180 50 0 0 0.2 0.2 {}
+T {0.4 pF, down from the FRSNIM pick of 0.5 pF because the extracted gate carries about 0.1 pF more, Re(Zin) near 50 ohm with Ls. Top plate on gate, so the bottom plate's substrate capacitance lands on s, across Ls, and not on the gate} 180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M1 l=0.13u w=160u ng=32 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=mid}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=gate}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=d}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=casc}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=mid}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {Same as M1, so the shared diffusion can be drawn} 580 50 0 0 0.2 0.2 {}
+T {Same as M1, so one finger pitch serves both; drawn as its own RF device beside M1} 580 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rcasc w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=casc}
@@ -42,7 +42,7 @@ T {5 kohm, isolates the cascode gate from supply noise} 780 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=Ccasc model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=casc}
 C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=vss}
-T {2 pF, holds the cascode gate at RF} 980 50 0 0 0.2 0.2 {}
+T {2 pF, holds the cascode gate at RF. Bottom plate on vss, where its substrate capacitance is shorted} 980 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 0 0 0 {name=Mb l=0.13u w=5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=ibias}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ibias}
@@ -56,15 +56,15 @@ T {10 kohm gate feed, its noise about 0.1 dB} 1380 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=Cb model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l23 lab=ibias}
 C {lab_pin.sym} 1600 30 0 0 {name=l24 lab=vss}
-T {2 pF, grounds the mirror's noise ahead of Rb} 1580 50 0 0 0.2 0.2 {}
+T {2 pF, grounds the mirror's noise ahead of Rb. Bottom plate on vss, where its substrate capacitance is shorted} 1580 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=Ctap1 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l25 lab=d}
 C {lab_pin.sym} 0 330 0 0 {name=l26 lab=out}
-T {Tap top, 0.73 pF, with Ld of 6 nH sets the drain load} -20 350 0 0 0.2 0.2 {}
+T {Tap top, 0.73 pF, with Ld of 6 nH sets the drain load. Top plate on d, so the bottom plate's substrate capacitance adds to Ctap2 and not to the drain tank} -20 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=Ctap2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=l27 lab=out}
 C {lab_pin.sym} 200 330 0 0 {name=l28 lab=tap}
-T {Tap bottom, 0.94 pF with the pad, ratio near 0.44} 180 350 0 0 0.2 0.2 {}
+T {Tap bottom, 0.94 pF with the pad, ratio near 0.44. Bottom plate on tap, which Rtap holds 10 ohm from vss, so its substrate capacitance is nearly shorted} 180 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=Rtap w=20u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 470 0 0 {name=l41 lab=tap}
 C {lab_pin.sym} 200 530 0 0 {name=l42 lab=vss}
@@ -85,20 +85,8 @@ C {lab_pin.sym} 600 630 0 0 {name=l50 lab=dec}
 C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=Cdec4 model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 720 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 600 780 0 0 {name=l52 lab=dec}
-T {20 pF as 4 x 5 pF, closes the drain tank on chip. Bottom plates on dec, next to ground through Rdec} 580 800 0 0 0.2 0.2 {}
+T {20 pF as 4 x 5 pF, closes the drain tank on chip. Bottom plates on dec, which Rdec holds 10 ohm from vss, so their substrate capacitance is nearly shorted and vdd carries none of it} 580 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=Rdec w=20u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 0 {name=l33 lab=dec}
 C {lab_pin.sym} 800 330 0 0 {name=l34 lab=vss}
 T {10 ohm, damps Cdec against the 1 nH supply bond} 780 350 0 0 0.2 0.2 {}
-C {capa.sym} 1000 300 0 0 {name=Cw1 value=20f m=1}
-C {lab_pin.sym} 1000 270 0 0 {name=l35 lab=gate}
-C {lab_pin.sym} 1000 330 0 0 {name=l36 lab=vss}
-T {Wire load estimate, gate net} 980 350 0 0 0.2 0.2 {}
-C {capa.sym} 1200 300 0 0 {name=Cw2 value=20f m=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l37 lab=d}
-C {lab_pin.sym} 1200 330 0 0 {name=l38 lab=vss}
-T {Wire load estimate, drain net} 1180 350 0 0 0.2 0.2 {}
-C {capa.sym} 1400 300 0 0 {name=Cw3 value=10f m=1}
-C {lab_pin.sym} 1400 270 0 0 {name=l39 lab=out}
-C {lab_pin.sym} 1400 330 0 0 {name=l40 lab=vss}
-T {Wire load estimate, output net} 1380 350 0 0 0.2 0.2 {}

@@ -90,10 +90,12 @@ C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e
 C {lab_pin.sym} 900 870 0 0 {name=l55 lab=gate}
 C {lab_pin.sym} 900 930 0 0 {name=l56 lab=rf}
 T {DC block of 2 pF, 20 times the gate, so a 10% cap corner moves the tone at the gate by 0.5%} 860 1020 0 0 0.2 0.2 {}
+T {Top plate on gate, so the bottom plate's substrate capacitance loads the driven rf side and not the gate} 860 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 0 {name=l57 lab=vb}
 C {lab_pin.sym} 1200 930 0 0 {name=l58 lab=vss}
 T {vb decoupler of 2 pF: 33 ohm at 2.4 GHz against the pair} 1160 960 0 0 0.2 0.2 {}
+T {Top plate on vb, so the bottom plate's substrate capacitance lies across vss and loads nothing} 1160 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 900 0 0 {name=C3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 870 0 0 {name=l59 lab=det_p}
 C {lab_pin.sym} 1500 930 0 0 {name=l60 lab=vss}
@@ -101,11 +103,4 @@ C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=C4 model=cap_cmim w=25.8e-6 l=25.8
 C {lab_pin.sym} 1800 870 0 0 {name=l61 lab=det_n}
 C {lab_pin.sym} 1800 930 0 0 {name=l62 lab=vss}
 T {Source and output filters of 1 pF each: 66 ohm at 2.4 GHz holds the sources, and the 1.4 kohm the sources present settles them with the pin and probe in about 6 ns} 1460 1020 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 900 0 0 {name=C5 value=10f m=1}
-C {lab_pin.sym} 2100 870 0 0 {name=l63 lab=rf}
-C {lab_pin.sym} 2100 930 0 0 {name=l64 lab=vss}
-T {Estimated wire load on rf} 2120 890 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 900 0 0 {name=C6 value=5f m=1}
-C {lab_pin.sym} 2400 870 0 0 {name=l65 lab=gate}
-C {lab_pin.sym} 2400 930 0 0 {name=l66 lab=vss}
-T {Estimated wire load on the RF gate} 2420 890 0 0 0.2 0.2 {}
+T {Top plates on det_p and det_n, so the bottom plates' substrate capacitance lies across vss and loads nothing} 1460 1080 0 0 0.2 0.2 {}

@@ -1,0 +1,507 @@
+# lna_core layout
+
+import argparse
+import math
+import os
+import struct
+import sys
+import zlib
+
+# Load the kit's PCells
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "MIM": (36, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# Via between METALS[i] and METALS[i + 1]: name, size, space, enclosure kept inside the shared box
+VIAS = [("Via1", 0.19, 0.29, 0.05), ("Via2", 0.19, 0.29, 0.05), ("Via3", 0.19, 0.29, 0.05),
+        ("Via4", 0.19, 0.29, 0.05), ("TopVia1", 0.42, 0.42, 0.42), ("TopVia2", 0.9, 1.06, 0.5)]
+
+# Rules the script measures its own drawing against
+LATCHUP_UM = 20.0
+WIDE_RULES = {  # layer: [(wider than, run above, space)]
+    "Metal1": [(0.3, 1.0, 0.22), (10.0, 10.0, 0.6)],
+    "Metal2": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
+    "Metal3": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
+    "Metal4": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
+    "Metal5": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
+    "TopMetal2": [(5.0, 50.0, 5.0)],
+}
+
+# Device sizes from the schematic
+CIN_UM, CDEC_UM, CEXT_UM = 57.28, 57.5, 16.33
+CCASC_UM, CB_UM, CTAP1_UM, CTAP2_UM = 36.0, 36.0, 22.0, 25.0
+MIM_MARGIN = 0.6          # Metal5 around a MIM, as the PCell draws it
+MIM_PLATE_INSET = 0.29    # TopMetal1 plate inside a MIM, as the PCell draws it
+
+# rfnmos PCell geometry for 5 um fingers at L 0.13 um, in cell coordinates
+STRIP_Y0, STRIP_PITCH, STRIP_H = 1.3, 0.52, 0.2    # Metal2 of source/drain strip k
+STRIP_X = (1.19, 6.09)
+GATE_BAR_LEFT, GATE_BAR_RIGHT = (0.71, 1.01), (6.27, 6.57)
+GUARD_BAR_RIGHT = (6.93, 7.25)
+GUARD_ROW = (0.03, 0.35)
+CELL_H1, CELL_H32, ROW_OVERLAP = 3.32, 19.44, 0.38
+BUS_LEFT, BUS_RIGHT = (1.19, 3.44), (3.84, 6.09)   # Metal3 buses over the two halves of the fingers
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.index[layer]).insert(box)
+        return box
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(LAYERS[layer][0], 25)).insert(pya.DText(text, x, y))
+
+    def place(self, pcell, params, x, y, rotation=0):
+        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        if cell is None:
+            raise SystemExit(f"the kit has no PCell {pcell}")
+        trans = pya.DCplxTrans(1.0, rotation, False, x, y)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return cell, trans
+
+    def vias(self, name, size, space, margin, x1, y1, x2, y2):
+        pitch = size + space
+        columns = int(math.floor((x2 - x1 - 2 * margin - size) / pitch + 1e-6)) + 1
+        rows = int(math.floor((y2 - y1 - 2 * margin - size) / pitch + 1e-6)) + 1
+        if columns < 1 or rows < 1:
+            raise SystemExit(f"no room for {name} in ({x1:.3f},{y1:.3f};{x2:.3f},{y2:.3f})")
+        left = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
+        bottom = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.rect(name, x, y, x + size, y + size)
+
+    def stack(self, lower, upper, x1, y1, x2, y2):
+        first, last = METALS.index(lower), METALS.index(upper)
+        for level in range(first, last + 1):
+            self.rect(METALS[level], x1, y1, x2, y2)
+        for level in range(first, last):
+            self.vias(*VIAS[level], x1, y1, x2, y2)
+
+    def region(self, layer):
+        found = pya.Region(self.top.begin_shapes_rec(self.index[layer]))
+        found.merge()
+        return found
+
+
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
+def mim(drawing, size, x, y):
+    """A cap_cmim whose MIM starts at (x, y); returns its MIM box."""
+    drawing.place("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
+    return pya.DBox(x, y, x + size, y + size)
+
+
+def plate(box):
+    return box.enlarged(-MIM_PLATE_INSET, -MIM_PLATE_INSET)
+
+
+def bottom(box):
+    return box.enlarged(MIM_MARGIN, MIM_MARGIN)
+
+
+def strip_y(k):
+    return STRIP_Y0 + k * STRIP_PITCH
+
+
+def finger_vias(drawing, x0, y0, strips, half):
+    """Via2 from the Metal2 of each listed strip up to the Metal3 bus over one half of the fingers."""
+    left, right = half
+    for k in strips:
+        y = y0 + strip_y(k) + 0.005
+        x = x0 + left + 0.05
+        while x + 0.19 <= x0 + right - 0.05 + 1e-6:
+            drawing.rect("Via2", x, y, x + 0.19, y + 0.19)
+            x += 0.48
+
+
+def tie_to_guard(drawing, x0, y0, strips, gate_too):
+    """Tie Metal2 strips (and the gate ring) of a one-finger rfnmos to its right guard bar, which is vss."""
+    for k in strips:
+        y = y0 + strip_y(k)
+        drawing.rect("Metal2", x0 + STRIP_X[1] - 0.1, y, x0 + GUARD_BAR_RIGHT[1] - 0.015, y + STRIP_H)
+        drawing.rect("Via1", x0 + GUARD_BAR_RIGHT[0] + 0.065, y + 0.005, x0 + GUARD_BAR_RIGHT[1] - 0.065, y + 0.195)
+        if gate_too:
+            drawing.rect("Via1", x0 + GATE_BAR_RIGHT[0] + 0.06, y + 0.005, x0 + GATE_BAR_RIGHT[1] - 0.05, y + 0.195)
+            gate_too = False
+
+
+def gate_bar_vias(drawing, x0, y_low, y_high, side):
+    """A column of Via1 on a gate bar, kept to the outer edge so that the Metal2 over it clears the strips."""
+    x = x0 + (GATE_BAR_LEFT[0] + 0.01 if side == "left" else GATE_BAR_RIGHT[1] - 0.2)
+    y = y_low + 0.05
+    while y + 0.19 <= y_high - 0.05 + 1e-6:
+        drawing.rect("Via1", x, y, x + 0.19, y + 0.19)
+        y += 0.41
+
+
+def build(drawing):
+    rect, stack, label = drawing.rect, drawing.stack, drawing.label
+    edge = 1.2
+    plate_top = edge + 2 * (CDEC_UM + 2 * MIM_MARGIN)
+    height = plate_top + edge
+
+    # Place the DC block Cin1 and Cin2, their bottom plates joined into the gate plate
+    cin1 = mim(drawing, CIN_UM, edge + MIM_MARGIN, edge + MIM_MARGIN)
+    cin2 = mim(drawing, CIN_UM, cin1.left, cin1.top + 2 * MIM_MARGIN)
+    rect("TopMetal1", plate(cin1).left + 8.0, plate(cin1).top - 1.0, plate(cin1).right - 8.0, plate(cin2).bottom + 1.0)
+    rect("TopMetal1", 0.0, cin1.center().y - 10.0, plate(cin1).left + 6.0, cin1.center().y + 10.0)
+    label("TopMetal1", "g", 1.0, cin1.center().y)
+    print(f"lna_core: Cin1 and Cin2 at x {cin1.left:.2f}")
+
+    # Work out the transistor stack: dummy, M1, Mb, dummy and M2, sharing their guard rows
+    gate_left = bottom(cin1).right
+    gate_right = gate_left + 3.4
+    cell_x = gate_right + 0.4
+    cext_x = gate_right + 0.9 + MIM_MARGIN
+    cext = pya.DBox(cext_x, edge + MIM_MARGIN, cext_x + CEXT_UM, edge + MIM_MARGIN + CEXT_UM)
+    y_dummy0 = bottom(cext).top + 0.34
+    y_m1 = y_dummy0 + CELL_H1 - ROW_OVERLAP
+    y_mb = y_m1 + CELL_H32 - ROW_OVERLAP
+    y_dummy1 = y_mb + CELL_H1 - ROW_OVERLAP
+    y_m2 = y_dummy1 + CELL_H1 - ROW_OVERLAP
+    bar_low, bar_high = y_m1 + 0.71, y_m1 + 18.73
+
+    # Extend the gate plate into a strip beside M1
+    rect("Metal5", gate_left, edge, gate_right, bar_high + 0.3)
+    label("Metal5", "gate", gate_left + 1.0, 10.0)
+
+    # Place Cext below the transistors, top plate on gate, bottom plate on s
+    mim(drawing, CEXT_UM, cext.left, cext.bottom)
+    rect("TopMetal1", gate_left + 1.2, cext.bottom + 1.2, plate(cext).left + 1.5, cext.top - 1.06)
+    stack("Metal5", "TopMetal1", gate_left + 1.2, cext.bottom + 1.2, gate_right - 0.1, cext.top - 1.06)
+    rect("Metal5", cext.center().x - 5.0, 0.0, cext.center().x + 5.0, edge)
+    label("Metal5", "s", cext.center().x, 0.6)
+
+    # Place the transistors
+    finger = {"w": "5u", "l": "0.13u", "ng": "1"}
+    array = {"w": "160u", "l": "0.13u", "ng": "32"}
+    for params, y in ((finger, y_dummy0), (array, y_m1), (finger, y_mb), (finger, y_dummy1), (array, y_m2)):
+        drawing.place("rfnmos", params, cell_x, y)
+    print(f"lna_core: transistors from y {y_dummy0:.2f} to {y_m2 + CELL_H32:.2f} at x {cell_x:.2f}")
+
+    # Tie the dummies and the source of Mb to vss
+    tie_to_guard(drawing, cell_x, y_dummy0, (0, 1), True)
+    tie_to_guard(drawing, cell_x, y_dummy1, (0, 1), True)
+    tie_to_guard(drawing, cell_x, y_mb, (0,), False)
+
+    # Join the guard rows to the ring
+    rect("Metal1", cell_x + GUARD_ROW[0], 0.43, cell_x + 1.5, y_dummy0 + GUARD_ROW[1])
+
+    # Collect source, mid and drain on Metal3 buses, drains on the 16 inner strips
+    even, odd = range(0, 33, 2), range(1, 33, 2)
+    finger_vias(drawing, cell_x, y_m1, even, BUS_LEFT)
+    finger_vias(drawing, cell_x, y_m1, odd, BUS_RIGHT)
+    finger_vias(drawing, cell_x, y_m2, even, BUS_RIGHT)
+    finger_vias(drawing, cell_x, y_m2, odd, BUS_LEFT)
+    s_bus = (cell_x + BUS_LEFT[0], cell_x + BUS_LEFT[1])
+    mid_bus = (cell_x + BUS_RIGHT[0], cell_x + BUS_RIGHT[1])
+    s_bottom = y_dummy0 + 0.2
+    rect("Metal3", s_bus[0], s_bottom, s_bus[1], y_m1 + strip_y(32) + 0.25)
+    rect("Metal3", mid_bus[0], y_m1 + strip_y(1) - 0.05, mid_bus[1], y_m2 + strip_y(32) + 0.25)
+    label("Metal3", "mid", mid_bus[0] + 1.0, y_mb + 1.6)
+
+    # Take s down to the bottom plate of Cext
+    rect("Metal5", s_bus[0] - 0.2, bottom(cext).top - 0.1, s_bus[1] + 0.2, y_m1 + 1.0)
+    stack("Metal3", "Metal5", s_bus[0], s_bottom, s_bus[1], y_m1 + 0.95)
+
+    # Take the M1 gate left to the gate strip
+    gate_bar_vias(drawing, cell_x, bar_low, bar_high, "left")
+    rect("Metal2", gate_left + 0.2, bar_low, cell_x + 0.915, bar_high)
+    stack("Metal2", "Metal5", gate_left + 0.2, bar_low, gate_right - 0.3, bar_high)
+
+    # Place Rb from the mirror to the gate, beside the M1 gate bar
+    rb_x, rb_y = gate_left + 1.32, y_m1 + 1.36
+    drawing.place("rppd", {"w": "0.5u", "l": "19u", "b": "0"}, rb_x, rb_y)
+    rect("Via1", rb_x + 0.155, rb_y - 0.375, rb_x + 0.345, rb_y - 0.185)
+    ibias_low, ibias_high = y_mb + 0.9, y_mb + STRIP_Y0 + STRIP_PITCH + STRIP_H
+    rect("Via1", rb_x + 0.155, rb_y + 19.185, rb_x + 0.345, rb_y + 19.375)
+    rect("Metal2", rb_x - 0.1, ibias_low, cell_x + 0.915, ibias_high)
+
+    # Tie the Mb gate to its drain
+    gate_bar_vias(drawing, cell_x, y_mb + 1.55, y_mb + 2.05, "left")
+    rect("Metal2", cell_x + 0.72, y_mb + strip_y(1), cell_x + STRIP_X[0] + 0.2, y_mb + strip_y(1) + STRIP_H)
+
+    # Take ibias over on Metal4 to Cb and down to the bottom edge
+    ibias_x = (bottom(cext).right + 1.36, bottom(cext).right + 3.76)
+    cb = mim(drawing, CB_UM, ibias_x[1] + 0.9 + MIM_MARGIN, edge + MIM_MARGIN)
+    stack("Metal2", "Metal4", rb_x + 0.7, ibias_low + 0.05, cell_x - 0.2, ibias_high)
+    rect("Metal4", rb_x + 0.7, ibias_low + 0.05, ibias_x[1], ibias_high)
+    rect("Metal4", ibias_x[0], cb.top - 12.8, ibias_x[1], ibias_high)
+    stack("Metal4", "TopMetal1", ibias_x[0], cb.top - 12.8, ibias_x[1], cb.top - 0.8)
+    rect("TopMetal1", ibias_x[0], cb.top - 11.8, plate(cb).left + 1.5, cb.top - 1.8)
+    rect("TopMetal1", ibias_x[0], 0.0, ibias_x[1], cb.top - 0.8)
+    label("TopMetal1", "ibias", (ibias_x[0] + ibias_x[1]) / 2, 0.6)
+
+    # Place Ccasc on Cb, their vss bottom plates joined and tied to the ring
+    ccasc = mim(drawing, CCASC_UM, cb.left, cb.top + 2 * MIM_MARGIN)
+    zone_right = bottom(ccasc).right
+    rect("Metal5", bottom(cb).left, 0.0, zone_right, edge)
+    stack("Metal2", "Metal5", bottom(cb).left + 0.2, 0.03, zone_right - 0.2, 0.83)
+    label("Metal5", "vss", (bottom(cb).left + zone_right) / 2, 0.6)
+
+    # Take the M2 gate right to Ccasc
+    casc_low, casc_high = y_m2 + 0.71, y_m2 + 18.73
+    casc_y = (y_m2 + 6.72, y_m2 + 12.72)
+    gate_bar_vias(drawing, cell_x, casc_low, casc_high, "right")
+    rect("Metal2", cell_x + 6.365, casc_low, cell_x + 7.3, casc_high)
+    rect("Metal2", cell_x + 7.3, casc_y[0], ibias_x[1], casc_y[1])
+    stack("Metal2", "TopMetal1", ibias_x[0], casc_y[0], ibias_x[1], casc_y[1])
+    rect("TopMetal1", ibias_x[0], casc_y[0] + 0.5, plate(ccasc).left + 1.5, casc_y[1] - 0.5)
+    label("Metal2", "casc", cell_x + 12.0, (casc_y[0] + casc_y[1]) / 2)
+
+    # Place Ctap1 above the transistors and take d up to its top plate and the top edge
+    ctap1 = mim(drawing, CTAP1_UM, cext.left, plate_top - CTAP1_UM - MIM_MARGIN)
+    d_top = y_m2 + CELL_H32 + 4.3
+    rect("Metal3", s_bus[0], y_m2 + strip_y(1) - 0.05, s_bus[1], d_top)
+    stack("Metal3", "TopMetal1", s_bus[0], y_m2 + CELL_H32 + 0.5, s_bus[1], d_top)
+    rect("TopMetal1", s_bus[0], y_m2 + CELL_H32 + 0.5, s_bus[0] + 5.0, plate(ctap1).bottom + 1.0)
+    rect("TopMetal1", plate(ctap1).center().x - 5.0, plate(ctap1).top - 1.0, plate(ctap1).center().x + 5.0, height)
+    label("TopMetal1", "d", plate(ctap1).center().x, height - 0.4)
+
+    # Place Rout on the M2 guard row, its out end up to the bottom plate of Ctap1
+    row_top = y_m2 + CELL_H32 - 0.35
+    rout_x, rout_y = cell_x + 8.5, row_top + 1.6
+    drawing.place("rppd", {"w": "0.5u", "l": "4u", "b": "0"}, rout_x, rout_y)
+    rect("Metal1", cell_x + 7.0, row_top, rout_x + 0.48, row_top + 0.32)
+    rect("Metal1", rout_x + 0.02, row_top, rout_x + 0.48, rout_y - 0.13)
+    stack("Metal1", "Metal5", rout_x + 0.02, rout_y + 4.13, rout_x + 0.48, rout_y + 4.53)
+    rect("Metal5", rout_x - 0.2, rout_y + 4.0, rout_x + 2.5, bottom(ctap1).bottom + 0.1)
+
+    # Place Rtap over Ccasc and Ctap2 over Rtap, each end of Rtap on a Metal5 tab
+    out_x = (bottom(ctap1).right, bottom(ctap1).right + 3.0)
+    rtap_x, rtap_y = ccasc.left + 4.5, bottom(ccasc).top + 1.4
+    drawing.place("rppd", {"w": "20u", "l": "0.5u", "b": "0"}, rtap_x, rtap_y)
+    ctap2 = mim(drawing, CTAP2_UM, out_x[1] + 0.7 + MIM_MARGIN, rtap_y + 2.0 + MIM_MARGIN)
+    head_low = (rtap_y - 0.43, rtap_y - 0.13)
+    head_high = (rtap_y + 0.63, rtap_y + 0.93)
+    stack("Metal1", "Metal5", rtap_x + 0.02, head_low[0], rtap_x + 19.98, head_low[1])
+    stack("Metal1", "Metal5", rtap_x + 0.02, head_high[0], rtap_x + 19.98, head_high[1])
+    rect("Metal5", rtap_x, bottom(ccasc).top - 0.1, rtap_x + 20.0, head_low[1])
+    rect("Metal5", rtap_x, head_high[0], rtap_x + 20.0, bottom(ctap2).bottom + 0.1)
+    label("Metal5", "tap", rtap_x + 10.0, head_high[1] + 0.5)
+
+    # Join out from the bottom plate of Ctap1 to the top plate of Ctap2 and the top edge
+    out_low = bottom(ctap1).bottom
+    rect("Metal5", out_x[0] - 0.1, out_low, out_x[1], out_low + 8.6)
+    stack("Metal5", "TopMetal1", plate(ctap1).right + 1.9, out_low + 0.6, out_x[1] - 0.1, out_low + 8.1)
+    rect("TopMetal1", plate(ctap1).right + 1.9, out_low + 0.6, plate(ctap2).left + 1.2, plate(ctap2).top)
+    rect("TopMetal1", plate(ctap1).right + 1.9, out_low + 0.6, plate(ctap1).right + 4.2, height)
+    label("TopMetal1", "out", plate(ctap1).right + 3.0, height - 0.4)
+
+    # Place the decoupler Cdec1 to Cdec4 in a square, tops joined on TopMetal1
+    column = (zone_right, zone_right + 4.0)
+    pitch = CDEC_UM + 2 * MIM_MARGIN
+    cdec = [mim(drawing, CDEC_UM, column[1] + MIM_MARGIN + i * pitch, edge + MIM_MARGIN + j * pitch)
+            for j in range(2) for i in range(2)]
+    for a, b in ((0, 1), (2, 3)):
+        y = plate(cdec[a]).center().y
+        rect("TopMetal1", plate(cdec[a]).right - 1.0, y - 10.0, plate(cdec[b]).left + 1.0, y + 10.0)
+    for a, b in ((0, 2), (1, 3)):
+        x = plate(cdec[a]).center().x
+        rect("TopMetal1", x - 10.0, plate(cdec[a]).top - 1.0, x + 10.0, plate(cdec[b]).bottom + 1.0)
+    vdd_x = plate(cdec[2]).center().x - 15.0
+    rect("TopMetal1", vdd_x - 5.0, plate(cdec[2]).top - 1.0, vdd_x + 5.0, height)
+    label("TopMetal1", "vdd", vdd_x, height - 0.4)
+    width = bottom(cdec[3]).right + edge
+
+    # Place Rdec across the column between Cb and Cdec, with Metal5 tabs over its ends
+    middle = (column[0] + column[1]) / 2
+    rdec_y = edge + 3.8
+    drawing.place("rppd", {"w": "20u", "l": "0.5u", "b": "0"}, middle + 0.25, rdec_y, 90)
+    vss_head = (middle - 0.68, middle - 0.38)
+    dec_head = (middle + 0.38, middle + 0.68)
+    stack("Metal1", "Metal5", vss_head[0], rdec_y + 0.02, vss_head[1], rdec_y + 19.98)
+    stack("Metal1", "Metal5", dec_head[0], rdec_y + 0.02, dec_head[1], rdec_y + 19.98)
+    rect("Metal5", column[0] - 0.1, rdec_y, vss_head[1], rdec_y + 20.0)
+    rect("Metal5", dec_head[0], rdec_y, column[1] + 0.1, rdec_y + 20.0)
+    label("Metal5", "dec", dec_head[1] + 0.3, rdec_y + 10.0)
+
+    # Place Rcasc in the same column, from the Ccasc top plate to the Cdec top plates
+    rcasc_y = ccasc.top - 9.0
+    drawing.place("rppd", {"w": "0.5u", "l": "10u", "b": "0"}, middle - 0.25, rcasc_y)
+    for low, high in ((rcasc_y - 0.53, rcasc_y - 0.13), (rcasc_y + 10.13, rcasc_y + 10.53)):
+        stack("Metal1", "Metal4", middle - 0.23, low, middle + 0.23, high)
+    stack("Metal4", "TopMetal1", column[0] + 0.7, rcasc_y - 1.3, column[1] - 0.9, rcasc_y + 1.1)
+    rect("TopMetal1", plate(ccasc).right - 0.6, rcasc_y - 1.3, column[1] - 0.9, rcasc_y + 1.1)
+    stack("Metal4", "TopMetal1", column[0] + 0.9, rcasc_y + 9.6, column[1] - 0.7, rcasc_y + 12.0)
+    rect("TopMetal1", column[0] + 0.9, rcasc_y + 9.6, plate(cdec[0]).left + 0.6, rcasc_y + 12.0)
+
+    return width, height
+
+
+def draw_ring(drawing, width, height):
+    """A ptap ring on the cell's edge, with Metal1 and Metal2 over it."""
+    rect = drawing.rect
+    for layer, inset, band in (("pSD", 0.0, 0.86), ("Activ", 0.03, 0.8), ("Metal1", 0.03, 0.8), ("Metal2", 0.03, 0.8)):
+        rect(layer, inset, inset, width - inset, inset + band)
+        rect(layer, inset, height - inset - band, width - inset, height - inset)
+        rect(layer, inset, inset + band, inset + band, height - inset - band)
+        rect(layer, width - inset - band, inset + band, width - inset, height - inset - band)
+    centre = 0.43
+
+    def points(length, pitch):
+        count = int((length - 2 * centre) / pitch + 1e-6)
+        return [centre + i * pitch for i in range(count + 1)]
+
+    for x in points(width, 0.36):
+        for y in (centre, height - centre):
+            rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    for y in points(height, 0.36)[1:-1]:
+        for x in (centre, width - centre):
+            rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    for x in points(width, 1.0):
+        for y in (centre, height - centre):
+            rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for y in points(height, 1.0)[1:-1]:
+        for x in (centre, width - centre):
+            rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def latchup_margin(drawing):
+    """Farthest point of N+ outside a well from a substrate tie, sampled on a 0.1 um grid."""
+    well = drawing.region("NWell")
+    psd = drawing.region("pSD")
+    activ = drawing.region("Activ")
+    nplus = (activ - psd) - well
+    ties = (activ & psd) - well
+    boxes = [polygon.bbox() for polygon in ties.decompose_trapezoids_to_region().each()]
+    dbu = drawing.layout.dbu
+    worst, where = 0.0, (0, 0)
+    step = int(0.1 / dbu)
+    for polygon in nplus.each():
+        box = polygon.bbox()
+        for x in range(box.left, box.right + 1, step):
+            for y in range(box.bottom, box.top + 1, step):
+                if not polygon.inside(pya.Point(x, y)):
+                    continue
+                near = min(math.hypot(max(b.left - x, 0, x - b.right), max(b.bottom - y, 0, y - b.top)) for b in boxes)
+                if near > worst:
+                    worst, where = near, (x, y)
+    worst *= dbu
+    print(f"lna_core: LU.b, farthest N+ point from a substrate tie is {worst:.2f} um at "
+          f"({where[0] * dbu:.2f}, {where[1] * dbu:.2f}), rule {LATCHUP_UM:.0f} um, margin {LATCHUP_UM - worst:.2f} um")
+    return LATCHUP_UM - worst
+
+
+def wide_margins(drawing):
+    """Least space beside each wide line, per layer, against the rule it was drawn to."""
+    dbu = drawing.layout.dbu
+    worst = math.inf
+    for layer, rules in WIDE_RULES.items():
+        metal = drawing.region(layer)
+        if metal.is_empty():
+            print(f"lna_core: {layer}, not used")
+            continue
+        for wider, run, space in rules:
+            half = int(round(wider / 2 / dbu))
+            wide = metal.sized(-half).sized(half)
+            if wide.is_empty():
+                print(f"lna_core: {layer}, no line wider than {wider:g} um")
+                continue
+            reach = int(round((space + 2.0) / dbu))
+            # Check unshielded, because every edge of the wide part lies on an edge of the layer itself
+            pairs = metal.separation_check(wide, reach, False, pya.Region.Projection, None,
+                                           int(round(run / dbu)) + 1, None, False)
+            found = [pair.distance() * dbu for pair in pairs.each() if pair.distance() > 0]
+            if not found:
+                print(f"lna_core: {layer}, nothing within {space + 2.0:g} um of a line wider than {wider:g} um "
+                      f"over a run above {run:g} um, rule {space:g} um")
+                worst = min(worst, 2.0)
+                continue
+            least = min(found)
+            worst = min(worst, least - space)
+            print(f"lna_core: {layer}, least space beside a line wider than {wider:g} um over a run above {run:g} um "
+                  f"is {least:.3f} um, rule {space:g} um, margin {least - space:.3f} um")
+    return worst
+
+
+def write_png(drawing, path):
+    """A small picture of the cell with a few layers in plain colours."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-visible", "true"),
+                       ("default-text-size", "3"), ("text-color", "#000000"), ("apply-text-trans", "true")):
+        view.set_config(key, value)
+    index = view.show_layout(drawing.layout, False)
+    view.active_cellview().cell = drawing.top
+    # Draw the lower layers solid and the cap layers open, so the transistors show through the plates
+    styles = [("Metal5", 0x8c564b, 1), ("MIM", 0xf4b6d2, 3), ("TopMetal1", 0xff7f0e, 8),
+              ("Activ", 0x2ca02c, 0), ("GatPoly", 0xd62728, 0), ("Metal1", 0x1f77b4, 5),
+              ("Metal2", 0x9467bd, 5), ("Metal3", 0x17becf, 4), ("Metal4", 0xbcbd22, 8)]
+    for name, colour, pattern in styles:
+        props = pya.LayerPropertiesNode()
+        props.source = f"{LAYERS[name][0]}/{LAYERS[name][1]}@{index + 1}"
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = pattern
+        view.insert_layer(view.end_layers(), props)
+    for name in ("Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1"):
+        props = pya.LayerPropertiesNode()
+        props.source = f"{LAYERS[name][0]}/25@{index + 1}"
+        props.frame_color = 0x000000
+        view.insert_layer(view.end_layers(), props)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 1000, 500)
+
+    # Name the generator in a text chunk after the PNG header
+    with open(path, "rb") as handle:
+        data = handle.read()
+    text = b"Software\0generated by layout/lna_core.py (make layout-png)"
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xFFFFFFFF)
+    header_end = 8 + 25
+    with open(path, "wb") as handle:
+        handle.write(data[:header_end] + chunk + data[header_end:])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw lna_core with the kit's PCells")
+    parser.add_argument("gds")
+    parser.add_argument("--png")
+    args = parser.parse_args()
+
+    print("lna_core: placing PCells")
+    drawing = Drawing("lna_core")
+    width, height = build(drawing)
+    draw_ring(drawing, width, height)
+    print(f"lna_core: cell {width:.2f} x {height:.2f} um, area {width * height:.0f} um2")
+
+    print("lna_core: measuring the drawn shapes")
+    latch = latchup_margin(drawing)
+    wide = wide_margins(drawing)
+
+    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
+    drawing.layout.write(args.gds)
+    print(f"lna_core: wrote {args.gds}")
+    if args.png:
+        write_png(drawing, args.png)
+        print(f"lna_core: wrote {args.png} ({os.path.getsize(args.png) // 1024} kB)")
+
+    if latch < 0 or wide < 0:
+        print("lna_core: a measured margin is negative", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
