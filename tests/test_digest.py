@@ -1,5 +1,6 @@
 """Netlist digest tests."""
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -159,3 +160,44 @@ def test_missing_netlist_fails(tmp_path):
     """A netlist that is not there is an error, never an empty digest."""
     with pytest.raises(ReadoutError, match="netlist is missing"):
         netlist_digest([tmp_path / "absent.spice"], tmp_path)
+
+
+def extract(config, folder):
+    """Extract rf_detector through signoff into folder, as a run folder's cells.spice."""
+    print(f"extracting rf_detector with {config}")
+    result = subprocess.run(["signoff", "extract", str(config), "rf_detector", "--to", str(folder / "netlist"),
+                             "--out", str(folder / "signoff")], cwd=PROJECT_ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    run = folder / "run"
+    run.mkdir(parents=True)
+    shutil.copy(folder / "netlist" / "rf_detector.spice", run / CELLS)
+    return run
+
+
+def test_changed_layout_changes_the_digest(tmp_path, cases):
+    """A 0.6 um plate added under the det_p label of the drawn detector moves its extracted capacitance."""
+    gds = PROJECT_ROOT / "build" / "gds" / "rf_detector.gds"
+    if not gds.is_file() or shutil.which("signoff") is None:
+        pytest.fail("the drawn rf_detector and signoff are needed: run make layout with signoff on PATH")
+    work = PROJECT_ROOT / "build" / "tests" / "layout_digest"
+    shutil.rmtree(work, ignore_errors=True)
+    (work / "grown").mkdir(parents=True)
+
+    # Grow det_p in a copy of the layout
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    result = subprocess.run([python, str(cases / "grow_net.py"), str(gds), str(work / "grown" / "rf_detector.gds"),
+                             "det_p"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    config = (PROJECT_ROOT / "signoff" / "rf_detector.toml").read_text()
+    assert 'layout = "build/gds/{cell}.gds"' in config
+    grown_config = work / "grown.toml"
+    grown_config.write_text(config.replace('layout = "build/gds/{cell}.gds"',
+                                           'layout = "build/tests/layout_digest/grown/{cell}.gds"'))
+
+    # Extract the drawn layout twice and the grown one once
+    drawn = [extract(PROJECT_ROOT / "signoff" / "rf_detector.toml", work / name) for name in ("first", "second")]
+    grown = extract(grown_config, work / "grown_run")
+    digests = [run_digest(run, PROJECT_ROOT) for run in drawn + [grown]]
+    print(f"digests {digests}")
+    assert digests[0] == digests[1]
+    assert digests[2] != digests[0]
