@@ -95,3 +95,79 @@ An aborted transient read as a result
 When the test-mode transient stopped early, its measures returned 0 and -inf with no ngspice error,
 and the readout would have taken them. The deck now writes its readings only when the transient
 reached its end, and the readout refuses a readings file without its end line.
+
+Cin and Cdec too large for one MIM device
+-----------------------------------------
+
+Cin (81 x 81 um) and Cdec (115 x 115 um) could not be drawn, because rule MIM.g of the kit's deck
+allows at most 5625 um2 in one MIM device. Cin is now two units of 57.28 um square and Cdec four units
+of 57.5 um square, as repeated instances. The FRSNIM point (``make frsnim``) did not move, and S11 and
+NF at the four corners moved by less than 0.01 dB in the sp and noise benches (schematic).
+
+Via stacks under minimum metal area
+-----------------------------------
+
+The first lna_core layout failed M2.d, M3.d and M4.d, because via stacks sized to a resistor's contact
+head left 0.138 um2 of metal on the middle layers, under the 0.144 um2 minimum. The stack pads are now
+0.46 x 0.40 um. A vss stack placed over the edge ring also doubled the ring's own Via1 row (V1.b, 182
+errors), so that stack now starts at Metal2.
+
+TopMetal1 beside the MIM plates
+-------------------------------
+
+In lna_core the vdd pad of Rcasc sat at the height of the gap between two Cdec units, too close to a
+MIM plate and too narrow on TopMetal1 (MIM.e, TM1.a), and the out feed stopped 0.8 um short of the top
+of Ctap2's plate and left a notch (TM1.b). Rcasc was moved so that each of its pads lands on one plate,
+and the feed now runs to the plate's edge.
+
+Wide-space measurement found no wide line
+-----------------------------------------
+
+The layout scripts' own wide-metal space measurement first reported no neighbour at all, because
+KLayout's separation check is shielded by default and every edge of a wide part lies on an edge of the
+layer. The measurement now runs unshielded. The kit's via_stack PCell also raised a TypeError when its
+row and column counts were given as strings, so the scripts draw their own via arrays.
+
+Merged via at the detector's det_p strap
+----------------------------------------
+
+In rf_detector the det_p line's via landed on the lower quad row's own det_p track via and merged with
+it into one non-square via (V2.a). The line now skips that via where it runs into the row's track. A
+reused loop variable in the same script cut the shared substrate tie short. The script's own printout
+of the farthest N+ point from a tie (11.6 um at M11 instead of about 6 um) showed it, and it is fixed.
+
+Detector bench read tone-off before vb settled
+----------------------------------------------
+
+The first rf_detector bench read the tone-off value at 1 us, while vb was still charging C2 and C1
+through about 30 kohm (a time constant near 0.2 us). The drift of -0.2 to -0.6 mV added about 3% to the
+difference. The tone now starts at 3 us, and the tone-off reading is 0.0 mV at every corner.
+
+Extracted RF devices read 1 dB less noise
+-----------------------------------------
+
+On signoff's extraction of lna_core, NF at typ read 1.57 dB against 2.70 dB on the schematic, below
+the device's own NFmin. The extraction writes M1 and M2 as 32 one-finger RF devices each, and the kit's
+RF card gives 32 one-finger devices in parallel 2.7 ohm of series gate resistance at 2.4 GHz where one
+32-finger device has 41.5 ohm, and 257 fF of gate capacitance where it has 193 fF (a two-device deck at
+typ). Splitting M1 alone in the schematic noise deck took NF from 2.70 to 1.69 dB, so the drop comes
+from the netlist form and not from the drawing. ``hasp_lna.fingers`` now merges the fingers of each RF
+device in Magic's netlist back into one multi-finger device, which the cell's ``extracted`` key hands to
+signoff, and the finding stands in ``signoff/pending`` as a tool row.
+
+Input match moved by the extracted gate
+---------------------------------------
+
+The extracted lna_core carries about 98 fF more on the M1 gate, 80 fF of it the bottom plates of Cin
+to the substrate. With Cext at 0.5 pF and Lg at 4.75 nH, S11 at slow_cold rose from -12.1 dB on the
+schematic to -10.2 dB on the merged extraction (sp bench). A sweep of Cext from 0.35 to 0.5 pF against
+Lg from 4.6 to 5.75 nH at the four corners, on both signoff's and the merged netlist, gave the best
+worst-corner S11 at Cext 0.4 pF and Lg 5.25 nH: -11.4 dB on both. Cext is now 16.33 um square.
+
+Test mode slowed fourfold on the extracted cells
+------------------------------------------------
+
+A test-mode run took about 2 minutes of CPU on signoff's extraction against 18 s on the schematic,
+because each of the 64 one-finger RF devices carries its own non-quasi-static states. With the RF
+fingers merged a run takes about 40 s. The remaining time comes from the detector's quad, which is
+extracted finger by finger with its dummies.
