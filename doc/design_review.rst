@@ -35,10 +35,12 @@ a later part of the work names that part, and its items stand in ``signoff/pendi
        (3.01 dB) through the same readout as the noise bench.
    * - R4. The default device card has no gate or substrate resistance, so the finger sweep is flat.
      - serious
-     - M1, M2 and Mb use the RF card (``rfmode=1``) in the sweep and in the schematic. The
-       extracted netlist comes with the layout.
+     - M1, M2 and Mb use the RF card (``rfmode=1``) in the sweep, the schematic and the extracted
+       netlist. signoff's extraction keeps the flag but writes each device finger by finger, which the
+       RF card reads with far less gate resistance, so the fingers are merged back into one device
+       (``hasp_lna.fingers``) and the finding stands in ``signoff/pending`` as a tool row.
      - ``results/frsnim.md``, whose table shows NFmin moving with the finger count at fixed total
-       widths.
+       widths, and the README's comparison of M1 and M2 in the schematic and in the extraction.
    * - R5. Mode bits synchronised apart can decode as off between two powered modes.
      - serious
      - Taken by the control logic, which is not built yet. Its rule (a mode is taken only when two
@@ -112,8 +114,9 @@ a later part of the work names that part, and its items stand in ``signoff/pendi
    * - F5. Extraction moves the input match and the RF devices' gate network (about 80 fF more
        at the M1 gate).
      - serious
-     - The input match is re-centred on the extracted core, and NF and S11 of the schematic and
-       of the extracted core stand side by side in the README.
+     - The input match is re-centred on the extracted core: Cext goes from 0.5 to 0.4 pF and Lg
+       from 4.75 to 5.25 nH, the best worst-corner S11 of a sweep of both. NF and S11 of the
+       schematic and of the extracted core stand side by side in the README.
      - The sp and noise benches on the extracted netlists at the four corners (``signoff run``),
        and the README's results table.
    * - F6. Cin (81 x 81 um) and Cdec (115 x 115 um) exceed the kit's largest MIM device

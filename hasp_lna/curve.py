@@ -54,14 +54,23 @@ def toml_table(name, table, array=False):
 
 
 def cell_lines(config):
-    """The cells, their layout keys and the spice options of a configuration, as TOML lines."""
+    """The cells, their layout keys, the variables they name and the spice options, as TOML lines."""
     lines = []
-    for name in ("library", "spice"):
+    for name in ("vars", "library", "spice"):
         if name in config:
             lines += toml_table(name, config[name]) + [""]
     for cell in config.get("cell", []):
         lines += toml_table("cell", cell, array=True) + [""]
     return lines
+
+
+def netlist_words(config):
+    """Which cells a configuration simulates as extracted from their layouts."""
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return "schematic netlists"
+    return (f"with {' and '.join(drawn)} extracted from their layouts (capacitance only) and the other "
+            "cells as schematics")
 
 
 def curve_config(config):

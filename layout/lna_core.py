@@ -362,18 +362,13 @@ def draw_ring(drawing, width, height):
         count = int((length - 2 * centre) / pitch + 1e-6)
         return [centre + i * pitch for i in range(count + 1)]
 
-    for x in points(width, 0.36):
-        for y in (centre, height - centre):
-            rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    for y in points(height, 0.36)[1:-1]:
-        for x in (centre, width - centre):
-            rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    for x in points(width, 1.0):
-        for y in (centre, height - centre):
-            rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for y in points(height, 1.0)[1:-1]:
-        for x in (centre, width - centre):
-            rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for layer, pitch, half in (("Cont", 0.36, 0.08), ("Via1", 1.0, 0.095)):
+        for x in points(width, pitch):
+            for y in (centre, height - centre):
+                rect(layer, x - half, y - half, x + half, y + half)
+        for y in points(height, pitch)[1:-1]:
+            for x in (centre, width - centre):
+                rect(layer, x - half, y - half, x + half, y + half)
 
 
 def latchup_margin(drawing):

@@ -1,6 +1,7 @@
 """Results table"""
 
 import json
+import os
 import re
 import resource
 import subprocess
@@ -71,6 +72,82 @@ def simulate(netlist):
     return out, cpu
 
 
+def simulate_fingers():
+    """sp and noise at typ on signoff's own finger-by-finger extraction of lna_core"""
+    out = OUT / "fingers"
+    result, _ = run(["signoff", "sim", CONFIG, "sp", "noise", "--corner", "typ", "--samples", "0",
+                     "-D", "merged=", "--out", str(out)])
+    if result.returncode != 0:
+        sys.stdout.write(result.stdout + result.stderr)
+        raise SystemExit(f"results: signoff sim on signoff's own extraction exited with {result.returncode}")
+    return out
+
+
+# One 32-finger RF device against 32 one-finger devices at the core's bias, drain and source AC grounded
+GATE_DECK = """M1 as one device and as its fingers, series gate impedance at 2.4 GHz
+.lib {models}/cornerMOSlv.lib mos_tt
+vd d 0 1.2
+vg g 0 dc {gate_v} ac 1
+xwhole d g 0 0 sg13_lv_nmos w=160u l=0.13u ng=32 rfmode=1
+vd2 d2 0 1.2
+vg2 g2 0 dc {gate_v} ac 1
+{fingers}
+.control
+ac lin 1 2.4e9 2.4e9
+let zwhole = -1/i(vg)
+let zfingers = -1/i(vg2)
+let rwhole = real(zwhole)
+let cwhole = -1e15/(2*pi*2.4e9*imag(zwhole))
+let rfingers = real(zfingers)
+let cfingers = -1e15/(2*pi*2.4e9*imag(zfingers))
+echo "rwhole = $&rwhole"
+echo "cwhole = $&cwhole"
+echo "rfingers = $&rfingers"
+echo "cfingers = $&cfingers"
+.endc
+.end
+"""
+
+
+def gate_network(gate_v):
+    """Series gate resistance and capacitance of M1 as the schematic and as signoff's extraction write it"""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    folder = ROOT / OUT / "gate"
+    folder.mkdir(parents=True, exist_ok=True)
+    fingers = "\n".join(f"xfinger{k} d2 g2 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1" for k in range(32))
+    (folder / "gate.sp").write_text(GATE_DECK.format(models=pdk / "models", gate_v=gate_v, fingers=fingers))
+    osdi = pdk / "osdi"
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
+        f"osdi {osdi / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    print(f"results: ngspice -b gate.sp in {folder.relative_to(ROOT)}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "gate.sp"], cwd=folder, capture_output=True, text=True)
+    figures = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, result.stdout.splitlines()) if m}
+    if result.returncode != 0 or len(figures) != 4:
+        sys.stdout.write(result.stdout + result.stderr)
+        raise SystemExit("results: the gate deck gave no figures")
+    return figures
+
+
+def extracted_devices():
+    """Lines of M1 and M2 in signoff's own extraction, by gate net"""
+    netlist = ROOT / "build/magic/lna_core.spice"
+    if not netlist.is_file():
+        raise SystemExit(f"results: {netlist} is missing, run make extracted")
+    devices = {}
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[5] == "sg13_lv_nmos" and fields[2] in ("gate", "casc"):
+            parameters = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+            entry = devices.setdefault(fields[2], {"lines": 0, "w": set(), "ng": set(), "rfmode": set()})
+            entry["lines"] += 1
+            entry["w"].add(parameters.get("w", "none"))
+            entry["ng"].add(parameters.get("ng", "not given"))
+            entry["rfmode"].add(parameters.get("rfmode", "not given"))
+    if set(devices) != {"gate", "casc"}:
+        raise SystemExit(f"results: {netlist} has no M1 or M2 lines")
+    return devices
+
+
 def worst(values, sense):
     if sense == "least":
         return min(values)
@@ -119,7 +196,37 @@ def number(value):
     return "not run" if value is None else f"{value:.2f}" if abs(value) < 1000 else f"{value:.0f}"
 
 
-def table(outs, cpu, cells, whole):
+def rf_table(outs, fingers_out, devices, gate):
+    """NF and S11 at typ on the three netlists of lna_core, and how its RF devices are written"""
+    figures = [("noise", "nf_db", "NF at 2.4 GHz (dB)", "greatest"),
+               ("sp", "s11_db", "S11, worst in band (dB)", "greatest"),
+               ("sp", "s21_db", "S21 at 2.4 GHz (dB)", "least")]
+    lines = ["", "| at typ | schematic | signoff's extraction, finger by finger | extraction with the fingers merged |",
+             "|---|---|---|---|"]
+    for bench, name, label, sense in figures:
+        values = [corner_figure(out, bench, name, "typ", sense)
+                  for out in (outs["schematic"], fingers_out, outs["extracted"])]
+        lines.append(f"| {label} | " + " | ".join(number(value) for value in values) + " |")
+    m1, m2 = devices["gate"], devices["casc"]
+    lines += ["", "| device | schematic | signoff's extraction |", "|---|---|---|"]
+    for name, entry in (("M1", m1), ("M2", m2)):
+        lines.append(f"| {name} | one line, ng=32, w=160u, rfmode=1 | {entry['lines']} lines, "
+                     f"w={'/'.join(sorted(entry['w']))}, ng {'/'.join(sorted(entry['ng']))}, "
+                     f"rfmode={'/'.join(sorted(entry['rfmode']))} |")
+    lines += [
+        f"| M1 series gate resistance at 2.4 GHz | {gate['rwhole']:.1f} ohm | {gate['rfingers']:.1f} ohm |",
+        f"| M1 gate capacitance at 2.4 GHz | {gate['cwhole']:.0f} fF | {gate['cfingers']:.0f} fF |",
+        "",
+        "The first table comes from the same runs as the results above, and from `signoff sim "
+        f"{CONFIG} sp noise --corner typ --samples 0 -D merged=` for signoff's own extraction. The "
+        "device lines are read from `build/magic/lna_core.spice`, and the gate figures from a deck "
+        "(`build/results/gate/gate.sp`) that biases one 32-finger device and 32 one-finger devices "
+        "at the core's gate voltage with drain and source AC grounded.",
+    ]
+    return lines
+
+
+def table(outs, cpu, cells, whole, fingers_out, devices, gate):
     lines = [
         BEGIN,
         "",
@@ -144,6 +251,9 @@ def table(outs, cpu, cells, whole):
         "typ alone and the detector at 27 C. The runs took "
         f"{cpu['schematic']:.0f} s of CPU on the schematic and {cpu['extracted']:.0f} s on the "
         "extracted cells.",
+    ]
+    lines += rf_table(outs, fingers_out, devices, gate)
+    lines += [
         "",
         "| drawn cell | area (um2) | own sign-off | CPU time (s) |",
         "|---|---|---|---|",
@@ -165,9 +275,15 @@ def main():
     outs, cpu = {}, {}
     for netlist in ("schematic", "extracted"):
         outs[netlist], cpu[netlist] = simulate(netlist)
+    fingers_out = simulate_fingers()
+    devices = extracted_devices()
+    gate_v = read_figures(ROOT / outs["schematic"] / "spec" / "sp" / "typ").get("gate_v")
+    if gate_v is None:
+        raise SystemExit("results: the sp bench printed no gate_v at typ")
+    gate = gate_network(float(gate_v))
     cells = drawn_cells()
     whole = whole_run()
-    text = table(outs, cpu, cells, whole)
+    text = table(outs, cpu, cells, whole, fingers_out, devices, gate)
     out = ROOT / OUT / "results.md"
     out.write_text(text + "\n")
     readme = ROOT / "README.md"
