@@ -344,12 +344,15 @@ def main(argv=None):
                 missing[name] = [explain_missing(spec, rows[name]["figure"], sample) for sample in absent]
                 print(f"mismatch: {name}: {len(absent)} of {args.samples} samples missing", flush=True)
 
-        # Note the cells that the samples simulated, and refuse runs that simulated different ones
-        digests = {run_digest(folder, root) for folder in spec.glob(f"*/{CORNER}_sample_*")}
-        if len(digests) != 1:
-            raise ReadoutError(f"the runs in {spec} simulated {len(digests)} different sets of cells")
-        digest = digests.pop()
-        print(f"mismatch: netlist digest {digest}", flush=True)
+        # Note the cells that each bench's samples simulated, and refuse samples that simulated others
+        digests = {}
+        for bench in BENCHES:
+            found = {run_digest(folder, root) for folder in (spec / bench).glob(f"{CORNER}_sample_*")}
+            if len(found) != 1:
+                raise ReadoutError(f"the {bench} runs in {spec} simulated {len(found)} different sets of cells")
+            digests.setdefault(found.pop(), []).append(bench)
+        digest_words = "; ".join(f"{' and '.join(benches)} {digest}" for digest, benches in digests.items())
+        print(f"mismatch: netlist digests {digest_words}", flush=True)
 
         # Describe the run in signoff's own words
         verdicts = [line for line in output if VERDICT.match(line) or line.startswith("Not a sign-off")]
@@ -368,7 +371,8 @@ def main(argv=None):
             seed_words(spec, args.samples),
             shared_draw_words(spec, values["s21"]),
             simulated,
-            f"The digest of the cells that every run simulated is {digest}.",
+            f"signoff writes only the cells that a bench uses into its run folders, and the digests of the cells "
+            f"that every sample of each bench simulated are: {digest_words}.",
             f"signoff sim exited with {status} after {cpu:.0f} s of CPU and {wall:.0f} s of wall time.",
             "These runs are outside CI.",
         ])
