@@ -2,7 +2,7 @@
 
 .subckt hasp_lna rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd vss
 
-* Coils, trimmed from the FRSNIM pick with the whole package in place
+* Coils, trimmed from the FRSNIM pick with the whole package and the extracted core in place
 xlg rf_in g coil l=5.25n q=8
 xls s vss coil l=0.5n q=5
 xld vdd d coil l=6n q=6

@@ -13,6 +13,9 @@ CONFIG = "signoff/hasp-lna.toml"
 BENCHES = ["sp", "noise", "startup", "power", "function", "testmode"]
 CORNERS = ["typ", "slow_hot", "fast_cold", "slow_cold"]
 DRAWN = ["lna_core", "rf_detector"]
+
+# The conversion curve is taken on the extracted cells, so the test-mode readout refuses the schematic
+EXTRACTED_ONLY = ["testmode"]
 OUT = Path("build/results")
 
 # Figures of the table, in the order shown, with the specification's limit and the sense of worst
@@ -62,7 +65,8 @@ def run(command):
 def simulate(netlist):
     """Run every bench at its rows' corners on the schematic or the extracted cells"""
     out = OUT / netlist
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--samples", "0", "-j", "8", "--out", str(out)]
+    benches = [bench for bench in BENCHES if netlist == "extracted" or bench not in EXTRACTED_ONLY]
+    command = ["signoff", "sim", CONFIG, *benches, "--samples", "0", "-j", "8", "--out", str(out)]
     if netlist == "schematic":
         command.append("--schematic")
     result, cpu = run(command)
@@ -178,6 +182,9 @@ def drawn_cells():
         area = figures.get(f"{cell}.area_um2")
         if area is None:
             raise SystemExit(f"results: {report} has no {cell}.area_um2")
+        if VERDICT.match(verdict).group(1) in ("FAIL", "ERROR"):
+            sys.stdout.write(result.stdout + result.stderr)
+            raise SystemExit(f"results: signoff run signoff/{cell}.toml ended in {verdict}")
         rows.append((cell, float(area), VERDICT.match(verdict).group(1), cpu))
     return rows
 
@@ -189,7 +196,23 @@ def whole_run():
     if verdict is None:
         sys.stdout.write(result.stdout + result.stderr)
         raise SystemExit(f"results: signoff run {CONFIG} gave no verdict")
+    if VERDICT.match(verdict).group(1) in ("FAIL", "ERROR"):
+        sys.stdout.write(result.stdout + result.stderr)
+        raise SystemExit(f"results: signoff run {CONFIG} ended in {verdict}")
     return verdict, cpu
+
+
+def longest_runs(out):
+    """Longest wall time of one run of each bench, from the times its deck and log were written"""
+    longest = {}
+    for bench in BENCHES:
+        times = [(folder / "run.log").stat().st_mtime - (folder / "run.sp").stat().st_mtime
+                 for folder in (ROOT / out / "spec" / bench).iterdir()
+                 if (folder / "run.sp").is_file() and (folder / "run.log").is_file()]
+        if not times:
+            raise SystemExit(f"results: no run of bench {bench} in {out}")
+        longest[bench] = max(times)
+    return longest
 
 
 def number(value):
@@ -240,17 +263,25 @@ def table(outs, cpu, cells, whole, fingers_out, devices, gate):
         for corner in CORNERS:
             pair = [corner_figure(outs[netlist], bench, name, corner, sense)
                     for netlist in ("schematic", "extracted")]
-            cells_text.append("not held here" if pair == [None, None]
-                              else f"{number(pair[0])} / {number(pair[1])}")
+            if pair == [None, None]:
+                cells_text.append("not held here")
+            elif bench in EXTRACTED_ONLY:
+                cells_text.append(f"extracted only / {number(pair[1])}")
+            else:
+                cells_text.append(f"{number(pair[0])} / {number(pair[1])}")
         lines.append(f"| {label} | {unit} | {limit} | " + " | ".join(cells_text) + " |")
     lines += [
         "",
         f"The figures come from `signoff sim {CONFIG} {' '.join(BENCHES)} --samples 0`, once with "
         "`--schematic` and once on the extracted cells (capacitance only), written by `make results` "
         "(`tools/results.py`). Each bench runs at the corners of its rows, so supply power stands at "
-        "typ alone and the detector at 27 C. The runs took "
+        "typ alone and the detector at 27 C. The detector's conversion curve is taken on the extracted "
+        "cells, so its readout refuses the schematic and the detector row has no schematic figure. "
+        "The runs took "
         f"{cpu['schematic']:.0f} s of CPU on the schematic and {cpu['extracted']:.0f} s on the "
-        "extracted cells.",
+        "extracted cells. The longest run of each bench on the extracted cells took "
+        + ", ".join(f"{seconds:.0f} s ({bench})" for bench, seconds in longest_runs(outs["extracted"]).items())
+        + " of wall time, with eight runs at once.",
     ]
     lines += rf_table(outs, fingers_out, devices, gate)
     lines += [

@@ -41,6 +41,44 @@ capacitance, and the ground is an exposed paddle with four 1 nH down-bonds share
 
 <!-- results: written by tools/results.py -->
 
+Each cell gives the schematic figure, then the figure with lna_core and rf_detector extracted.
+
+| figure | unit | limit | typ | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|---|---|
+| S21 at 2.4 GHz | dB | at least 9 | 14.26 / 14.85 | 13.08 / 13.57 | 15.00 / 15.70 | 12.24 / 12.75 |
+| S11, worst from 2.4 to 2.4835 GHz | dB | at most -8 (-10 stretch) | -14.58 / -12.39 | -14.81 / -12.25 | -13.63 / -11.58 | -14.06 / -11.38 |
+| least mu, 10 MHz to 20 GHz |  | above 1 | 1.05 / 1.05 | 1.04 / 1.04 | 1.05 / 1.05 | 1.04 / 1.04 |
+| least mu, 1 to 20 GHz |  | no row, the RF margin | 1.06 / 1.06 | 1.06 / 1.06 | 1.06 / 1.06 | 1.07 / 1.06 |
+| NF at 2.4 GHz | dB | at most 4.5 (3 stretch at typ) | 2.63 / 2.54 | 3.33 / 3.29 | 2.18 / 2.05 | 2.25 / 2.21 |
+| reference current after start-up, least | uA | at least 10 | 49.34 / 49.34 | 59.23 / 59.23 | 45.45 / 45.45 | 30.05 / 30.05 |
+| supply power, normal mode | mW | at most 12 at typ | 6.76 / 6.76 | not held here | not held here | not held here |
+| whole-circuit gain of a -30 dBm tone | dB | at least 9 | 14.22 / 14.82 | 13.03 / 13.52 | 14.97 / 15.67 | 12.20 / 12.71 |
+| detector S21 less .sp S21, worst of 1.08, 1.2, 1.32 V at 27 C | dB | within 1.5 | extracted only / -0.13 | extracted only / 0.24 | extracted only / -0.33 | not held here |
+
+The figures come from `signoff sim signoff/hasp-lna.toml sp noise startup power function testmode --samples 0`, once with `--schematic` and once on the extracted cells (capacitance only), written by `make results` (`tools/results.py`). Each bench runs at the corners of its rows, so supply power stands at typ alone and the detector at 27 C. The detector's conversion curve is taken on the extracted cells, so its readout refuses the schematic and the detector row has no schematic figure. The runs took 53 s of CPU on the schematic and 529 s on the extracted cells. The longest run of each bench on the extracted cells took 1 s (sp), 1 s (noise), 1 s (startup), 4 s (power), 31 s (function), 49 s (testmode) of wall time, with eight runs at once.
+
+| at typ | schematic | signoff's extraction, finger by finger | extraction with the fingers merged |
+|---|---|---|---|
+| NF at 2.4 GHz (dB) | 2.63 | 1.57 | 2.54 |
+| S11, worst in band (dB) | -14.58 | -13.55 | -12.39 |
+| S21 at 2.4 GHz (dB) | 14.26 | 14.80 | 14.85 |
+
+| device | schematic | signoff's extraction |
+|---|---|---|
+| M1 | one line, ng=32, w=160u, rfmode=1 | 32 lines, w=5u, ng not given, rfmode=1 |
+| M2 | one line, ng=32, w=160u, rfmode=1 | 32 lines, w=5u, ng not given, rfmode=1 |
+| M1 series gate resistance at 2.4 GHz | 41.5 ohm | 2.7 ohm |
+| M1 gate capacitance at 2.4 GHz | 194 fF | 257 fF |
+
+The first table comes from the same runs as the results above, and from `signoff sim signoff/hasp-lna.toml sp noise --corner typ --samples 0 -D merged=` for signoff's own extraction. The device lines are read from `build/magic/lna_core.spice`, and the gate figures from a deck (`build/results/gate/gate.sp`) that biases one 32-finger device and 32 one-finger devices at the core's gate voltage with drain and source AC grounded.
+
+| drawn cell | area (um2) | own sign-off | CPU time (s) |
+|---|---|---|---|
+| lna_core | 29467 | SIGNOFF PASS (`signoff run signoff/lna_core.toml`) | 24 |
+| rf_detector | 5263 | SIGNOFF PASS (`signoff run signoff/rf_detector.toml`) | 39 |
+
+The whole `signoff run signoff/hasp-lna.toml`, with its mismatch samples and faults, took 939 s of CPU and ended in `SIGNOFF OPEN hasp-lna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
+
 <!-- end of results -->
 
 At 10 MHz mu is 1/abs(S22), which the 2 kohm rppd at out sets, so the least mu of the whole range
@@ -77,8 +115,8 @@ cells, and its digest covers the cells file that signoff writes into each run fo
 layout makes the test-mode bench refuse a stale curve.
 
 
-Each bench's `minutes` in `signoff/hasp-lna.toml` leaves a margin of five or more over its slowest
-run. What is not met yet, and every row, cell and fault not built yet, is listed in `signoff/pending`,
+Each bench's `minutes` in `signoff/hasp-lna.toml` is more than five times its longest run on the
+extracted cells, which the results above list. What is not met yet, and every row, cell and fault not built yet, is listed in `signoff/pending`,
 which CI prints. In this state the model, the control logic and its flow, and their two faults are
 not built.
 
