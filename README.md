@@ -13,7 +13,8 @@ finger count, the width per finger and the added capacitor are swept together, a
 impedance is placed between the noise optimum and the conjugate input impedance. `make frsnim` runs the
 sweep, and `results/frsnim.md` keeps its result. The sweep (schematic) chose 32 fingers of 5 um and an
 added 0.5 pF, with an Lg of 5.9 nH into a resistive 50 ohm load. The drawn core carries about 0.1 pF
-more on the M1 gate, most of it the bottom plates of Cin, so on the extracted core the match was
+more on the M1 gate (98 fF in the extracted layout from `make extracted`), most of it the bottom
+plates of Cin, so on the extracted core the match was
 re-centred to 0.4 pF and an Lg of 5.25 nH, the best worst-corner S11 of a sweep of both at the four
 corners (see the design failures).
 
@@ -114,11 +115,10 @@ The detector's conversion curve (`make curve`) is taken through `signoff sim` on
 cells, and its digest covers the cells file that signoff writes into each run folder, so a change in a
 layout makes the test-mode bench refuse a stale curve.
 
-
 Each bench's `minutes` in `signoff/hasp-lna.toml` is more than five times its longest run on the
-extracted cells, which the results above list. What is not met yet, and every row, cell and fault not built yet, is listed in `signoff/pending`,
-which CI prints. In this state the model, the control logic and its flow, and their two faults are
-not built.
+extracted cells, which the results above list. What is not met yet, and every row, cell and fault not
+built yet, is listed in `signoff/pending`, which CI prints. In this state the model, the control logic
+and its flow, and their two faults are not built.
 
 ## Using it
 
