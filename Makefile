@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 all: netlists results
 
-# Run every bench at typ and write the results table
+# Run every bench on the schematic and the extracted cells, time every sign-off, write the results table
 results: netlists layout extracted
 	$(PYTHON) tools/results.py
 
