@@ -1,7 +1,6 @@
 """Results table"""
 
 import json
-import os
 import re
 import resource
 import subprocess
@@ -9,6 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from hasp_lna.frsnim import HEADER, SPICEINIT  # noqa: E402
+
 CONFIG = "signoff/hasp-lna.toml"
 BENCHES = ["sp", "noise", "startup", "power", "function", "testmode"]
 CORNERS = ["typ", "slow_hot", "fast_cold", "slow_cold"]
@@ -89,7 +91,7 @@ def simulate_fingers():
 
 # One 32-finger RF device against 32 one-finger devices at the core's bias, drain and source AC grounded
 GATE_DECK = """M1 as one device and as its fingers, series gate impedance at 2.4 GHz
-.lib {models}/cornerMOSlv.lib mos_tt
+{header}
 vd d 0 1.2
 vg g 0 dc {gate_v} ac 1
 xwhole d g 0 0 sg13_lv_nmos w=160u l=0.13u ng=32 rfmode=1
@@ -115,14 +117,11 @@ echo "cfingers = $&cfingers"
 
 def gate_network(gate_v):
     """Series gate resistance and capacitance of M1 as the schematic and as signoff's extraction write it"""
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     folder = ROOT / OUT / "gate"
     folder.mkdir(parents=True, exist_ok=True)
     fingers = "\n".join(f"xfinger{k} d2 g2 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1" for k in range(32))
-    (folder / "gate.sp").write_text(GATE_DECK.format(models=pdk / "models", gate_v=gate_v, fingers=fingers))
-    osdi = pdk / "osdi"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {osdi / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    (folder / "gate.sp").write_text(GATE_DECK.format(header=HEADER, gate_v=gate_v, fingers=fingers))
+    (folder / ".spiceinit").write_text(SPICEINIT)
     print(f"results: ngspice -b gate.sp in {folder.relative_to(ROOT)}", flush=True)
     result = subprocess.run(["ngspice", "-b", "gate.sp"], cwd=folder, capture_output=True, text=True)
     figures = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, result.stdout.splitlines()) if m}
@@ -168,38 +167,29 @@ def corner_figure(out, bench, name, corner, sense):
     return worst(values, sense) if values else None
 
 
+def signoff_run(config):
+    """Verdict line and CPU time of a whole signoff run, refused when it has no verdict or fails"""
+    result, cpu = run(["signoff", "run", config])
+    verdict = next((line for line in reversed(result.stdout.splitlines()) if VERDICT.match(line)), None)
+    if verdict is None or VERDICT.match(verdict).group(1) in ("FAIL", "ERROR"):
+        sys.stdout.write(result.stdout + result.stderr)
+        raise SystemExit(f"results: signoff run {config} ended in {verdict or 'no verdict'}")
+    return verdict, cpu
+
+
 def drawn_cells():
     """Area, verdict and CPU time of each drawn cell's own configuration"""
     rows = []
     for cell in DRAWN:
-        result, cpu = run(["signoff", "run", f"signoff/{cell}.toml"])
-        verdict = next((line for line in reversed(result.stdout.splitlines()) if VERDICT.match(line)), None)
+        verdict, cpu = signoff_run(f"signoff/{cell}.toml")
         report = ROOT / f"build/signoff/{cell}/report.json"
-        if verdict is None or not report.is_file():
-            sys.stdout.write(result.stdout + result.stderr)
-            raise SystemExit(f"results: signoff run signoff/{cell}.toml gave no verdict or report")
-        figures = json.loads(report.read_text())["figures"]
-        area = figures.get(f"{cell}.area_um2")
+        if not report.is_file():
+            raise SystemExit(f"results: signoff run signoff/{cell}.toml left no {report}")
+        area = json.loads(report.read_text())["figures"].get(f"{cell}.area_um2")
         if area is None:
             raise SystemExit(f"results: {report} has no {cell}.area_um2")
-        if VERDICT.match(verdict).group(1) in ("FAIL", "ERROR"):
-            sys.stdout.write(result.stdout + result.stderr)
-            raise SystemExit(f"results: signoff run signoff/{cell}.toml ended in {verdict}")
         rows.append((cell, float(area), VERDICT.match(verdict).group(1), cpu))
     return rows
-
-
-def whole_run():
-    """CPU time and last line of the whole sign-off of the circuit"""
-    result, cpu = run(["signoff", "run", CONFIG])
-    verdict = next((line for line in reversed(result.stdout.splitlines()) if VERDICT.match(line)), None)
-    if verdict is None:
-        sys.stdout.write(result.stdout + result.stderr)
-        raise SystemExit(f"results: signoff run {CONFIG} gave no verdict")
-    if VERDICT.match(verdict).group(1) in ("FAIL", "ERROR"):
-        sys.stdout.write(result.stdout + result.stderr)
-        raise SystemExit(f"results: signoff run {CONFIG} ended in {verdict}")
-    return verdict, cpu
 
 
 def longest_runs(out):
@@ -313,7 +303,7 @@ def main():
         raise SystemExit("results: the sp bench printed no gate_v at typ")
     gate = gate_network(float(gate_v))
     cells = drawn_cells()
-    whole = whole_run()
+    whole = signoff_run(CONFIG)
     text = table(outs, cpu, cells, whole, fingers_out, devices, gate)
     out = ROOT / OUT / "results.md"
     out.write_text(text + "\n")
