@@ -8,12 +8,16 @@ CONFIG := signoff/hasp-lna.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout extracted layout-png results check test frsnim curve crossings mismatch clean
+.PHONY: all netlists layout extracted cosim layout-png results check test frsnim curve crossings mismatch \
+	model iip3 flow datasheet views clean
 
 all: netlists results
 
+# Everything a simulation of the whole circuit needs
+SIM := netlists layout extracted cosim
+
 # Run every bench on the schematic and the extracted cells, time every sign-off, write the results table
-results: netlists layout extracted
+results: $(SIM)
 	$(PYTHON) tools/results.py
 
 # Netlist the leaf cells
@@ -37,6 +41,15 @@ build/magic/lna_core.spice: build/gds/lna_core.gds build/xschem/lna_core.spice s
 build/extracted_rf/lna_core.spice: build/magic/lna_core.spice hasp_lna/fingers.py
 	$(PYTHON) -m hasp_lna.fingers $< $@
 
+# Compile lna_ctrl for d_cosim in the function and testmode benches
+COSIM := build/cosim/lna_ctrl
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/lna_ctrl.sv spice/lna_ctrl_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ spice/lna_ctrl_cosim.sv rtl/lna_ctrl.sv
+
 # Draw the layouts again and write their committed pictures
 layout-png:
 	@mkdir -p build/gds
@@ -55,7 +68,7 @@ clean:
 # Run the tests and every sign-off configuration
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlists layout extracted
+check: $(SIM)
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
@@ -69,13 +82,33 @@ frsnim:
 	$(PYTHON) -m hasp_lna.frsnim --jobs 2
 
 # Run the shortest benches at the crossings of the specification's ranges
-crossings: netlists layout extracted
+crossings: $(SIM)
 	$(PYTHON) tools/crossings.py
 
 # Take the detector's conversion curve at the typical corner
-curve: netlists layout extracted
+curve: $(SIM)
 	$(PYTHON) -m hasp_lna.curve
 
 # Run 100 mismatch samples of the core, bias and test-path benches at typ
-mismatch: netlists layout extracted
+mismatch: $(SIM)
 	$(PYTHON) -m hasp_lna.mismatch
+
+# Run the model over supply and temperature at tt
+model: $(SIM)
+	$(PYTHON) -m hasp_lna.model_sweep
+
+# Run the two-tone IIP3 and one-tone compression of the whole circuit at typ and fast_cold
+iip3: $(SIM)
+	$(PYTHON) tools/iip3.py
+
+# Run the OpenROAD flow on lna_ctrl
+flow:
+	bash flow/run.sh
+
+# Run the datasheet's simulations on the extracted cells and draw its plots into doc/
+datasheet: $(SIM)
+	$(PYTHON) tools/datasheet.py
+
+# Write the xschem symbols and each corner's Touchstone file into build/views/
+views: $(SIM)
+	$(PYTHON) tools/views.py

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed against the specification before design work began, and again from a
 second reading of the plan. Each row gives a failing case found in the plan, its severity, the
-fix that the design carries, and the test or run that shows it fixed. A row whose cover comes with
-a later part of the work names that part, and its items stand in ``signoff/pending``.
+fix that the design carries, and the test or run that shows it fixed.
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +42,12 @@ a later part of the work names that part, and its items stand in ``signoff/pendi
        widths, and the README's comparison of M1 and M2 in the schematic and in the extraction.
    * - R5. Mode bits synchronised apart can decode as off between two powered modes.
      - serious
-     - Taken by the control logic, which is not built yet. Its rule (a mode is taken only when two
-       successive synchronised samples agree) is in the plan.
-     - The logic bench, with the control logic. Pending.
+     - lna_ctrl synchronises each mode bit in two flip-flops and takes a mode only when two
+       successive synchronised samples agree, so a word that stands for less than two cycles is
+       never taken.
+     - The logic bench (``tb/lna_ctrl_tb.sv``, row logic_bench), which changes the two bits one
+       clock apart in both orders between every pair of modes and fails if en falls between two
+       powered modes, and the planted fault ``lna_ctrl_single_sample_mode``, which it catches.
    * - R6. One .sp analysis cannot cover both the decade sweep and the band.
      - serious
      - Two .sp analyses, each written with its own ``wrs2p``. The readouts refuse a file whose grid
@@ -55,10 +57,11 @@ a later part of the work names that part, and its items stand in ``signoff/pendi
    * - R7. ready is a blind count, and the bias may still be settling.
      - serious
      - bias_cgm drives ``bias_ok`` from a current comparator. PMOS mirror legs at L of 2 um.
-       ``ready`` comes with the control logic.
+       lna_ctrl raises ``ready`` 64 cycles after the synchronised ``bias_ok`` and drops it with
+       ``bias_ok``.
      - The startup bench reads the reference current 1 us after vdd reaches 95% and at the end of
-       each run, and prints ``bias_ok``. The function bench refuses its gain when ``bias_ok`` rose
-       after the tone started.
+       each run. The function bench runs lna_ctrl by d_cosim, applies its tone after ``ready``
+       and refuses its gain when ``ready`` rose after the tone started.
    * - R8. The 2.4 GHz transients do not fit CI's time.
      - serious
      - Coarse steps while the circuit settles, and a sine tone over the last 30 to 50 ns only,
@@ -86,10 +89,12 @@ a later part of the work names that part, and its items stand in ``signoff/pendi
        charges through Rb and Cin after the reference is up (typ: bias_ok at 1.19 us with the
        core at 0.25 mA, 5.6 mA near 1.8 us).
      - serious
-     - ready counts 64 cycles (2 us) from the synchronised bias_ok, which must cover the gate's
-       charge at every corner. The count comes with the control logic.
-     - The function bench with the control logic in front, which prints the core current at ready
-       against its settled value at every corner. Pending with the control logic.
+     - ready counts 64 cycles (2 us) from the synchronised bias_ok, which covers the gate's
+       charge at every corner. ready rises 3.43 to 3.47 us into the function bench, 2.05 to 2.06 us after
+       bias_ok.
+     - The function bench, with lna_ctrl by d_cosim in front, prints the core current when ready
+       rises against its value from 4.8 to 5 us (``core_settling_pct``) at every corner and
+       refuses its gain beyond 1%. It read 0.001 to 0.002% in the runs behind the README.
    * - F2. The least mu over 10 MHz to 20 GHz (1.04) sits at 10 MHz, where mu is 1/abs(S22) set
        by the 2 kohm rppd at out, so it hides the RF margin.
      - moderate
@@ -102,15 +107,19 @@ a later part of the work names that part, and its items stand in ``signoff/pendi
        saturation below about 0.65 V and the tap divides by about 2.5, so the output tops out
        near -5 dBm. A model of M1's gm3 alone reads IIP3 too high.
      - serious
-     - The model includes the output stage's limit, and a two-tone and a one-tone transient of
-       the transistors check it. Both come with the model.
-     - ``make iip3`` and the model bench. Pending with the model.
+     - The model includes the output stage: its cubic, taken from a short two-tone transient of
+       the core with its coils and load, and its swing to the cascode's knee for compression. The
+       transistors' IIP3 is near -1 dBm, so the limit of -12 dBm holds with room.
+     - ``make iip3`` (``results/iip3.md``): transistor IIP3 of -0.65 dBm at typ and at fast_cold
+       against the model's -0.97 and -1.54 dBm, and the model bench (row iip3) at every corner.
+       The planted fault ``bias_mirror_length_slip`` takes the model's IIP3 below the limit.
    * - F4. The detector's error reaches -1.74 dB at ff, 1.08 V and 125 C (crossing run,
        schematic). The row holds at 27 C alone.
      - moderate
-     - The datasheet states the test mode at 27 C and gives the error against temperature.
-     - The datasheet with the model's detector error against temperature. Pending with the
-       datasheet. ``doc/crossings.md`` prints the error at the crossings.
+     - The datasheet states the test mode at 27 C and gives the model's error against
+       temperature, which is outside 1.5 dB at 125 C and 1.08 V.
+     - The datasheet's plot of the model's detector error (``make model``, ``make datasheet``)
+       and ``doc/crossings.md``, which prints the transistors' error at the crossings.
    * - F5. Extraction moves the input match and the RF devices' gate network (about 80 fF more
        at the M1 gate).
      - serious
@@ -132,7 +141,9 @@ a later part of the work names that part, and its items stand in ``signoff/pendi
        metal in the top cell of lna_core, so it keeps its name in the extracted netlist. The model
        takes terminal quantities of the cells.
      - The sp bench, which reads ``v(xdut.xdie.xcore.gate)`` and ``v(xdut.xdie.xcore.mid)`` on the
-       extracted netlist. The model comes with the next step.
+       extracted netlist, and the model bench (rows iip3 and model_s21 at every corner), which fits
+       gm, gm2 and gm3 to the core current against ``v(xcore.gate)`` and reads the core's two-port
+       from ``benches/model/core.sp``.
    * - F8. The conversion curve goes stale when the netlists change under it.
      - serious
      - The curve is taken through ``signoff sim`` on the cells that the rows simulate, and its

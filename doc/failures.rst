@@ -171,3 +171,41 @@ A test-mode run took about 2 minutes of CPU on signoff's extraction against 18 s
 because each of the 64 one-finger RF devices carries its own non-quasi-static states. With the RF
 fingers merged a run takes about 40 s. The remaining time comes from the detector's quad, which is
 extracted finger by finger with its dummies.
+
+Clock edges rang in the pin's bond wire
+---------------------------------------
+
+The first function bench with lna_ctrl in front timed out after 5 minutes at typ. Its 32 MHz clock
+had 100 ps edges through 1 kohm, and each edge rang the clock pin's bond wire against the pad and
+lead capacitance near 20 GHz, with 0.2 ohm of loss, so ngspice took about 700 steps an edge. Edges of
+1 ns still took 120. The clock is now a clipped sine from 0 V to vdd, as a crystal oscillator gives,
+and the kit buffer behind the pad squares it. The typ run takes about 2 minutes with 42 000 points.
+
+Icarus ran once in an ngspice session
+-------------------------------------
+
+The test-mode deck with lna_ctrl ran its .sp first and its transient second. The .sp analysis started
+the Icarus simulation of lna_ctrl, and the transient then found it spent ("This VVP simulation has
+already run and can not be reused") and ran with no digital ports, so ready never rose. Placing the
+.sp after the transient only moved the fault, and signoff voids a run with the port-count warning. The
+testmode bench is now a command (``hasp_lna.testmode``) that runs the normal-mode .sp and the test-mode
+transient in two ngspice sessions on the same cells.
+
+Test-mode transient at reltol 1e-5 with the clock running
+--------------------------------------------------------
+
+With the clock running from power-up, a test-mode transient at reltol 1e-5 took 53 700 points at typ.
+At 1e-4 it took 16 900 points, and the detector difference moved from 8.592 to 8.512 mV and the tone's
+output power by 0.05 dB (trap at 1e-4 read 8.588 mV in 30 700 points). The conversion curve is taken
+with the same bench, so the offset cancels to first order. The test-mode transient now runs at the
+configuration's 1e-4 with gear, and the function bench keeps 1e-5 for its gain.
+
+Model bench refused every changed circuit
+-----------------------------------------
+
+The model bench checked the conversion curve's digest and stopped when it did not match, so a planted
+circuit fault failed the model rows on the digest and not on a figure. The bench now leaves out only
+the detector's error in that case, and says so. The planted mirror-length fault then ran into the
+bench's gm sweep, which stopped at 10 uA and 0.7 mA of bias, and into a 1 dB compression point that a
+starved core never reaches. The sweep now runs from 1 uA to 3 mA, and a compression point that the
+circuit does not reach is left out with its reason, while IIP3 and S21 are still judged.

@@ -84,7 +84,9 @@ def curve_config(config):
                                                  "own cells and test-mode deck"}) + [""]
     lines += toml_table("corner", corner, array=True) + [""]
     lines += cell_lines(config)
-    deck = {key: bench[key] for key in ("name", "deck", "minutes", "may_fail") if key in bench}
+    deck = {key: bench[key] for key in ("name", "deck", "command", "cell", "minutes", "may_fail") if key in bench}
+    if "command" in deck:
+        deck["command"] += " --readings-only"
     lines += toml_table("bench", deck, array=True) + [""]
     lines += toml_table("spec", {"name": "curve_difference", "figure": f"{BENCH}.det_diff_mv", "min": 0,
                                  "unit": "mV", "about": "tone-on less tone-off detector reading"},
@@ -167,7 +169,7 @@ def main(argv=None):
 
         # Write the curve and the sweep's report beside it
         header = {
-            "generator": "hasp_lna.curve (make curve), benches/testmode.sp through signoff sim on the cells "
+            "generator": "hasp_lna.curve (make curve), the testmode bench (hasp_lna.testmode) through signoff sim on the cells "
                          "that signoff/hasp-lna.toml simulates, "
                          f"tones {TONES_DBM[0]:g} to {TONES_DBM[-1]:g} dBm",
             "kit": project_kit(root),

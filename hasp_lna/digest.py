@@ -16,6 +16,8 @@ LEVELS = (
     "spice/coil.spice",
     "spice/hasp_lna.spice",
     "spice/package.spice",
+    "spice/hasp_lna_top.spice",
+    "spice/package_top.spice",
 )
 
 INCLUDE = re.compile(r"(\s*\.(?:include|inc|lib)\s+)(['\"]?)([^'\"\s]+)\2(.*)", re.IGNORECASE)

@@ -122,7 +122,7 @@ def missing_samples(values, samples):
 def printed_figures(folder):
     """Figures that a run's deck and readout printed as 'name = number'."""
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.is_file():
             for line in path.read_text(encoding="utf-8", errors="replace").splitlines():

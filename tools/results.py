@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from hasp_lna.frsnim import HEADER, SPICEINIT  # noqa: E402
 
 CONFIG = "signoff/hasp-lna.toml"
-BENCHES = ["sp", "noise", "startup", "power", "function", "testmode"]
+BENCHES = ["sp", "noise", "startup", "power", "function", "testmode", "model"]
 CORNERS = ["typ", "slow_hot", "fast_cold", "slow_cold"]
 DRAWN = ["lna_core", "rf_detector"]
 
@@ -30,8 +30,23 @@ FIGURES = [
     ("startup", "iref_ua", "reference current after start-up, least", "uA", "at least 10", "least"),
     ("power", "supply_mw", "supply power, normal mode", "mW", "at most 12 at typ", "greatest"),
     ("function", "gain_db", "whole-circuit gain of a -30 dBm tone", "dB", "at least 9", "least"),
+    ("function", "core_settling_pct", "core current when ready rises, less its settled value", "%",
+     "no row, within 1 or the gain is refused", "farthest"),
     ("testmode", "s21_error_db", "detector S21 less .sp S21, worst of 1.08, 1.2, 1.32 V at 27 C",
      "dB", "within 1.5", "farthest"),
+    ("model", "iip3_dbm", "IIP3 from the model", "dBm", "at least -12", "least"),
+    ("model", "s21_error_db", "model S21 less transistor S21 at 2.4 GHz", "dB", "within 0.5", "farthest"),
+]
+
+# Rows that only the whole sign-off run judges, with their limits
+WHOLE_ROWS = [
+    ("mismatch samples, least S21", "spec.s21_mismatch", "dB", "at least 9"),
+    ("mismatch samples, farthest detector error", "spec.detector_mismatch", "dB", "within 1.5"),
+    ("failed checks of the logic bench", "spec.logic_bench", "", "0"),
+    ("unknown outputs after reset", "spec.logic_reset", "", "0"),
+    ("worst setup slack, slow and fast, 5% derate", "spec.flow_setup", "ns", "at least 0"),
+    ("worst hold slack, slow and fast, 5% derate", "spec.flow_hold", "ns", "at least 0"),
+    ("violations left by the router", "spec.flow_route", "", "0"),
 ]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
@@ -44,7 +59,7 @@ END = "<!-- end of results -->"
 def read_figures(folder):
     """Figures that a run's deck and readout printed as 'name = number'"""
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.exists():
             for line in path.read_text(errors="replace").splitlines():
@@ -193,12 +208,13 @@ def drawn_cells():
 
 
 def longest_runs(out):
-    """Longest wall time of one run of each bench, from the times its deck and log were written"""
+    """Longest wall time of one run of each bench, from the times its deck (or command) and log were written"""
     longest = {}
     for bench in BENCHES:
-        times = [(folder / "run.log").stat().st_mtime - (folder / "run.sp").stat().st_mtime
+        times = [(folder / log).stat().st_mtime - (folder / start).stat().st_mtime
                  for folder in (ROOT / out / "spec" / bench).iterdir()
-                 if (folder / "run.sp").is_file() and (folder / "run.log").is_file()]
+                 for log, start in (("run.log", "run.sp"), ("command.log", "command.log.cmd"))
+                 if (folder / start).is_file() and (folder / log).is_file()]
         if not times:
             raise SystemExit(f"results: no run of bench {bench} in {out}")
         longest[bench] = max(times)
@@ -282,7 +298,20 @@ def table(outs, cpu, cells, whole, fingers_out, devices, gate):
     for cell, area, verdict, seconds in cells:
         lines.append(f"| {cell} | {area:.0f} | SIGNOFF {verdict} (`signoff run signoff/{cell}.toml`) | {seconds:.0f} |")
     verdict, seconds = whole
+    report = ROOT / "build/signoff/hasp-lna/report.json"
+    if not report.is_file():
+        raise SystemExit(f"results: signoff run {CONFIG} left no {report}")
+    judged = json.loads(report.read_text())["figures"]
+    lines += ["", "| row of the whole run | unit | limit | figure |", "|---|---|---|---|"]
+    for label, key, unit, limit in WHOLE_ROWS:
+        if key not in judged:
+            raise SystemExit(f"results: {report} has no figure {key}")
+        lines.append(f"| {label} | {unit} | {limit} | {number(float(judged[key]))} |")
     lines += [
+        "",
+        "These figures come from the whole run below: the mismatch rows from ten fixed-seed samples at "
+        "typ on the extracted cells, the logic rows from the RTL in Icarus, and the flow rows from the "
+        "routed lna_ctrl.",
         "",
         f"The whole `signoff run {CONFIG}`, with its mismatch samples and faults, took {seconds:.0f} s "
         f"of CPU and ended in `{verdict}`.",

@@ -1,0 +1,33 @@
+hasp-lna noise figure from 2.0 to 2.9 GHz
+
+.include spice/package.spice
+
+* Supply and normal-mode controls
+vsup vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+vdet det_en_src 0 0
+rdet det_en_src det_en 1k
+vtsw tsw_en_src 0 0
+rtsw tsw_en_src tsw_en 1k
+
+* Source at 290 K and a noiseless load, as in the noise bench (temp=-10.15 gives 290 K in ngspice 45)
+vsrc src 0 dc 0 ac 1
+rsrc src rf_in 50 temp=-10.15
+rload rf_out 0 50 noisy=0
+
+rdp det_p 0 10meg
+rdn det_n 0 10meg
+cok bias_ok 0 5f
+
+xdut rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd 0 hasp_lna_pkg
+
+.control
+* Sweep in 10 MHz steps, so 2.4 GHz is a grid point
+noise v(rf_out) vsrc lin 91 2.0e9 2.9e9
+setplot noise1
+wrdata noise_spectrum.txt inoise_spectrum
+let points = length(frequency)
+echo "points = $&points"
+.endc
+.end

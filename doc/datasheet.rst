@@ -1,0 +1,306 @@
+hasp-lna datasheet
+==================
+
+hasp-lna is a 2.4 GHz low-noise amplifier for the receive path of an ISM-band radio on IHP SG13G2.
+It is an inductively degenerated cascode on sg13_lv_nmos with an added gate-source capacitor, biased
+by a constant-gm generator, and it drives 50 ohm through a capacitive tap. It runs from 1.08 to
+1.32 V and from -40 to 125 C and draws about 6.8 mW in receive mode. A gain-test mode closes a MOS
+switch from the output to an on-chip square-law detector, so that a production tester can read the
+gain of each part with a CW tone and a DC voltmeter.
+
+You place ``hasp_lna_top``, which holds the analog top ``hasp_lna`` and its control logic
+``lna_ctrl``. The gate, source and drain coils (5.25 nH, 0.5 nH and 6 nH, with Q of 8, 5 and 6) are
+off the drawn core and are part of the IP's netlist. The figures below assume a package with 1 nH
+bond wires on every pad and an exposed paddle with four down-bonds (``spice/package_top.spice``).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Port
+     - Kind
+     - Function
+   * - rf_in
+     - RF input
+     - 50 ohm, DC-blocked on chip. Any source impedance at DC is allowed.
+   * - rf_out
+     - RF output
+     - 50 ohm, 0 V DC through 2 kohm on chip. Load it with 50 ohm.
+   * - det_p, det_n
+     - DC output
+     - Detector reading in gain-test mode. Read det_p - det_n with a high-impedance voltmeter.
+   * - clk
+     - digital input
+     - 32 MHz clock from the radio.
+   * - rst_n
+     - digital input
+     - Active-low reset, asserted at once and released on the clock. Hold it low until vdd is
+       within 1.08 to 1.32 V.
+   * - mode1, mode0
+     - digital input
+     - Operating mode, asynchronous to clk (table below).
+   * - ready
+     - digital output
+     - 1 once the bias has been good for 64 clock cycles with the amplifier powered.
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal, 1.08 to 1.32 V, and ground (the exposed paddle).
+
+The analog top ``hasp_lna`` alone has en, det_en and tsw_en as inputs in place of the logic, and
+bias_ok as an output. ``xschem/hasp_lna.sym`` places it in an xschem testbench.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 12 12 36
+
+   * - mode
+     - name
+     - en
+     - det_en
+     - tsw_en
+   * - 00
+     - off
+     - 0
+     - 0
+     - 0
+   * - 01
+     - receive
+     - 1
+     - 0
+     - 0
+   * - 10
+     - gain test
+     - 1
+     - 1
+     - 1, eight cycles after det_en rises
+   * - 11
+     - reserved for a gain step, taken as receive
+     - 1
+     - 0
+     - 0
+
+en powers the bias generator and the core, det_en powers the detector, and tsw_en closes the test
+switch. mode and the bias generator's bias_ok each pass through a two-stage synchroniser, and a new
+mode is taken only when two successive synchronised samples agree. The outputs follow a mode change
+on the fifth rising clock edge, 125 to 156 ns at 32 MHz. If both mode bits change with up to one
+clock period between them, the word in between is never taken, so a change between two powered modes
+never passes through off and en stays high. To request off, hold 00 for at least two clock periods.
+
+In the gain test, det_en rises first and tsw_en follows eight cycles later. When you leave the gain
+test, tsw_en falls first and det_en one cycle later. If the new mode is off, en falls together with
+det_en, so the bias stays up until the switch is open.
+
+Power-up
+--------
+
+1. Ramp vdd from 0 V with rst_n low. Release rst_n once vdd is within its range.
+2. Set mode 01 (receive) or 10 (gain test). en rises on the seventh clock edge after the release.
+3. The bias generator raises bias_ok once its reference exceeds about half its nominal current.
+   In the function bench, which releases rst_n at 1.1 us, bias_ok rose at 1.36 to 1.42 us over the
+   four corners. ready rises 64 cycles (2 us) after the synchronised bias_ok and falls at once when
+   bias_ok falls or the amplifier is switched off.
+4. Apply signal once ready is high. The count covers the charging of the M1 gate through its bias
+   resistor, so the core current is within 0.01% of its settled value when ready rises at every
+   corner (function bench, ``core_settling_pct``).
+
+Results
+-------
+
+Every figure below comes from ``signoff sim`` or ``signoff run`` on ``signoff/hasp-lna.toml``, with
+lna_core and rf_detector extracted from their layouts (capacitance only) and bias_cgm and
+test_switch as schematics, unless the source column says otherwise. ``make results`` writes the
+same figures, with the schematic beside them, into the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 10 10 14 20
+
+   * - Figure
+     - Limit
+     - typ
+     - Worst
+     - Worst at
+     - Source
+   * - S21 at 2.4 GHz (dB)
+     - at least 9
+     - 14.85
+     - 12.75
+     - slow_cold
+     - extracted, sp bench
+   * - S11, worst from 2.4 to 2.4835 GHz (dB)
+     - at most -8 (-10 stretch)
+     - -12.39
+     - -11.38
+     - slow_cold
+     - extracted, sp bench
+   * - least mu, 10 MHz to 20 GHz
+     - above 1
+     - 1.05
+     - 1.04
+     - slow_hot, slow_cold
+     - extracted, sp bench
+   * - NF at 2.4 GHz (dB)
+     - at most 4.5 (3 stretch at typ)
+     - 2.54
+     - 3.29
+     - slow_hot
+     - extracted, noise bench
+   * - reference current after start-up (uA)
+     - at least 10
+     - 49.3
+     - 30.1
+     - slow_cold
+     - schematic of bias_cgm, startup bench
+   * - supply power, receive mode (mW)
+     - at most 12 at typ
+     - 6.76
+     -
+     -
+     - extracted, power bench
+   * - gain of a -30 dBm tone from power-up with lna_ctrl (dB)
+     - at least 9
+     - 14.81
+     - 12.71
+     - slow_cold
+     - extracted, function bench
+   * - detector S21 less .sp S21 at 27 C (dB)
+     - within 1.5
+     - -0.11
+     - -0.37
+     - ff, 1.08 V, 27 C
+     - extracted, testmode bench
+   * - IIP3 (dBm)
+     - at least -12
+     - -0.97
+     - -3.30
+     - slow_hot
+     - model, model bench
+   * - model S21 less transistor S21 (dB)
+     - within 0.5
+     - 0.02
+     - 0.08
+     - fast_cold
+     - model and extracted, model bench
+   * - IIP3, two tones 20 MHz apart (dBm)
+     - none
+     - -0.65
+     - -0.65
+     - fast_cold
+     - extracted, ``make iip3``
+   * - input 1 dB compression point (dBm)
+     - none
+     - -14.6
+     - -15.2
+     - fast_cold
+     - extracted, ``make iip3``
+
+The mismatch rows run ten fixed-seed samples at typ. In them S21 stays above 14.5 dB and the
+detector error within 0.17 dB. A 100-sample run (``make mismatch``, kept in
+``results/mismatch.md``) found no sample outside a limit. The control logic passes its
+self-checking bench with no failed check and its reset test with no unknown output, and the routed
+lna_ctrl meets setup and hold at the kit's slow and fast corners with a 5% derate (``make flow``).
+
+.. figure:: plot_sparams.png
+
+   S21, S11 and S22 at the four corners (extracted). The match is centred for the worst corner, so
+   S11 is deepest near 2.6 GHz at typ, above the band.
+
+.. figure:: plot_nf.png
+
+   Noise figure from 2 to 2.9 GHz at the four corners (extracted, ``make datasheet``).
+
+.. figure:: plot_mu.png
+
+   Stability factor mu from 10 MHz to 20 GHz (extracted). Below 100 MHz mu is 1/abs(S22), which the
+   2 kohm rppd at rf_out sets.
+
+Linearity
+---------
+
+Large signals are limited by the drain's swing into the cascode's knee, so IIP3 and compression
+depend on the output stage as well as on M1. ``make iip3`` runs two tones 20 MHz apart in the band
+from -45 to -28 dBm a tone, keeps the levels whose third-order products rise with a slope of 3
+within 0.3, and runs one tone for the compression point, at typ and at fast_cold. It keeps its
+figures in ``results/iip3.md``. The model agrees with the transistors within 0.33 dB of IIP3 at typ
+and 0.89 dB at fast_cold, and reads the input 1 dB compression point 0.7 dB low.
+
+.. figure:: plot_model.png
+
+   S21, NF and IIP3 of the model against supply and temperature at tt (``make model``). The model
+   takes its parameters from block simulations of the extracted cells at each point.
+
+Gain test
+---------
+
+In production you read the gain of each part as follows.
+
+1. Power the part up as above, set mode 10 and wait for ready. The testmode bench reads from 0.7 us
+   after ready.
+2. Read det_p - det_n with no tone at rf_in.
+3. Apply a -30 dBm CW tone at 2.4 GHz from a 50 ohm source, with rf_out loaded by 50 ohm, and read
+   det_p - det_n again. With 3 pF of voltmeter capacitance on each output, the difference 40 ns
+   after the tone starts is within 0.1% of its value 290 ns after (a longer run of the test-mode
+   transient at typ), so the reading has settled long before a DC voltmeter takes it.
+4. Map the difference (tone on less tone off) to the output power through the conversion curve in
+   ``results/curve.csv`` and subtract the tone's available power.
+
+Use the one curve for every part, with no trim. At 27 C the inferred gain lies within 1.5 dB of the
+normal-mode S21 across process and supply (testmode bench, -0.37 dB worst, at ff and 1.08 V). A -30 dBm tone gives a
+difference of about 8.5 mV at typ.
+
+The detector's conversion follows the thermal voltage, so the curve taken at 27 C reads the gain
+low when the part is hot and high when it is cold. The model puts the error at -1.6 to -1.75 dB at
+125 C and at +0.8 to +1.0 dB at -40 C. Test the gain at 27 C. The error at 125 C is outside
+1.5 dB, and no row of the specification holds it.
+
+.. figure:: plot_detector_curve.png
+
+   Conversion curve at typ, 27 C, taken by ``make curve`` through the testmode bench on the extracted
+   cells.
+
+.. figure:: plot_model_detector.png
+
+   The model's detector error against supply and temperature, with the curve from typ at 27 C.
+
+Layout
+------
+
+lna_core (29,467 um2) and rf_detector (5,263 um2) are drawn with the kit's PCells, and each passes
+DRC, LVS and extraction in its own sign-off (``signoff/lna_core.toml``, ``signoff/rf_detector.toml``).
+bias_cgm, test_switch and the logic are not drawn in this release.
+
+.. figure:: layout_lna_core.png
+
+   lna_core.
+
+.. figure:: layout_rf_detector.png
+
+   rf_detector.
+
+Views
+-----
+
+``make views`` writes a Touchstone file for each corner, ``build/views/hasp_lna_CORNER.s2p``, from
+the sp bench on the extracted cells. The xschem symbols of the four leaf cells and of ``hasp_lna``
+are in ``xschem/``. A testbench that places ``hasp_lna.sym`` must also include ``spice/coil.spice``,
+the four leaf netlists and the kit's ``sg13g2_stdcell.spice``.
+
+Open items and limits of this data
+----------------------------------
+
+- The rows are simulated on lna_core's extraction with the fingers of each RF device merged back
+  into one device, because the kit's RF model reads 32 one-finger devices with a fifteenth of the
+  gate resistance, and NF on signoff's own finger-by-finger netlist reads 1.57 dB at typ against
+  2.54 dB. This stands open in ``signoff/pending`` as a tool row.
+- The detector's error is outside 1.5 dB at 125 C in the model. The gain test is specified at 27 C.
+- The transistor IIP3 and compression were run at typ and fast_cold only. The other corners have
+  the model's figures.
+- ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
+  figure is from .noise in receive mode with the clock not modelled.
+- bias_cgm, test_switch and lna_ctrl are simulated as schematics and RTL, not as extracted layout.

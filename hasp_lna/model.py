@@ -1,0 +1,498 @@
+"""Small-signal model of hasp-lna."""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from hasp_lna import ReadoutError, read_text
+from hasp_lna.detector import output_power
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_TEMPERATURE = 290.0
+SOURCE_RESISTANCE = 50.0
+LOAD_RESISTANCE = 50.0
+TEST_TONE_DBM = -30.0
+COMPRESSION_DB = 1.0
+
+# Every key of a parameter file, with its unit. Admittances at the model's frequency are given as a
+# conductance (_s) and a capacitance (_f), series elements as a resistance (_ohm) and a capacitance.
+PARAMETERS = {
+    # Corner
+    "frequency_hz": "Hz", "vdd_v": "V", "temp_c": "C",
+    # Coils and package, from spice/
+    "lg_h": "H", "lg_q": "", "ls_h": "H", "ls_q": "", "ld_h": "H", "ld_q": "", "coil_q_hz": "Hz",
+    "bond_h": "H", "bond_ohm": "ohm", "pad_f": "F", "pin_f": "F", "paddle_bonds": "",
+    # Input of lna_core
+    "cin_f": "F", "cin_ohm": "ohm", "g_shunt_s": "S", "g_shunt_f": "F", "rb_s": "S", "rb_f": "F",
+    "gate_shunt_s": "S", "gate_shunt_f": "F", "gate_source_s": "S", "gate_source_f": "F",
+    "cext_f": "F", "cgs_f": "F", "rg_ohm": "ohm",
+    "source_shunt_s": "S", "source_shunt_f": "F",
+    # M1 and its cascode at the model's frequency, behind the gate resistance
+    "gm_rf_s": "S", "gm_rf_deg": "deg", "cascode_gain": "", "cascode_deg": "deg",
+    "drain_noise_a2_hz": "A2/Hz",
+    # Drain, tap and supply of lna_core, test switch off and on
+    "drain_shunt_s": "S", "drain_shunt_f": "F", "tap_f": "F", "tap_ohm": "ohm",
+    "out_shunt_s": "S", "out_shunt_f": "F", "decoupler_f": "F", "decoupler_ohm": "ohm",
+    "switch_off_s": "S", "switch_off_f": "F", "switch_on_s": "S", "switch_on_f": "F",
+    # DC fit of the drain current about the operating point, i = gm v + gm2 v^2 + gm3 v^3
+    "gate_source_v": "V", "gm_s": "S", "gm2_a_v2": "A/V2", "gm3_a_v3": "A/V3",
+    # Output stage
+    "drain_v": "V", "mid_v": "V", "casc_v": "V", "knee_v": "V", "output_cubic_v2": "1/V2",
+    # Detector
+    "detector_curvature_v": "1/V", "detector_coupling": "",
+}
+
+
+# Parameter file
+
+def write_parameters(path, parameters, generator):
+    """Write a parameter file that read_parameters takes back."""
+    missing = [key for key in PARAMETERS if key not in parameters]
+    if missing:
+        raise ReadoutError(f"parameters lack {', '.join(missing)}")
+    document = {"generator": generator, "units": PARAMETERS,
+                "parameters": {key: float(parameters[key]) for key in PARAMETERS}}
+    Path(path).write_text(json.dumps(document, indent=1) + "\n", encoding="utf-8")
+
+
+def read_parameters(path):
+    """Parameters from a file, refused when it is empty, cut short, garbled or lacks a key."""
+    path = Path(path)
+    text = read_text(path, "parameter file is missing", "parameter file cannot be read")
+    if not text.strip():
+        raise ReadoutError(f"{path}: parameter file is empty")
+    try:
+        document = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ReadoutError(f"{path}: parameter file is truncated or garbled ({error})") from None
+    if not isinstance(document, dict) or not isinstance(document.get("parameters"), dict):
+        raise ReadoutError(f"{path}: no 'parameters' table")
+    if not document.get("generator"):
+        raise ReadoutError(f"{path}: the generator is not named")
+
+    table = document["parameters"]
+    missing = [key for key in PARAMETERS if key not in table]
+    if missing:
+        raise ReadoutError(f"{path}: parameters lack {', '.join(missing)}")
+    unknown = [key for key in table if key not in PARAMETERS]
+    if unknown:
+        raise ReadoutError(f"{path}: unknown parameters {', '.join(unknown)}")
+    parameters = {}
+    for key, value in table.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ReadoutError(f"{path}: {key} = {value!r} is not a finite number")
+        parameters[key] = float(value)
+    positive = ("frequency_hz", "coil_q_hz", "lg_q", "ls_q", "ld_q", "paddle_bonds", "cin_f", "tap_f",
+                "decoupler_f", "gm_s")
+    for key in positive:
+        if parameters[key] <= 0:
+            raise ReadoutError(f"{path}: {key} must be positive")
+    return parameters
+
+
+# Elements
+
+def angular_frequency(p):
+    return 2 * math.pi * p["frequency_hz"]
+
+
+def coil(p, inductance, q):
+    """Series L and R, with R = 2 pi f0 L / Q from the coil model's frequency f0."""
+    return 2 * math.pi * p["coil_q_hz"] * inductance / q + 1j * angular_frequency(p) * inductance
+
+
+def bond(p, count=1):
+    """count bond wires in parallel."""
+    return (p["bond_ohm"] + 1j * angular_frequency(p) * p["bond_h"]) / count
+
+
+def series_rc(p, resistance, capacitance):
+    return resistance + 1 / (1j * angular_frequency(p) * capacitance)
+
+
+def shunt_gc(p, conductance, capacitance):
+    return conductance + 1j * angular_frequency(p) * capacitance
+
+
+def polar(magnitude, degrees):
+    return magnitude * np.exp(1j * math.radians(degrees))
+
+
+def thermal(p):
+    """4kT at the circuit's temperature, per ohm or per siemens."""
+    return 4 * BOLTZMANN * (p["temp_c"] + 273.15)
+
+
+class Network:
+    """Nodal equations of a linear circuit at one frequency, with a branch current for each series
+    element so that a zero impedance is a plain short. Node "0" is the board's ground."""
+
+    def __init__(self):
+        self.nodes = []
+        self.series = []
+        self.shunts = []
+        self.sources = []
+        self.noise = []
+
+    def node(self, name):
+        if name == "0":
+            return None
+        if name not in self.nodes:
+            self.nodes.append(name)
+        return self.nodes.index(name)
+
+    def add_series(self, a, b, impedance, noise_psd=0.0):
+        """Series element from a to b; noise_psd is its noise voltage in V^2/Hz."""
+        self.node(a), self.node(b)
+        self.series.append((a, b, complex(impedance)))
+        if noise_psd > 0:
+            self.noise.append((noise_psd, [("branch", len(self.series) - 1, 1.0)]))
+
+    def add_shunt(self, a, b, admittance, noise_psd=0.0):
+        """Admittance between a and b; noise_psd is its noise current in A^2/Hz."""
+        self.node(a), self.node(b)
+        self.shunts.append((a, b, complex(admittance)))
+        if noise_psd > 0:
+            self.noise.append((noise_psd, [("node", a, 1.0), ("node", b, -1.0)]))
+
+    def add_source(self, into, leaving, control_plus, control_minus, transconductance):
+        """Current transconductance * (v(control_plus) - v(control_minus)) from node leaving into node into."""
+        for name in (into, leaving, control_plus, control_minus):
+            self.node(name)
+        self.sources.append((into, leaving, control_plus, control_minus, complex(transconductance)))
+
+    def add_noise(self, psd, injections):
+        """A noise current of psd A^2/Hz, injected as (node, share) pairs."""
+        self.noise.append((psd, [("node", name, share) for name, share in injections]))
+
+    def matrix(self):
+        size = len(self.nodes) + len(self.series)
+        matrix = np.zeros((size, size), dtype=complex)
+
+        def stamp(row, column, value):
+            if row is not None and column is not None:
+                matrix[row, column] += value
+
+        for a, b, admittance in self.shunts:
+            i, j = self.node(a), self.node(b)
+            stamp(i, i, admittance), stamp(j, j, admittance)
+            stamp(i, j, -admittance), stamp(j, i, -admittance)
+        for k, (a, b, impedance) in enumerate(self.series):
+            i, j, row = self.node(a), self.node(b), len(self.nodes) + k
+            stamp(i, row, 1), stamp(j, row, -1)
+            stamp(row, i, 1), stamp(row, j, -1)
+            matrix[row, row] -= impedance
+        for into, leaving, plus, minus, gm in self.sources:
+            i, j, c, d = self.node(into), self.node(leaving), self.node(plus), self.node(minus)
+            stamp(j, c, gm), stamp(j, d, -gm)
+            stamp(i, c, -gm), stamp(i, d, gm)
+        return matrix
+
+    def solve(self, injections):
+        """Node voltages for currents injected into nodes, or voltages in series branches."""
+        rhs = np.zeros(len(self.nodes) + len(self.series), dtype=complex)
+        for kind, where, value in injections:
+            if kind == "node":
+                if self.node(where) is not None:
+                    rhs[self.node(where)] += value
+            else:
+                rhs[len(self.nodes) + where] += value
+        try:
+            solution = np.linalg.solve(self.matrix(), rhs)
+        except np.linalg.LinAlgError:
+            raise ReadoutError("the model's nodal equations are singular") from None
+        voltages = {"0": 0j}
+        voltages.update({name: solution[index] for index, name in enumerate(self.nodes)})
+        return voltages
+
+    def output_noise(self, node, minus="0"):
+        """Noise voltage density (V^2/Hz) of each noise source at node."""
+        densities = []
+        for psd, injections in self.noise:
+            voltages = self.solve(injections)
+            densities.append(psd * abs(voltages[node] - voltages[minus]) ** 2)
+        return densities
+
+
+# lna_core
+
+def add_gate(network, p, g, s, vss):
+    """Cin, Rb, Cext and M1's gate resistance and Cgs. What the loaded gate shows beyond them, the
+    drain's feedback through mid and the wiring, is taken as noiseless."""
+    four_kt = thermal(p)
+    cin = series_rc(p, p["cin_ohm"], p["cin_f"])
+    network.add_series(g, "gate", cin, four_kt * max(cin.real, 0))
+    network.add_shunt("gate", vss, shunt_gc(p, p["rb_s"], p["rb_f"]), four_kt * max(p["rb_s"], 0))
+    network.add_shunt("gate", vss, shunt_gc(p, p["gate_shunt_s"], p["gate_shunt_f"]))
+    network.add_shunt("gate", s, 1j * angular_frequency(p) * p["cext_f"])
+    network.add_shunt("gate", s, shunt_gc(p, p["gate_source_s"], p["gate_source_f"]))
+    network.add_series("gate", "gate_internal", p["rg_ohm"], four_kt * max(p["rg_ohm"], 0))
+    network.add_shunt("gate_internal", s, 1j * angular_frequency(p) * p["cgs_f"])
+
+
+def add_core(network, p, g, s, d, out, vdd, vss):
+    """lna_core as its small-signal circuit: the gate, M1 and the cascode as one transconductance,
+    drain, tap, output and supply decoupler."""
+    four_kt = thermal(p)
+    add_gate(network, p, g, s, vss)
+    network.add_shunt(g, vss, shunt_gc(p, p["g_shunt_s"], p["g_shunt_f"]))
+    network.add_shunt(s, vss, shunt_gc(p, p["source_shunt_s"], p["source_shunt_f"]))
+
+    # M1's current reaches the drain through the cascode, the rest is lost at mid to vss
+    gm = polar(p["gm_rf_s"], p["gm_rf_deg"])
+    alpha = polar(p["cascode_gain"], p["cascode_deg"])
+    network.add_source(s, d, "gate_internal", s, alpha * gm)
+    network.add_source(s, vss, "gate_internal", s, (1 - alpha) * gm)
+    network.add_noise(channel_noise(p), [(s, 1.0), (d, -alpha), (vss, alpha - 1)])
+
+    # Drain, tap and supply decoupler
+    network.add_shunt(d, vss, shunt_gc(p, p["drain_shunt_s"], p["drain_shunt_f"]))
+    tap = series_rc(p, p["tap_ohm"], p["tap_f"])
+    network.add_series(d, out, tap, four_kt * max(tap.real, 0))
+    network.add_shunt(out, vss, shunt_gc(p, p["out_shunt_s"], p["out_shunt_f"]),
+                      four_kt * max(p["out_shunt_s"], 0))
+    decoupler = series_rc(p, p["decoupler_ohm"], p["decoupler_f"])
+    network.add_series(vdd, vss, decoupler, four_kt * max(decoupler.real, 0))
+
+
+def amplifier(p, test_mode=False):
+    """The packaged amplifier between a 50 ohm source at rf_in and a noiseless 50 ohm load at rf_out.
+    The source's noise, at 290 K, is the first noise source."""
+    network = Network()
+    four_kt = thermal(p)
+    die = "vss_die"
+
+    # Source, pin, bond wire and pad
+    network.add_shunt("rf_in", "0", 1 / SOURCE_RESISTANCE,
+                      4 * BOLTZMANN * REFERENCE_TEMPERATURE / SOURCE_RESISTANCE)
+    network.add_shunt("rf_in", "0", 1j * angular_frequency(p) * p["pin_f"])
+    network.add_series("rf_in", "pad_in", bond(p), four_kt * p["bond_ohm"])
+    network.add_shunt("pad_in", die, 1j * angular_frequency(p) * p["pad_f"])
+
+    # Coils around the core
+    lg, ls, ld = coil(p, p["lg_h"], p["lg_q"]), coil(p, p["ls_h"], p["ls_q"]), coil(p, p["ld_h"], p["ld_q"])
+    network.add_series("pad_in", "g", lg, four_kt * lg.real)
+    network.add_series("s", die, ls, four_kt * ls.real)
+    network.add_series("d", "vdd", ld, four_kt * ld.real)
+    add_core(network, p, "g", "s", "d", "out", "vdd", die)
+
+    # Supply pad and bond to an ideal supply
+    network.add_shunt("vdd", die, 1j * angular_frequency(p) * p["pad_f"])
+    network.add_series("vdd", "0", bond(p), four_kt * p["bond_ohm"])
+
+    # Test switch at out, output pad, bond wire, pin and load
+    switch = ("switch_on_s", "switch_on_f") if test_mode else ("switch_off_s", "switch_off_f")
+    network.add_shunt("out", die, shunt_gc(p, p[switch[0]], p[switch[1]]))
+    network.add_shunt("out", die, 1j * angular_frequency(p) * p["pad_f"])
+    network.add_series("out", "rf_out", bond(p), four_kt * p["bond_ohm"])
+    network.add_shunt("rf_out", "0", 1j * angular_frequency(p) * p["pin_f"])
+    network.add_shunt("rf_out", "0", 1 / LOAD_RESISTANCE)
+
+    # Exposed paddle, its down-bonds in parallel
+    paddle = bond(p, p["paddle_bonds"])
+    network.add_series(die, "0", paddle, four_kt * paddle.real)
+    return network
+
+
+def response(p, test_mode=False):
+    """Node voltages per volt of source EMF, the source as its Norton current."""
+    return amplifier(p, test_mode).solve([("node", "rf_in", 1 / SOURCE_RESISTANCE)])
+
+
+# Gain and noise
+
+def s21(p, test_mode=False):
+    """S21 between 50 ohm ports: twice the load voltage over the source EMF."""
+    return 2 * response(p, test_mode)["rf_out"] * math.sqrt(SOURCE_RESISTANCE / LOAD_RESISTANCE)
+
+
+def s21_db(p):
+    return 20 * math.log10(abs(s21(p)))
+
+
+def s11_db(p):
+    """Input reflection, from the voltage at rf_in against half the EMF."""
+    return 20 * math.log10(abs(2 * response(p)["rf_in"] - 1))
+
+
+def nf_db(p):
+    """Noise figure: output noise of every source over that of the 50 ohm source at 290 K."""
+    network = amplifier(p)
+    contributions = network.output_noise("rf_out")
+    source = contributions[0]
+    return 10 * math.log10(sum(contributions) / source)
+
+
+def held_gate_network(p):
+    """The core's gate with g and s held at AC ground, as in the drain-noise fixture."""
+    network = Network()
+    add_gate(network, p, "0", "0", "0")
+    return network
+
+
+def channel_noise(p):
+    """M1's channel noise current (A^2/Hz) before the cascode: the drain noise read with the gate
+    held, less what the gate's own resistances put there through gm."""
+    gm = polar(p["gm_rf_s"], p["gm_rf_deg"])
+    alpha = polar(p["cascode_gain"], p["cascode_deg"])
+    from_gate = sum(abs(alpha * gm) ** 2 * psd for psd in held_gate_network(p).output_noise("gate_internal"))
+    drain = p["drain_noise_a2_hz"] - from_gate
+    if drain <= 0:
+        raise ReadoutError(f"the drain noise with the gate held, {p['drain_noise_a2_hz']:.4g} A^2/Hz, is not "
+                           f"above what the gate's resistances put there, {from_gate:.4g} A^2/Hz")
+    return drain / abs(alpha) ** 2
+
+
+def channel_gamma(p):
+    """Channel noise as gamma of 4kT gamma gm, with gm from the DC fit."""
+    return channel_noise(p) / (thermal(p) * p["gm_s"])
+
+
+# Large signals
+
+def gate_voltage_gain(p):
+    """Voltage across Cgs, behind rg, per volt of source EMF."""
+    voltages = response(p)
+    return voltages["gate_internal"] - voltages["s"]
+
+
+def drain_voltage_gain(p):
+    """Drain voltage per volt of source EMF."""
+    return response(p)["d"] - response(p)["vss_die"]
+
+
+def m1_ip3_v(p):
+    """M1's own two-tone intercept amplitude across Cgs, sqrt(4/3 |gm/gm3|)."""
+    if p["gm3_a_v3"] == 0:
+        return math.inf
+    return math.sqrt(4 / 3 * abs(p["gm_s"] / p["gm3_a_v3"]))
+
+
+def output_ip3_v(p):
+    """The output stage's two-tone intercept amplitude at the drain."""
+    if p["output_cubic_v2"] <= 0:
+        return math.inf
+    return math.sqrt(4 / 3 / p["output_cubic_v2"])
+
+
+def emf_to_dbm(emf):
+    """Available power of a source of this EMF amplitude behind 50 ohm."""
+    return 10 * math.log10(emf ** 2 / (8 * SOURCE_RESISTANCE) / 1e-3)
+
+
+def dbm_to_emf(dbm):
+    return math.sqrt(8 * SOURCE_RESISTANCE * 1e-3 * 10 ** (dbm / 10))
+
+
+def iip3_dbm(p):
+    """Input intercept of M1's gm3 and the output stage's cubic, each referred to the source EMF
+    through the model's own voltage gain, with their third-order products taken in phase."""
+    inverse_square = (abs(gate_voltage_gain(p)) / m1_ip3_v(p)) ** 2 + \
+                     (abs(drain_voltage_gain(p)) / output_ip3_v(p)) ** 2
+    if inverse_square == 0:
+        raise ReadoutError("neither M1 nor the output stage has a third-order term")
+    return emf_to_dbm(1 / math.sqrt(inverse_square))
+
+
+def drain_headroom_v(p):
+    """Drain swing below its DC level before the cascode leaves saturation."""
+    headroom = p["drain_v"] - p["knee_v"]
+    if headroom <= 0:
+        raise ReadoutError(f"the drain at {p['drain_v']:.4f} V sits below the knee at {p['knee_v']:.4f} V")
+    return headroom
+
+
+def output_limit_dbm(p):
+    """Power into the load when the drain's fundamental reaches the headroom."""
+    voltages = response(p)
+    out_per_drain = abs(voltages["rf_out"] / (voltages["d"] - voltages["vss_die"]))
+    amplitude = drain_headroom_v(p) * out_per_drain
+    return 10 * math.log10(amplitude ** 2 / (2 * LOAD_RESISTANCE) / 1e-3)
+
+
+def clipped_fundamental(amplitude, headroom):
+    """Fundamental of a sine clipped on one side at headroom, over the sine's own."""
+    if amplitude <= headroom:
+        return 1.0
+    angle = math.acos(headroom / amplitude)
+    return 1 - (angle - math.sin(angle) * math.cos(angle)) / math.pi
+
+
+def gain_ratio(p, input_dbm):
+    """Large-signal gain over small-signal gain for one tone: M1's and the output stage's cubic
+    terms, then the drain's one-sided clip."""
+    emf = dbm_to_emf(input_dbm)
+    gate = abs(gate_voltage_gain(p)) * emf
+    m1 = 1 + 0.75 * p["gm3_a_v3"] / p["gm_s"] * gate ** 2
+    drain = abs(drain_voltage_gain(p)) * emf * abs(m1)
+    stage = 1 - 0.75 * p["output_cubic_v2"] * drain ** 2
+    if m1 <= 0 or stage <= 0:
+        return 0.0
+    return m1 * stage * clipped_fundamental(drain * stage, drain_headroom_v(p))
+
+
+def p1db_dbm(p, low_dbm=-60.0, high_dbm=20.0, steps=60):
+    """Input power at which the gain has fallen by 1 dB, by bisection."""
+    def drop_db(dbm):
+        ratio = gain_ratio(p, dbm)
+        return math.inf if ratio <= 0 else -20 * math.log10(ratio)
+
+    if drop_db(low_dbm) >= COMPRESSION_DB or drop_db(high_dbm) < COMPRESSION_DB:
+        raise ReadoutError(f"the gain does not fall by {COMPRESSION_DB} dB between {low_dbm} and {high_dbm} dBm")
+    for _ in range(steps):
+        middle = (low_dbm + high_dbm) / 2
+        if drop_db(middle) < COMPRESSION_DB:
+            low_dbm = middle
+        else:
+            high_dbm = middle
+    return (low_dbm + high_dbm) / 2
+
+
+# Test-mode detector
+
+def detector_difference_mv(p, output_dbm):
+    """det_p - det_n for a tone into the load, by the pair's square law: half the DC curvature of its
+    differential output times the squared amplitude at its gate."""
+    amplitude = p["detector_coupling"] * math.sqrt(2 * LOAD_RESISTANCE * 1e-3 * 10 ** (output_dbm / 10))
+    return 1e3 * p["detector_curvature_v"] / 2 * amplitude ** 2
+
+
+def detector_error_db(p, curve, tone_dbm=TEST_TONE_DBM):
+    """S21 inferred through the conversion curve less the model's normal-mode S21."""
+    output_dbm = tone_dbm + 20 * math.log10(abs(s21(p, test_mode=True)))
+    inferred_dbm = output_power(curve, detector_difference_mv(p, output_dbm))
+    return inferred_dbm - tone_dbm - s21_db(p)
+
+
+# Figures
+
+def figures(p, curve=None, omitted=None):
+    """Every figure of the model, by name. A figure that the circuit does not reach, such as a 1 dB
+    compression point where the gain only expands, goes into omitted with its reason."""
+    values = {
+        "model_s21_db": s21_db(p),
+        "model_s11_db": s11_db(p),
+        "model_nf_db": nf_db(p),
+        "gm_ms": p["gm_s"] * 1e3,
+        "gm2_ma_v2": p["gm2_a_v2"] * 1e3,
+        "gm3_ma_v3": p["gm3_a_v3"] * 1e3,
+        "channel_gamma": channel_gamma(p),
+        "gate_voltage_gain": abs(gate_voltage_gain(p)),
+        "drain_voltage_gain": abs(drain_voltage_gain(p)),
+        "m1_ip3_v": m1_ip3_v(p),
+        "output_ip3_v": output_ip3_v(p),
+        "drain_headroom_v": drain_headroom_v(p),
+        "output_limit_dbm": output_limit_dbm(p),
+        "iip3_dbm": iip3_dbm(p),
+    }
+    try:
+        values["p1db_dbm"] = p1db_dbm(p)
+    except ReadoutError as error:
+        if omitted is None:
+            raise
+        omitted["p1db_dbm"] = str(error)
+    if curve is not None:
+        values["detector_error_db"] = detector_error_db(p, curve)
+    return values

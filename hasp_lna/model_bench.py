@@ -1,0 +1,504 @@
+"""Model bench"""
+
+import cmath
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hasp_lna import ReadoutError, read_complete_text, read_text
+from hasp_lna import model
+from hasp_lna.detector import CURVE, check_curve, project_kit, read_curve
+from hasp_lna.digest import run_digest
+
+DECKS = Path("benches/model")
+PARAMETER_FILE = "model_parameters.json"
+CELLS = "model_cells.spice"
+INPUTS = "model_inputs.spice"
+OPERATING_POINT = "operating_point.spice"
+FREQUENCY = 2.4e9
+
+# Kit cells that spice/hasp_lna.spice places and that the cells of a command bench may lack
+KIT_CELLS = ("sg13g2_buf_1",)
+KIT_CELL_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Window of the gate-voltage fit about the operating point, and its polynomial degree
+FIT_HALF_WIDTH = 0.05
+FIT_DEGREE = 5
+
+# The knee is where the core's DC current at the operating gate bias has fallen by this share
+KNEE_DROP = 0.05
+
+# Two tones at the gate of the core alone, on a 20 MHz grid so that a 50 ns window holds whole periods
+TONES_HZ = (2.38e9, 2.42e9)
+TONE_WINDOW = (16e-9, 66e-9)
+
+# Offsets on the detector pair's gate for its curvature
+DETECTOR_HALF_WIDTH = 0.02
+DETECTOR_DEGREE = 6
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(rf"^(\w+) = ({NUMBER})(?:,({NUMBER}))?\s*$")
+SPICE_NUMBER = re.compile(rf"({NUMBER})(meg|[fpnumkgt])?", re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def log(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+# SPICE text
+
+def spice_number(text, where):
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ReadoutError(f"{where}: '{text}' is not a SPICE number")
+    value = float(match.group(1))
+    return value * SCALE[match.group(2).lower()] if match.group(2) else value
+
+
+def spice_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    for line in read_text(path).splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def instance(lines, name, where):
+    """Tokens and key=value pairs of the one line that places name."""
+    found = [line.split() for line in lines if line.split()[0].lower() == name]
+    if len(found) != 1:
+        raise ReadoutError(f"{where}: expected one line for {name}, found {len(found)}")
+    tokens = found[0]
+    keys = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
+    return tokens, keys
+
+
+def subcircuit(lines, name, where):
+    """Body lines of a subcircuit."""
+    body = None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            body = []
+        elif body is not None and words[0].lower() == ".ends":
+            return body
+        elif body is not None:
+            body.append(line)
+    raise ReadoutError(f"{where}: no complete subcircuit {name}")
+
+
+def passive_parameters(root):
+    """Coils, bond wires, pads and pins as spice/ writes them."""
+    top = root / "spice/hasp_lna.spice"
+    coils = root / "spice/coil.spice"
+    package = root / "spice/package.spice"
+    top_lines, coil_lines, package_lines = spice_lines(top), spice_lines(coils), spice_lines(package)
+    values = {}
+
+    # Coils of the top level
+    for name, key in (("xlg", "lg"), ("xls", "ls"), ("xld", "ld")):
+        tokens, keys = instance(top_lines, name, top)
+        if "coil" not in tokens or "l" not in keys or "q" not in keys:
+            raise ReadoutError(f"{top}: {name} is not a coil with l and q")
+        values[f"{key}_h"] = spice_number(keys["l"], top)
+        values[f"{key}_q"] = spice_number(keys["q"], top)
+
+    # Coil loss frequency and the bond wire
+    coil_body = subcircuit(coil_lines, "coil", coils)
+    match = re.search(rf"\*\s*({NUMBER})\s*\*\s*l\s*/\s*q", " ".join(coil_body))
+    if not match:
+        raise ReadoutError(f"{coils}: the coil's R is not 2 pi f0 l / q")
+    values["coil_q_hz"] = float(match.group(1))
+    bond_body = subcircuit(coil_lines, "bond", coils)
+    inductors = [line.split() for line in bond_body if line.lower().startswith("l")]
+    resistors = [line.split() for line in bond_body if line.lower().startswith("r")]
+    if len(inductors) != 1 or len(resistors) != 1:
+        raise ReadoutError(f"{coils}: the bond wire must be one L and one R")
+    values["bond_h"] = spice_number(inductors[0][3], coils)
+    values["bond_ohm"] = spice_number(resistors[0][3], coils)
+
+    # Pad and pin capacitance, and the paddle's down-bonds
+    package_body = subcircuit(package_lines, "hasp_lna_pkg", package)
+    values["pad_f"] = spice_number(instance(package_body, "cp_rf_in", package)[0][3], package)
+    values["pin_f"] = spice_number(instance(package_body, "cl_rf_in", package)[0][3], package)
+    values["paddle_bonds"] = sum(1 for line in package_body if re.match(r"xb_paddle\d+\s", line, re.IGNORECASE))
+    if values["paddle_bonds"] < 1:
+        raise ReadoutError(f"{package}: no paddle bond wires")
+    return values
+
+
+def core_device(netlist, model_name, nodes):
+    """Width and length of the one device of a model between two nets in lna_core."""
+    body = subcircuit(spice_lines(netlist), "lna_core", netlist)
+    found = []
+    for line in body:
+        words = line.split()
+        if len(words) > 3 and model_name in words[3:5] and {words[1], words[2]} == set(nodes):
+            found.append(dict(word.lower().split("=", 1) for word in words if "=" in word))
+    if len(found) != 1 or "w" not in found[0] or "l" not in found[0]:
+        raise ReadoutError(f"{netlist}: expected one {model_name} from {nodes[0]} to {nodes[1]} in lna_core, "
+                           f"found {len(found)}")
+    return found[0]["w"], found[0]["l"]
+
+
+def gate_wiring_capacitance(netlist):
+    """Extracted wiring capacitance of the gate net to every net but g, whose share lies beside Cin."""
+    body = subcircuit(spice_lines(netlist), "lna_core", netlist)
+    total = 0.0
+    for line in body:
+        words = line.split()
+        if words[0][0] in "cC" and len(words) >= 4 and "gate" in words[1:3]:
+            other = words[2] if words[1] == "gate" else words[1]
+            if other != "g":
+                total += spice_number(words[3], netlist)
+    return total
+
+
+# Run folder
+
+def write_cells(work, netlist, name=CELLS, writer="hasp_lna.model_bench"):
+    """signoff's cells with the kit cells that spice/hasp_lna.spice places and they lack."""
+    cells = f"* signoff's cells with the kit cells they lack, written by {writer}\n" + read_text(netlist)
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", cells, re.IGNORECASE | re.MULTILINE))
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    for cell in KIT_CELLS:
+        if cell not in defined:
+            body = subcircuit(spice_lines(pdk / KIT_CELL_NETLIST), cell, pdk / KIT_CELL_NETLIST)
+            ports = next(line for line in read_text(pdk / KIT_CELL_NETLIST).splitlines()
+                         if re.match(rf"\s*\.subckt\s+{cell}\s", line, re.IGNORECASE)).strip()
+            cells += f"\n* {cell}\n{ports}\n" + "\n".join(body) + f"\n.ends {cell}\n"
+    (work / name).write_text(cells, encoding="utf-8")
+
+
+def write_spiceinit(work, root):
+    """One thread, the kit's compiled models and the project root on the source path."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    osdi = pdk / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    init += [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    init.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
+    (work / ".spiceinit").write_text("\n".join(init) + "\n", encoding="utf-8")
+
+
+def write_inputs(work, header, netlist, root, passives):
+    """The cells with any missing kit cells, the .spiceinit and the include file of every deck."""
+    write_cells(work, netlist)
+    write_spiceinit(work, root)
+
+    coil_parameters = " ".join(f"{key}={passives[key]:.6g}" for key in
+                               ("lg_h", "lg_q", "ls_h", "ls_q", "ld_h", "ld_q"))
+    lines = ["* Inputs of the model's decks, written by hasp_lna.model_bench",
+             f".include {Path(header).resolve()}", f".include {(work / CELLS).resolve()}",
+             f".param {coil_parameters}"]
+    (work / INPUTS).write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+
+def run_deck(work, root, name, expected=(), decks=DECKS, report=log):
+    """Run one deck of benches/model (or of decks) in the run folder and return what it printed."""
+    shutil.copy(root / decks / name, work / name)
+    report(f"ngspice -b {name}")
+    result = subprocess.run(["ngspice", "-b", name], cwd=work, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (work / f"{Path(name).stem}.log").write_text(text, encoding="utf-8")
+    if result.returncode != 0:
+        raise ReadoutError(f"{name}: ngspice exited with {result.returncode}, see {Path(name).stem}.log")
+    trouble = [line for line in text.splitlines()
+               if re.match(r"\s*error", line, re.IGNORECASE) or "too small" in line.lower()
+               or "simulation(s) aborted" in line.lower()]
+    if trouble:
+        raise ReadoutError(f"{name}: {trouble[0].strip()}")
+
+    printed = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            real = float(match.group(2))
+            printed[match.group(1)] = complex(real, float(match.group(3))) if match.group(3) else real
+    missing = [key for key in expected if key not in printed]
+    if missing:
+        raise ReadoutError(f"{name}: no figure for {', '.join(missing)}")
+    return printed
+
+
+def real(printed, name, deck):
+    """A figure that the deck must print as a real number."""
+    if isinstance(printed[name], complex):
+        raise ReadoutError(f"{deck}: {name} was printed as a complex number")
+    return printed[name]
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file, each written as scale and value pairs."""
+    text = read_complete_text(path)
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in text.splitlines() if line.strip()])
+    except ValueError:
+        raise ReadoutError(f"{path}: a row is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != 2 * columns or len(data) < 10:
+        raise ReadoutError(f"{path}: expected {2 * columns} columns and at least 10 rows")
+    if not np.isfinite(data).all():
+        raise ReadoutError(f"{path}: a value is not finite")
+    return data[:, 0], data[:, 1::2]
+
+
+# Block readings
+
+def fit_transfer(gate_source, current, centre):
+    """Taylor coefficients of the drain current about centre from a polynomial fit."""
+    inside = np.abs(gate_source - centre) <= FIT_HALF_WIDTH
+    if gate_source.min() > centre - FIT_HALF_WIDTH or gate_source.max() < centre + FIT_HALF_WIDTH:
+        raise ReadoutError(f"the sweep, {gate_source.min():.4f} to {gate_source.max():.4f} V, does not cover "
+                           f"{centre:.4f} V +- {FIT_HALF_WIDTH} V")
+    if inside.sum() < 4 * FIT_DEGREE:
+        raise ReadoutError(f"only {inside.sum()} sweep points within the fit's window")
+    coefficients = np.polynomial.polynomial.polyfit(gate_source[inside] - centre, current[inside], FIT_DEGREE)
+    return coefficients
+
+
+def knee_voltage(drain, current, drain_op):
+    """Drain voltage below which the core's current has fallen by KNEE_DROP."""
+    at_op = float(np.interp(drain_op, drain, current))
+    below = np.flatnonzero((drain < drain_op) & (current < (1 - KNEE_DROP) * at_op))
+    if not len(below):
+        raise ReadoutError(f"the output sweep never falls {KNEE_DROP:.0%} below {at_op * 1e3:.4f} mA")
+    index = below[-1]
+    target = (1 - KNEE_DROP) * at_op
+    return float(np.interp(target, current[index:index + 2], drain[index:index + 2]))
+
+
+def core_parameters(reading, omega, gate_wiring):
+    """lna_core's small-signal elements from its fixtures: gate drive (a), source drive (b), drain
+    drive (c), output drive (d), supply drive (e), switch (g), Cext alone (h), gate drive with mid
+    held (i) and Rb alone (j)."""
+    k = reading["a_gate"]
+    cin = -reading["b_ig"] / reading["b_gate"]
+    g_shunt = reading["a_ig"] - cin * (1 - k)
+    gate_total = cin * (1 - k) / k
+    gate_source = (cin + gate_total) * reading["b_gate"]
+    gate_vss = gate_total - gate_source
+
+    # M1 behind its gate resistance, from the gate with mid held, less Cext, Rb and the wiring
+    cext = reading["h_ia"].imag / omega
+    rb = reading["j_ia"]
+    held = cin * (1 - reading["i_gate"]) / reading["i_gate"]
+    device = 1 / (held - 1j * omega * (cext + gate_wiring) - rb)
+    cgs = -1 / (omega * device.imag)
+    rg = device.real
+
+    # What the loaded gate shows beyond those elements is the drain's feedback through mid
+    gate_source_rest = gate_source - 1j * omega * cext - 1 / device
+    gate_vss_rest = gate_vss - rb
+
+    # Channel current per external gate voltage, then what reaches the drain
+    channel = (reading["a_is"] - gate_source * k) / k
+    tap = -reading["c_io"]
+    drain_shunt = reading["c_id"] - tap
+    out_shunt = reading["d_io"] - tap
+    drain = (reading["a_id"] - drain_shunt * reading["a_d"] - tap * (reading["a_d"] - reading["a_out"])) / k
+    alpha = drain / channel
+    gm = channel * device * 1j * omega * cgs
+    source_shunt = reading["b_is"] - (gate_source + channel) * (1 - reading["b_gate"])
+    switch = reading["g_ia"]
+
+    def series(impedance):
+        return impedance.real, -1 / (omega * impedance.imag)
+
+    def shunt(admittance):
+        return admittance.real, admittance.imag / omega
+
+    values = {"cext_f": cext, "cgs_f": cgs, "rg_ohm": rg,
+              "gm_rf_s": abs(gm), "gm_rf_deg": math.degrees(cmath.phase(gm)),
+              "cascode_gain": abs(alpha), "cascode_deg": math.degrees(cmath.phase(alpha))}
+    for name, admittance in (("g_shunt", g_shunt), ("rb", rb), ("gate_shunt", gate_vss_rest),
+                             ("gate_source", gate_source_rest), ("source_shunt", source_shunt),
+                             ("drain_shunt", drain_shunt), ("out_shunt", out_shunt), ("switch_off", switch)):
+        values[f"{name}_s"], values[f"{name}_f"] = shunt(admittance)
+    for name, admittance in (("cin", cin), ("tap", tap), ("decoupler", reading["e_iv"])):
+        values[f"{name}_ohm"], values[f"{name}_f"] = series(1 / admittance)
+    return values
+
+
+def tone_components(time, signal, frequencies):
+    """Complex amplitudes at the given frequencies over the tone window."""
+    inside = (time >= TONE_WINDOW[0] - 1e-15) & (time < TONE_WINDOW[1] - 1e-15)
+    steps = np.diff(time[inside])
+    if inside.sum() < 1000 or np.ptp(steps) > 1e-3 * steps.mean():
+        raise ReadoutError("the two-tone run is not on an even grid of at least 1000 points over its window")
+    t = time[inside]
+    return [2 * np.mean(signal[inside] * np.exp(-2j * np.pi * f * t)) for f in frequencies]
+
+
+def output_cubic(work, parameters):
+    """The output stage's cubic coefficient, from the drain's third-order products in the two-tone
+    run of the core with its coils, less what M1's gm3 puts there."""
+    time, columns = read_table(work / "two_tone.txt", 3)
+    low, high = TONES_HZ
+    third = (2 * low - high, 2 * high - low)
+    drain = tone_components(time, columns[:, 0], (low, high) + third)
+    gate = tone_components(time, columns[:, 1] - columns[:, 2], (low, high))
+    ratio = (abs(drain[2]) / abs(drain[0]) + abs(drain[3]) / abs(drain[1])) / 2
+    drain_amplitude = (abs(drain[0]) + abs(drain[1])) / 2
+
+    # M1's share, with the gate-source amplitude taken across Cgs behind rg
+    omega = 2 * math.pi * FREQUENCY
+    behind_rg = abs(1 + 1j * omega * parameters["cgs_f"] * parameters["rg_ohm"])
+    gate_amplitude = (abs(gate[0]) + abs(gate[1])) / 2 / behind_rg
+    m1_ratio = 0.75 * abs(parameters["gm3_a_v3"] / parameters["gm_s"]) * gate_amplitude ** 2
+    log(f"two tones: drain {drain_amplitude * 1e3:.2f} mV a tone, third-order ratio {ratio:.4g}, "
+        f"M1's share {m1_ratio:.4g}")
+    return max(ratio - m1_ratio, 0.0) / (0.75 * drain_amplitude ** 2)
+
+
+def detector_curvature(work):
+    """Second derivative of det_p - det_n against the offset on the pair's gate, at zero offset."""
+    offset, columns = read_table(work / "detector_sweep.txt", 1)
+    difference = columns[:, 0]
+    inside = np.abs(offset) <= DETECTOR_HALF_WIDTH
+    if offset.min() > -DETECTOR_HALF_WIDTH or offset.max() < DETECTOR_HALF_WIDTH or inside.sum() < 20:
+        raise ReadoutError("the detector sweep does not cover its fit's window")
+    coefficients = np.polynomial.polynomial.polyfit(offset[inside], difference[inside], DETECTOR_DEGREE)
+    if coefficients[2] <= 0:
+        raise ReadoutError("the detector's DC curve bends the wrong way")
+    return 2 * coefficients[2]
+
+
+# Bench
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ReadoutError(f"{', '.join(missing)} not set; run through signoff sim")
+    return {name: os.environ[name] for name in names}
+
+
+def check_detector_curve(work, root):
+    """The conversion curve, refused if it was taken from other cells than these."""
+    curve = read_curve(root / CURVE)
+    digest = run_digest(work, root)
+    check_curve(curve, digest, project_kit(root))
+    return curve
+
+
+def measure(work, root, settings):
+    """Every block simulation of one corner, and the parameters they give."""
+    omega = 2 * math.pi * FREQUENCY
+    passives = passive_parameters(root)
+    write_inputs(work, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], root, passives)
+    parameters = dict(passives, frequency_hz=FREQUENCY, vdd_v=float(settings["SIGNOFF_VDD"]),
+                      temp_c=float(settings["SIGNOFF_TEMP"]))
+
+    # Operating point and transistor S21 of the whole circuit
+    whole = run_deck(work, root, "whole.sp", ("supply_a", "gate_v", "source_v", "drain_v", "mid_v", "casc_v",
+                                               "ibias_v", "s21"))
+    for name in ("supply_a", "gate_v", "source_v", "drain_v", "mid_v", "casc_v", "ibias_v"):
+        real(whole, name, "whole.sp")
+    gate_source_op = whole["gate_v"] - whole["source_v"]
+    log(f"operating point: supply {whole['supply_a'] * 1e3:.3f} mA, gate-source {gate_source_op:.4f} V, "
+        f"drain {whole['drain_v']:.4f} V")
+
+    # Drain current against gate-source voltage
+    run_deck(work, root, "gm.sp")
+    bias, columns = read_table(work / "gm_sweep.txt", 2)
+    gate_source, current = columns[:, 0], columns[:, 1]
+    if np.any(np.diff(gate_source) <= 0):
+        raise ReadoutError("gm_sweep.txt: the gate-source voltage does not rise with the bias current")
+    coefficients = fit_transfer(gate_source, current, gate_source_op)
+    ibias_op = float(np.interp(gate_source_op, gate_source, bias))
+    parameters.update(gate_source_v=gate_source_op, gm_s=coefficients[1], gm2_a_v2=coefficients[2],
+                      gm3_a_v3=coefficients[3], drain_v=whole["drain_v"], mid_v=whole["mid_v"],
+                      casc_v=whole["casc_v"])
+
+    # Hold the core at that bias in the block decks
+    netlist = Path(settings["SIGNOFF_NETLIST"])
+    cext_w, cext_l = core_device(netlist, "cap_cmim", ("gate", "s"))
+    rb_w, rb_l = core_device(netlist, "rppd", ("ibias", "gate"))
+    lines = ["* Operating point from whole.sp and gm.sp, written by hasp_lna.model_bench",
+             f".param ibias_op={ibias_op:.8g} source_op={whole['source_v']:.8g} drain_op={whole['drain_v']:.8g}",
+             f".param mid_op={whole['mid_v']:.8g} ibias_v_op={whole['ibias_v']:.8g}",
+             f".param cext_w={cext_w} cext_l={cext_l} rb_w={rb_w} rb_l={rb_l}"]
+    (work / OPERATING_POINT).write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+    # Terminal admittances, drain noise and the output characteristic
+    names = ["gate_source_v", "a_ig", "a_gate", "a_is", "a_id", "a_d", "a_out", "b_ig", "b_gate", "b_is",
+             "b_id", "b_d", "b_out", "c_id", "c_io", "c_is", "c_ig", "d_io", "d_id", "e_iv", "g_ia", "h_ia",
+             "i_ig", "i_gate", "j_ia", "drain_noise_a2"]
+    core = run_deck(work, root, "core.sp", names)
+    if abs(core["gate_source_v"] - gate_source_op) > 2e-3:
+        raise ReadoutError(f"core.sp holds the gate-source voltage at {core['gate_source_v']:.4f} V, "
+                           f"the whole circuit at {gate_source_op:.4f} V")
+    reading = {name: complex(core[name]) for name in names[1:-1]}
+    parameters.update(core_parameters(reading, omega, gate_wiring_capacitance(netlist)))
+    parameters["drain_noise_a2_hz"] = real(core, "drain_noise_a2", "core.sp")
+    drain_sweep, columns = read_table(work / "output_sweep.txt", 1)
+    parameters["knee_v"] = knee_voltage(drain_sweep, columns[:, 0], whole["drain_v"])
+
+    # Third-order products of the core with its coils and load
+    run_deck(work, root, "two_tone.sp")
+    parameters["output_cubic_v2"] = output_cubic(work, parameters)
+
+    # Detector: curvature of the pair, coupling and loading of the switch when on
+    detector = run_deck(work, root, "detector.sp", ("ibias_a", "det_gate", "switch_on"))
+    if abs(real(detector, "ibias_a", "detector.sp") / ibias_op - 1) > 0.05:
+        raise ReadoutError(f"bias_cgm in detector.sp gives {detector['ibias_a'] * 1e6:.2f} uA, the core's "
+                           f"operating point needs {ibias_op * 1e6:.2f} uA")
+    parameters["detector_curvature_v"] = detector_curvature(work)
+    parameters["detector_coupling"] = abs(detector["det_gate"])
+    parameters["switch_on_s"] = detector["switch_on"].real
+    parameters["switch_on_f"] = detector["switch_on"].imag / omega
+    return parameters, 20 * math.log10(abs(whole["s21"]))
+
+
+def main():
+    root = Path.cwd()
+    try:
+        settings = environment()
+        work = Path(settings["SIGNOFF_DIR"]).resolve()
+        log(f"corner {settings['SIGNOFF_CORNER']}, {settings['SIGNOFF_VDD']} V, {settings['SIGNOFF_TEMP']} C, "
+            f"in {work}")
+        parameters, transistor_s21_db = measure(work, root, settings)
+        model.write_parameters(work / PARAMETER_FILE, parameters,
+                               "hasp_lna.model_bench, block simulations of benches/model at corner "
+                               f"{settings['SIGNOFF_CORNER']}")
+
+        # Run the model from the file it wrote
+        fitted = model.read_parameters(work / PARAMETER_FILE)
+        # Leave the detector's error out where the curve was taken from other cells, because no row
+        # judges it here and the gain and IIP3 must still show a changed circuit
+        try:
+            curve = check_detector_curve(work, root)
+        except ReadoutError as error:
+            log(f"detector_error_db left out: {error}")
+            curve = None
+        omitted = {}
+        figures = model.figures(fitted, curve, omitted)
+        for name, reason in omitted.items():
+            log(f"{name} left out: {reason}")
+    except ReadoutError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+
+    figures["transistor_s21_db"] = transistor_s21_db
+    figures["s21_error_db"] = figures["model_s21_db"] - transistor_s21_db
+    for name in sorted(fitted):
+        log(f"parameter {name} = {fitted[name]:.6g} {model.PARAMETERS[name]}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,237 @@
+"""IIP3 and compression on transistors"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from hasp_lna import ReadoutError  # noqa: E402
+from hasp_lna.curve import cell_lines, corner_words, load_config, netlist_words, toml_table, toml_value  # noqa: E402
+
+WORK = Path("build/iip3")
+RESULTS = Path("results/iip3.md")
+TABLE = Path("results/iip3.csv")
+CORNERS = ["typ", "fast_cold"]
+TWO_TONE_DBM = [-45, -42, -39, -36, -33, -30, -28]
+ONE_TONE_DBM = [-40, -30, -26, -23, -21, -19, -17, -15, -13, -11]
+SLOPE = 3.0
+SLOPE_TOLERANCE = 0.3
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def tones_config(config):
+    """The project's cells and options at the two corners, with the tone deck as the only bench"""
+    corners = [corner for corner in config["corner"] if corner["name"] in CORNERS]
+    if [corner["name"] for corner in corners] != [name for name in config_order(config) if name in CORNERS]:
+        raise ReadoutError("the configuration lacks a corner of " + ", ".join(CORNERS))
+    lines = [f"kind = {toml_value(config['kind'])}", f"kit = {toml_value(config['kit'])}", ""]
+    lines += toml_table("models", {"no_liberty": "linearity runs outside CI"}) + [""]
+    for corner in corners:
+        lines += toml_table("corner", corner, array=True) + [""]
+    lines += cell_lines(config)
+    lines += toml_table("bench", {"name": "tones", "deck": "benches/iip3_tones.sp", "minutes": 30},
+                        array=True) + [""]
+    lines += toml_table("spec", {"name": "gain", "figure": "tones.gain_db", "min": 0, "unit": "dB"},
+                        array=True)
+    return "\n".join(lines) + "\n", corners
+
+
+def config_order(config):
+    return [corner["name"] for corner in config["corner"]]
+
+
+def run_levels(config_path, out, corner, levels, second, cores, reuse=False):
+    """Run the tone deck at each level, or read the runs of an earlier sweep, and return their figures"""
+    if reuse:
+        print(f"iip3: reading the earlier runs in {out}", flush=True)
+        return read_levels(out, corner, levels)
+    command = ["signoff", "sim", str(config_path), "tones", "--corner", corner, "--samples", "0",
+               "-j", str(cores), "--out", str(out),
+               "--at", f"second={second}", "--at", "tone_dbm=" + ",".join(f"{level:g}" for level in levels)]
+    print("iip3: " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout.rstrip(), flush=True)
+    if result.returncode != 0:
+        raise ReadoutError(f"signoff sim exited with {result.returncode}: {result.stderr.strip()}")
+    return read_levels(out, corner, levels)
+
+
+def read_levels(out, corner, levels):
+    """Figures of each run's log, one folder for each level"""
+    runs = {}
+    for log in sorted((ROOT / out / "spec" / "tones").glob(f"{corner}_*/run.log")):
+        figures = {}
+        for line in log.read_text(encoding="utf-8").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise ReadoutError(f"{log}: unreadable figure in {line!r}") from None
+        needed = ["tone_dbm", "fund1_dbm", "fund2_dbm", "im3_low_dbm", "im3_high_dbm", "gain_db", "stop_us"]
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            raise ReadoutError(f"{log}: no {', '.join(missing)}")
+        if figures["stop_us"] < 3.0499:
+            raise ReadoutError(f"{log}: the transient stopped at {figures['stop_us']} us")
+        level = min(levels, key=lambda requested: abs(requested - figures["tone_dbm"]))
+        if abs(level - figures["tone_dbm"]) > 0.05 or level in runs:
+            raise ReadoutError(f"{log}: tone of {figures['tone_dbm']} dBm matches no requested level")
+        runs[level] = figures
+    missing = [f"{level:g}" for level in levels if level not in runs]
+    if missing:
+        raise ReadoutError(f"no run at {corner} for the levels {', '.join(missing)} dBm")
+    return [runs[level] for level in levels]
+
+
+def im3_dbm(run):
+    """Mean power of the two third-order products"""
+    return 10 * math.log10((10 ** (run["im3_low_dbm"] / 10) + 10 ** (run["im3_high_dbm"] / 10)) / 2)
+
+
+def fundamental_dbm(run):
+    return 10 * math.log10((10 ** (run["fund1_dbm"] / 10) + 10 ** (run["fund2_dbm"] / 10)) / 2)
+
+
+def intercepts(runs):
+    """Input intercept of each level, and whether its IM3 slope to every neighbour is 3 within 0.3"""
+    rows = []
+    for index, run in enumerate(runs):
+        slopes = []
+        for other in (index - 1, index + 1):
+            if 0 <= other < len(runs):
+                rise = im3_dbm(runs[other]) - im3_dbm(run)
+                slopes.append(rise / (runs[other]["tone_dbm"] - run["tone_dbm"]))
+        kept = all(abs(slope - SLOPE) <= SLOPE_TOLERANCE for slope in slopes)
+        intercept = run["tone_dbm"] + (fundamental_dbm(run) - im3_dbm(run)) / 2
+        rows.append({"tone_dbm": run["tone_dbm"], "fundamental_dbm": fundamental_dbm(run),
+                     "im3_dbm": im3_dbm(run), "slopes": slopes, "kept": kept, "iip3_dbm": intercept})
+    return rows
+
+
+def compression_point(runs):
+    """Input level where the gain falls 1 dB below that of the weakest tone, by linear interpolation"""
+    small_signal = runs[0]["gain_db"]
+    for lower, upper in zip(runs, runs[1:]):
+        drop_lower = small_signal - lower["gain_db"]
+        drop_upper = small_signal - upper["gain_db"]
+        if drop_lower < 1 <= drop_upper:
+            share = (1 - drop_lower) / (drop_upper - drop_lower)
+            return lower["tone_dbm"] + share * (upper["tone_dbm"] - lower["tone_dbm"]), small_signal
+    return None, small_signal
+
+
+def model_figures(corner):
+    """The model bench's figures at one corner, from signoff/hasp-lna.toml"""
+    out = WORK / f"model_{corner}"
+    command = ["signoff", "sim", "signoff/hasp-lna.toml", "model", "--corner", corner, "--samples", "0",
+               "--out", str(out)]
+    print("iip3: " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout.rstrip(), flush=True)
+    if result.returncode != 0:
+        raise ReadoutError(f"signoff sim model exited with {result.returncode}")
+    logs = list((ROOT / out / "spec" / "model").glob(f"{corner}*/command.log"))
+    if len(logs) != 1:
+        raise ReadoutError(f"expected one model run at {corner} in {out}, found {len(logs)}")
+    figures = {}
+    for line in logs[0].read_text(encoding="utf-8").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    for name in ("iip3_dbm", "p1db_dbm"):
+        if name not in figures:
+            raise ReadoutError(f"{logs[0]}: the model printed no {name}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Two-tone IIP3 and one-tone compression of the whole circuit.")
+    parser.add_argument("--cores", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--reuse", action="store_true", help="read the tone runs of the last sweep again")
+    args = parser.parse_args(argv)
+
+    try:
+        # Write the configuration of the tone runs
+        config = load_config(ROOT)
+        text, corners = tones_config(config)
+        (ROOT / WORK).mkdir(parents=True, exist_ok=True)
+        config_path = WORK / "iip3.toml"
+        (ROOT / config_path).write_text(text, encoding="utf-8")
+        print(f"iip3: configuration {config_path}", flush=True)
+
+        csv = ["# generator: tools/iip3.py (make iip3), benches/iip3_tones.sp through signoff sim",
+               "corner,run,tone_dbm,gain_db,fundamental_dbm,im3_dbm,iip3_dbm,kept"]
+        summary = []
+        for corner in corners:
+            name = corner["name"]
+
+            # Sweep two tones, then one tone
+            two = run_levels(config_path, WORK / f"two_{name}", name, TWO_TONE_DBM, 1, args.cores,
+                             args.reuse)
+            one = run_levels(config_path, WORK / f"one_{name}", name, ONE_TONE_DBM, 0, args.cores,
+                             args.reuse)
+            rows = intercepts(two)
+            for row, run in zip(rows, two):
+                csv.append(f"{name},two-tone,{row['tone_dbm']:g},{run['gain_db']:.3f},"
+                           f"{row['fundamental_dbm']:.3f},{row['im3_dbm']:.3f},{row['iip3_dbm']:.3f},"
+                           f"{'yes' if row['kept'] else 'no'}")
+                print(f"iip3: {name} {row['tone_dbm']:6.1f} dBm  fundamental {row['fundamental_dbm']:7.2f}  "
+                      f"IM3 {row['im3_dbm']:8.2f}  slopes {', '.join(f'{s:.2f}' for s in row['slopes'])}  "
+                      f"IIP3 {row['iip3_dbm']:6.2f}{'' if row['kept'] else '  (dropped)'}", flush=True)
+            for run in one:
+                csv.append(f"{name},one-tone,{run['tone_dbm']:g},{run['gain_db']:.3f},{run['fund1_dbm']:.3f},,,")
+            kept = [row["iip3_dbm"] for row in rows if row["kept"]]
+            if not kept:
+                raise ReadoutError(f"no two-tone level at {name} has an IM3 slope of 3 within 0.3")
+            iip3 = sum(kept) / len(kept)
+            p1db, small_signal = compression_point(one)
+            summary.append((corner, iip3, len(kept), p1db, small_signal, one[-1]))
+            print(f"iip3: {name} IIP3 {iip3:.2f} dBm from {len(kept)} levels, input P1dB "
+                  f"{'beyond the sweep' if p1db is None else f'{p1db:.2f} dBm'}", flush=True)
+
+        # Run the model at the same corners
+        models = {corner["name"]: model_figures(corner["name"]) for corner in corners}
+    except (ReadoutError, OSError) as error:
+        print(f"iip3: error: {error}", file=sys.stderr)
+        return 1
+
+    # Write the table and the report
+    (ROOT / TABLE).write_text("\n".join(csv) + "\n", encoding="utf-8")
+    lines = ["IIP3 and compression of hasp-lna",
+             "================================", "",
+             "Written by ``tools/iip3.py`` (``make iip3``), which runs ``benches/iip3_tones.sp`` through "
+             "``signoff sim`` on the whole circuit in its package, "
+             f"{netlist_words(config)}, in normal mode with rf_out loaded by 50 ohm. "
+             "Two tones at 2.43 and 2.45 GHz of equal available power sweep "
+             f"{TWO_TONE_DBM[0]} to {TWO_TONE_DBM[-1]} dBm a tone, and the products at 2.41 and 2.47 GHz "
+             "are read from the Fourier components of rf_out over the last 50 ns. A level is kept only where "
+             "the IM3 slope to each neighbouring level is 3 within 0.3, and IIP3 is the mean input intercept "
+             "of the kept levels. One tone at 2.43 GHz sweeps "
+             f"{ONE_TONE_DBM[0]} to {ONE_TONE_DBM[-1]} dBm for the input 1 dB compression point, against the "
+             "gain of the weakest tone. The model's figures come from the model bench "
+             "(``signoff sim signoff/hasp-lna.toml model``) at the same corner.", "",
+             "| corner | transistor IIP3 (dBm) | levels kept | model IIP3 (dBm) | model less transistors (dB) "
+             "| transistor input P1dB (dBm) | model input P1dB (dBm) | small-signal gain (dB) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner, iip3, count, p1db, small_signal, last in summary:
+        model = models[corner["name"]]
+        p1db_text = f"{p1db:.2f}" if p1db is not None else f"above {last['tone_dbm']:g}"
+        lines.append(f"| {corner_words(corner)} | {iip3:.2f} | {count} of {len(TWO_TONE_DBM)} | "
+                     f"{model['iip3_dbm']:.2f} | {model['iip3_dbm'] - iip3:+.2f} | {p1db_text} | "
+                     f"{model['p1db_dbm']:.2f} | {small_signal:.2f} |")
+    lines += ["", "Each level's figures are in ``results/iip3.csv``.", ""]
+    (ROOT / RESULTS).write_text("\n".join(lines), encoding="utf-8")
+    print(f"iip3: wrote {RESULTS} and {TABLE}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

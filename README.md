@@ -4,9 +4,11 @@ hasp-lna is a 2.4 GHz low-noise amplifier IP for the receive path of an ISM-band
 It is an inductively degenerated cascode on sg13_lv_nmos with an added gate-source capacitor, biased by
 a constant-gm generator, and it drives 50 ohm through a capacitive tap. It runs from 1.08 to 1.32 V and
 from -40 to 125 C. A production test mode closes a MOS switch from the output to an on-chip square-law
-detector, so a tester can read the gain of each part with a CW tone and a DC voltmeter. The core
-(lna_core) and the detector (rf_detector) are drawn, DRC and LVS clean, and every row of the
-specification is simulated on their extracted netlists.
+detector, so a tester can read the gain of each part with a CW tone and a DC voltmeter. The control
+logic lna_ctrl (SystemVerilog) sets the modes, sequences the test switch and raises ready once the
+bias has settled. The core (lna_core) and the detector (rf_detector) are drawn, DRC and LVS clean,
+and every row of the specification is simulated on their extracted netlists. The datasheet, written
+as a user guide, is `doc/datasheet.rst`.
 
 The input device is sized by finger-regulated simultaneous noise and input matching (FRSNIM): the
 finger count, the width per finger and the added capacitor are swept together, and the source
@@ -30,8 +32,10 @@ corners (see the design failures).
                     |  |  |         +--Ls 0.5n (Q 5)-- vss     |
                     |  |  +--idet--> rf_detector <-- test_switch <-- out
                     |  |               det_p, det_n (DC)
-                    |  +-- bias_ok
-  en, det_en, tsw_en through kit buffers (sg13g2_buf_1)
+                    |  +-- bias_ok ----------------------+
+  en, det_en, tsw_en through kit buffers (sg13g2_buf_1)   |
+        ^                                                 v
+  lna_ctrl (hasp_lna_top) <-- clk 32 MHz, rst_n, mode[1:0]   --> ready
 ```
 
 The coils and bond wires are lumped models outside the core: a coil is a series L and R with
@@ -53,10 +57,13 @@ Each cell gives the schematic figure, then the figure with lna_core and rf_detec
 | NF at 2.4 GHz | dB | at most 4.5 (3 stretch at typ) | 2.63 / 2.54 | 3.33 / 3.29 | 2.18 / 2.05 | 2.25 / 2.21 |
 | reference current after start-up, least | uA | at least 10 | 49.34 / 49.34 | 59.23 / 59.23 | 45.45 / 45.45 | 30.05 / 30.05 |
 | supply power, normal mode | mW | at most 12 at typ | 6.76 / 6.76 | not held here | not held here | not held here |
-| whole-circuit gain of a -30 dBm tone | dB | at least 9 | 14.22 / 14.82 | 13.03 / 13.52 | 14.97 / 15.67 | 12.20 / 12.71 |
-| detector S21 less .sp S21, worst of 1.08, 1.2, 1.32 V at 27 C | dB | within 1.5 | extracted only / -0.13 | extracted only / 0.24 | extracted only / -0.33 | not held here |
+| whole-circuit gain of a -30 dBm tone | dB | at least 9 | 14.22 / 14.81 | 13.03 / 13.52 | 14.96 / 15.66 | 12.20 / 12.71 |
+| core current when ready rises, less its settled value | % | no row, within 1 or the gain is refused | -0.00 / -0.00 | -0.00 / -0.00 | -0.00 / -0.00 | 0.00 / 0.00 |
+| detector S21 less .sp S21, worst of 1.08, 1.2, 1.32 V at 27 C | dB | within 1.5 | extracted only / -0.18 | extracted only / 0.18 | extracted only / -0.37 | not held here |
+| IIP3 from the model | dBm | at least -12 | -0.72 / -0.97 | -3.06 / -3.30 | -1.24 / -1.54 | -0.38 / -0.64 |
+| model S21 less transistor S21 at 2.4 GHz | dB | within 0.5 | 0.01 / 0.02 | -0.01 / -0.00 | 0.06 / 0.08 | -0.06 / -0.05 |
 
-The figures come from `signoff sim signoff/hasp-lna.toml sp noise startup power function testmode --samples 0`, once with `--schematic` and once on the extracted cells (capacitance only), written by `make results` (`tools/results.py`). Each bench runs at the corners of its rows, so supply power stands at typ alone and the detector at 27 C. The detector's conversion curve is taken on the extracted cells, so its readout refuses the schematic and the detector row has no schematic figure. The runs took 53 s of CPU on the schematic and 529 s on the extracted cells. The longest run of each bench on the extracted cells took 1 s (sp), 1 s (noise), 1 s (startup), 4 s (power), 31 s (function), 49 s (testmode) of wall time, with eight runs at once.
+The figures come from `signoff sim signoff/hasp-lna.toml sp noise startup power function testmode model --samples 0`, once with `--schematic` and once on the extracted cells (capacitance only), written by `make results` (`tools/results.py`). Each bench runs at the corners of its rows, so supply power stands at typ alone and the detector at 27 C. The detector's conversion curve is taken on the extracted cells, so its readout refuses the schematic and the detector row has no schematic figure. The runs took 347 s of CPU on the schematic and 1154 s on the extracted cells. The longest run of each bench on the extracted cells took 1 s (sp), 1 s (noise), 1 s (startup), 3 s (power), 163 s (function), 78 s (testmode), 7 s (model) of wall time, with eight runs at once.
 
 | at typ | schematic | signoff's extraction, finger by finger | extraction with the fingers merged |
 |---|---|---|---|
@@ -75,10 +82,22 @@ The first table comes from the same runs as the results above, and from `signoff
 
 | drawn cell | area (um2) | own sign-off | CPU time (s) |
 |---|---|---|---|
-| lna_core | 29467 | SIGNOFF PASS (`signoff run signoff/lna_core.toml`) | 24 |
-| rf_detector | 5263 | SIGNOFF PASS (`signoff run signoff/rf_detector.toml`) | 39 |
+| lna_core | 29467 | SIGNOFF PASS (`signoff run signoff/lna_core.toml`) | 28 |
+| rf_detector | 5263 | SIGNOFF PASS (`signoff run signoff/rf_detector.toml`) | 45 |
 
-The whole `signoff run signoff/hasp-lna.toml`, with its mismatch samples and faults, took 939 s of CPU and ended in `SIGNOFF OPEN hasp-lna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
+| row of the whole run | unit | limit | figure |
+|---|---|---|---|
+| mismatch samples, least S21 | dB | at least 9 | 14.52 |
+| mismatch samples, farthest detector error | dB | within 1.5 | -0.17 |
+| failed checks of the logic bench |  | 0 | 0.00 |
+| unknown outputs after reset |  | 0 | 0.00 |
+| worst setup slack, slow and fast, 5% derate | ns | at least 0 | 9.63 |
+| worst hold slack, slow and fast, 5% derate | ns | at least 0 | 0.10 |
+| violations left by the router |  | 0 | 0.00 |
+
+These figures come from the whole run below: the mismatch rows from ten fixed-seed samples at typ on the extracted cells, the logic rows from the RTL in Icarus, and the flow rows from the routed lna_ctrl.
+
+The whole `signoff run signoff/hasp-lna.toml`, with its mismatch samples and faults, took 2125 s of CPU and ended in `SIGNOFF PASS hasp-lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
 
 <!-- end of results -->
 
@@ -117,8 +136,28 @@ layout makes the test-mode bench refuse a stale curve.
 
 Each bench's `minutes` in `signoff/hasp-lna.toml` is more than five times its longest run on the
 extracted cells, which the results above list. What is not met yet, and every row, cell and fault not
-built yet, is listed in `signoff/pending`, which CI prints. In this state the model, the control logic
-and its flow, and their two faults are not built.
+built yet, is listed in `signoff/pending`, which CI prints. Its one row is the tool row on signoff's
+finger-by-finger extraction of the RF devices, described above.
+
+## The model, the logic and the whole circuit
+
+`hasp_lna/model.py` computes S21, NF, IIP3, the 1 dB compression point and the detector's error from
+the small-signal circuit's equations. The model bench (`hasp_lna/model_bench.py`) takes its
+parameters at each corner from block simulations of the cells as they are simulated
+(`benches/model/`): gm, gm2 and gm3 from the core current against the labelled gate net's voltage,
+the core's two-port at 2.4 GHz, the output stage's third-order term from a short two-tone transient
+of the core, and the detector pair's curvature from a DC sweep. It compares its S21 with an .sp run
+of the whole circuit in the same bench. `make iip3` checks IIP3 and compression against two-tone
+and one-tone transients of the whole circuit (`results/iip3.md`), and `make model` sweeps the model
+over supply and temperature (`results/model.csv`).
+
+`rtl/lna_ctrl.sv` has a self-checking testbench around a reference model and a reset test in Icarus
+(`tb/`, the logic bench), and `flow/run.sh` runs the kit's stock OpenROAD flow on it at 32 MHz with
+the slow and fast corners and a 5% derate (the flow bench, `make flow`). `spice/hasp_lna_top.spice`
+puts lna_ctrl in front of hasp_lna through d_cosim in Icarus, with the kit's buffers as transistors,
+and the function and testmode benches run the whole circuit that way from power-up. Icarus runs once
+in an ngspice session, so the testmode bench is a command (`hasp_lna/testmode.py`) that runs its
+normal-mode .sp and its test-mode transient in two sessions.
 
 ## Using it
 
@@ -141,9 +180,16 @@ Further targets:
 | `make results` | the results table above, with every `signoff run` timed |
 | `make mismatch` | 100 mismatch samples at typ of the sp, noise, startup and testmode benches, kept in `results/mismatch.md` |
 | `make crossings` | the shortest benches at crossings of the supply, temperature, process and passive ranges outside the sign-off corners, kept in `doc/crossings.md` |
+| `make cosim` | compiles lna_ctrl with iverilog for d_cosim into `build/cosim/` |
+| `make model` | the model over 1.08, 1.2, 1.32 V and -40, 27, 125 C at tt, kept in `results/model.csv` |
+| `make iip3` | two-tone IIP3 and one-tone compression of the whole circuit at typ and fast_cold beside the model's, kept in `results/iip3.md` and `results/iip3.csv` |
+| `make flow` | the OpenROAD flow on lna_ctrl, in `build/flow/` |
+| `make datasheet` | the sp bench, a noise sweep from 2.0 to 2.9 GHz and the model bench at the four corners on the extracted cells, and the datasheet's plots `doc/plot_*.png` |
+| `make views` | the xschem symbols in `xschem/*.sym`, checked by netlisting a testbench that places them, and each corner's Touchstone file `build/views/hasp_lna_CORNER.s2p` |
 
-You need ngspice 45, xschem, KLayout's Python module (in `$PYTHON_EXE`), Magic and Netgen, the IHP
-SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's
+You need ngspice 45 with its d_cosim library for Icarus, Icarus Verilog, yosys, OpenROAD and the
+OpenROAD flow scripts under `$FLOW_HOME`, xschem, KLayout's Python module (in `$PYTHON_EXE`), Magic and
+Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's
 sign-off tool, which judges every row of the specification over the corners and mismatch. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the
 run ends in SIGNOFF OPEN. Python 3 needs numpy, scipy, scikit-rf, matplotlib and pytest
@@ -151,27 +197,35 @@ run ends in SIGNOFF OPEN. Python 3 needs numpy, scipy, scikit-rf, matplotlib and
 
 ## Ports
 
+`hasp_lna_top` has these ports. The datasheet gives the modes and their sequences.
+
 | port | kind | function |
 |---|---|---|
 | rf_in | RF input | 50 ohm, DC-blocked on chip |
 | rf_out | RF output | 50 ohm, 0 V DC |
 | det_p, det_n | DC output | detector reading, det_p - det_n |
-| en | digital input | 1 powers the bias and the core |
-| det_en | digital input | 1 powers the detector |
-| tsw_en | digital input | 1 closes the test switch |
-| bias_ok | digital output | 1 once the reference current is above about half its nominal value |
+| clk | digital input | 32 MHz clock |
+| rst_n | digital input | active-low reset, released on the clock; hold low until vdd is in range |
+| mode1, mode0 | digital input | 00 off, 01 receive, 10 gain test, 11 taken as receive |
+| ready | digital output | 1 once the bias has been good for 64 cycles |
 | vdd, vss | supply | 1.2 V nominal, ground |
+
+The analog top `hasp_lna` alone takes en, det_en and tsw_en in place of lna_ctrl and gives bias_ok.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: lna_core, bias_cgm, test_switch, rf_detector |
-| `spice/` | the analog top `hasp_lna`, the package `hasp_lna_pkg` and the coil and bond-wire models |
-| `benches/` | ngspice testbenches, one for each group of rows |
+| `xschem/` | leaf cells: lna_core, bias_cgm, test_switch, rf_detector, and the symbols of these and of `hasp_lna` (written by `make views`) |
+| `spice/` | the analog top `hasp_lna`, `hasp_lna_top` with lna_ctrl by d_cosim, their packages and the coil and bond-wire models |
+| `rtl/` | lna_ctrl |
+| `tb/` | lna_ctrl's self-checking testbench, reference model and reset test, and `run_logic.py` |
+| `flow/` | the OpenROAD flow script of lna_ctrl with its configuration and constraints |
+| `benches/` | ngspice testbenches, one for each group of rows, the model's block decks in `benches/model/`, the test-mode decks in `benches/testmode/`, and the decks of `make iip3` and `make datasheet` |
+| `tools/` | the results table, the crossing runs, the IIP3 runs, the datasheet's plots and the views |
 | `layout/` | layout scripts of lna_core and rf_detector |
-| `hasp_lna/` | readouts (S-parameters, stability, noise, detector), the netlist digest, the FRSNIM sweep, the conversion curve, the mismatch statistics and the RF finger merge |
+| `hasp_lna/` | readouts (S-parameters, stability, noise, detector), the netlist digest, the FRSNIM sweep, the conversion curve, the mismatch statistics, the RF finger merge, the model with its bench and sweep, and the testmode bench |
 | `signoff/` | the sign-off configurations (the whole circuit, and each drawn cell), the locked limits and the pending list |
-| `results/` | the kept FRSNIM sweep, conversion curve and mismatch run, with their generators named inside |
-| `doc/` | design review table, design failures, crossing runs and the layout pictures |
+| `results/` | the kept FRSNIM sweep, conversion curve, mismatch run, model sweep and IIP3 runs, with their generators named inside |
+| `doc/` | the datasheet and its plots, design review table, design failures, crossing runs and the layout pictures |
 | `tests/` | pytest cases, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
