@@ -155,8 +155,10 @@ def seed_words(spec, samples):
     checked, unlike = 0, []
     for bench in BENCHES:
         for sample in range(1, samples + 1):
-            deck = run_folder(spec, bench, sample) / "run.sp"
-            if not deck.is_file():
+            # Read a deck's own header, or the header file that signoff gives a command bench
+            folder = run_folder(spec, bench, sample)
+            deck = next((folder / name for name in ("run.sp", "header.spice") if (folder / name).is_file()), None)
+            if deck is None:
                 continue
             match = SEED.search(deck.read_text(encoding="utf-8", errors="replace"))
             checked += 1

@@ -222,7 +222,11 @@ def longest_runs(out):
 
 
 def number(value):
-    return "not run" if value is None else f"{value:.2f}" if abs(value) < 1000 else f"{value:.0f}"
+    if value is None:
+        return "not run"
+    if 0 < abs(value) < 0.01:
+        return f"{value:.3f}"
+    return f"{value:.2f}" if abs(value) < 1000 else f"{value:.0f}"
 
 
 def rf_table(outs, fingers_out, devices, gate):

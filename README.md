@@ -58,12 +58,12 @@ Each cell gives the schematic figure, then the figure with lna_core and rf_detec
 | reference current after start-up, least | uA | at least 10 | 49.34 / 49.34 | 59.23 / 59.23 | 45.45 / 45.45 | 30.05 / 30.05 |
 | supply power, normal mode | mW | at most 12 at typ | 6.76 / 6.76 | not held here | not held here | not held here |
 | whole-circuit gain of a -30 dBm tone | dB | at least 9 | 14.22 / 14.81 | 13.03 / 13.52 | 14.96 / 15.66 | 12.20 / 12.71 |
-| core current when ready rises, less its settled value | % | no row, within 1 or the gain is refused | -0.00 / -0.00 | -0.00 / -0.00 | -0.00 / -0.00 | 0.00 / 0.00 |
+| core current when ready rises, less its settled value | % | no row, within 1 or the gain is refused | -0.001 / -0.001 | -0.001 / -0.001 | -0.002 / -0.002 | 0.002 / 0.002 |
 | detector S21 less .sp S21, worst of 1.08, 1.2, 1.32 V at 27 C | dB | within 1.5 | extracted only / -0.18 | extracted only / 0.18 | extracted only / -0.37 | not held here |
 | IIP3 from the model | dBm | at least -12 | -0.72 / -0.97 | -3.06 / -3.30 | -1.24 / -1.54 | -0.38 / -0.64 |
-| model S21 less transistor S21 at 2.4 GHz | dB | within 0.5 | 0.01 / 0.02 | -0.01 / -0.00 | 0.06 / 0.08 | -0.06 / -0.05 |
+| model S21 less transistor S21 at 2.4 GHz | dB | within 0.5 | 0.01 / 0.02 | -0.01 / -0.003 | 0.06 / 0.08 | -0.06 / -0.05 |
 
-The figures come from `signoff sim signoff/hasp-lna.toml sp noise startup power function testmode model --samples 0`, once with `--schematic` and once on the extracted cells (capacitance only), written by `make results` (`tools/results.py`). Each bench runs at the corners of its rows, so supply power stands at typ alone and the detector at 27 C. The detector's conversion curve is taken on the extracted cells, so its readout refuses the schematic and the detector row has no schematic figure. The runs took 347 s of CPU on the schematic and 1154 s on the extracted cells. The longest run of each bench on the extracted cells took 1 s (sp), 1 s (noise), 1 s (startup), 3 s (power), 163 s (function), 78 s (testmode), 7 s (model) of wall time, with eight runs at once.
+The figures come from `signoff sim signoff/hasp-lna.toml sp noise startup power function testmode model --samples 0`, once with `--schematic` and once on the extracted cells (capacitance only), written by `make results` (`tools/results.py`). Each bench runs at the corners of its rows, so supply power stands at typ alone and the detector at 27 C. The detector's conversion curve is taken on the extracted cells, so its readout refuses the schematic and the detector row has no schematic figure. The runs took 327 s of CPU on the schematic and 1410 s on the extracted cells. The longest run of each bench on the extracted cells took 1 s (sp), 1 s (noise), 1 s (startup), 4 s (power), 211 s (function), 96 s (testmode), 10 s (model) of wall time, with eight runs at once.
 
 | at typ | schematic | signoff's extraction, finger by finger | extraction with the fingers merged |
 |---|---|---|---|
@@ -82,8 +82,8 @@ The first table comes from the same runs as the results above, and from `signoff
 
 | drawn cell | area (um2) | own sign-off | CPU time (s) |
 |---|---|---|---|
-| lna_core | 29467 | SIGNOFF PASS (`signoff run signoff/lna_core.toml`) | 28 |
-| rf_detector | 5263 | SIGNOFF PASS (`signoff run signoff/rf_detector.toml`) | 45 |
+| lna_core | 29467 | SIGNOFF PASS (`signoff run signoff/lna_core.toml`) | 24 |
+| rf_detector | 5263 | SIGNOFF PASS (`signoff run signoff/rf_detector.toml`) | 37 |
 
 | row of the whole run | unit | limit | figure |
 |---|---|---|---|
@@ -97,7 +97,7 @@ The first table comes from the same runs as the results above, and from `signoff
 
 These figures come from the whole run below: the mismatch rows from ten fixed-seed samples at typ on the extracted cells, the logic rows from the RTL in Icarus, and the flow rows from the routed lna_ctrl.
 
-The whole `signoff run signoff/hasp-lna.toml`, with its mismatch samples and faults, took 2125 s of CPU and ended in `SIGNOFF PASS hasp-lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
+The whole `signoff run signoff/hasp-lna.toml`, with its mismatch samples and faults, took 2262 s of CPU and ended in `SIGNOFF PASS hasp-lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
 
 <!-- end of results -->
 
