@@ -3,6 +3,10 @@
 from pathlib import Path
 
 
+# Logs of a signoff run folder that hold what a deck, its readout or a command bench printed
+RUN_LOGS = ("run.log", "post.log", "command.log")
+
+
 class ReadoutError(ValueError):
     """A simulator output or netlist that a readout cannot use."""
 

@@ -169,8 +169,8 @@ def main(argv=None):
 
         # Write the curve and the sweep's report beside it
         header = {
-            "generator": "hasp_lna.curve (make curve), the testmode bench (hasp_lna.testmode) through signoff sim on the cells "
-                         "that signoff/hasp-lna.toml simulates, "
+            "generator": "hasp_lna.curve (make curve), the testmode bench (hasp_lna.testmode) through "
+                         "signoff sim on the cells that signoff/hasp-lna.toml simulates, "
                          f"tones {TONES_DBM[0]:g} to {TONES_DBM[-1]:g} dBm",
             "kit": project_kit(root),
             "corner": corner_words(corner),

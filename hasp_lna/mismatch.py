@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from hasp_lna import ReadoutError, read_complete_text
+from hasp_lna import RUN_LOGS, ReadoutError, read_complete_text
 from hasp_lna.curve import cell_lines, corner_words, load_config, netlist_words, toml_table, toml_value
 from hasp_lna.detector import READINGS, project_kit, read_readings
 from hasp_lna.digest import run_digest
@@ -122,7 +122,7 @@ def missing_samples(values, samples):
 def printed_figures(folder):
     """Figures that a run's deck and readout printed as 'name = number'."""
     figures = {}
-    for log in ("run.log", "post.log", "command.log"):
+    for log in RUN_LOGS:
         path = folder / log
         if path.is_file():
             for line in path.read_text(encoding="utf-8", errors="replace").splitlines():

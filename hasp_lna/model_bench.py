@@ -385,6 +385,15 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def open_run(report):
+    """The run's settings and folder, with a line that names its corner."""
+    settings = environment()
+    work = Path(settings["SIGNOFF_DIR"]).resolve()
+    report(f"corner {settings['SIGNOFF_CORNER']}, {settings['SIGNOFF_VDD']} V, {settings['SIGNOFF_TEMP']} C, "
+           f"in {work}")
+    return settings, work
+
+
 def check_detector_curve(work, root):
     """The conversion curve, refused if it was taken from other cells than these."""
     curve = read_curve(root / CURVE)
@@ -465,10 +474,7 @@ def measure(work, root, settings):
 def main():
     root = Path.cwd()
     try:
-        settings = environment()
-        work = Path(settings["SIGNOFF_DIR"]).resolve()
-        log(f"corner {settings['SIGNOFF_CORNER']}, {settings['SIGNOFF_VDD']} V, {settings['SIGNOFF_TEMP']} C, "
-            f"in {work}")
+        settings, work = open_run(log)
         parameters, transistor_s21_db = measure(work, root, settings)
         model.write_parameters(work / PARAMETER_FILE, parameters,
                                "hasp_lna.model_bench, block simulations of benches/model at corner "

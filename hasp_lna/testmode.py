@@ -8,7 +8,7 @@ from pathlib import Path
 
 from hasp_lna import ReadoutError
 from hasp_lna import detector
-from hasp_lna.model_bench import environment, run_deck, write_cells, write_spiceinit
+from hasp_lna.model_bench import open_run, run_deck, write_cells, write_spiceinit
 
 DECKS = Path("benches/testmode")
 CELLS = "testmode_cells.spice"
@@ -50,10 +50,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     root = Path.cwd()
     try:
-        settings = environment()
-        work = Path(settings["SIGNOFF_DIR"]).resolve()
-        log(f"corner {settings['SIGNOFF_CORNER']}, {settings['SIGNOFF_VDD']} V, {settings['SIGNOFF_TEMP']} C, "
-            f"in {work}")
+        settings, work = open_run(log)
         write_inputs(work, settings, root)
 
         # Run the normal-mode .sp and the test-mode transient in two sessions, because Icarus runs
@@ -67,15 +64,14 @@ def main(argv=None):
                                f"reading began at {READY_BY_US} us")
 
         # Write the readings for the readout, closed by an end line
-        lines = [f"s21_sp_db = {normal['s21_sp_db']!r}"]
-        lines += [f"{name} = {tone[name]!r}" for name in READING_NAMES]
+        readings = {"s21_sp_db": normal["s21_sp_db"], **{name: tone[name] for name in READING_NAMES}}
+        lines = [f"{name} = {value!r}" for name, value in readings.items()]
         (work / detector.READINGS).write_text("\n".join(lines + ["end"]) + "\n", encoding="utf-8")
     except ReadoutError as error:
         print(f"testmode: error: {error}", file=sys.stderr)
         return 1
 
-    for name in ("s21_sp_db", "ready_us") + READING_NAMES:
-        value = normal[name] if name == "s21_sp_db" else tone[name]
+    for name, value in dict(readings, ready_us=tone["ready_us"]).items():
         print(f"{name} = {value:.6g}")
     print(f"det_diff_mv = {tone['det_on_mv'] - tone['det_off_mv']:.6g}")
     sys.stdout.flush()

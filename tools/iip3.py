@@ -26,8 +26,9 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 def tones_config(config):
     """The project's cells and options at the two corners, with the tone deck as the only bench"""
     corners = [corner for corner in config["corner"] if corner["name"] in CORNERS]
-    if [corner["name"] for corner in corners] != [name for name in config_order(config) if name in CORNERS]:
-        raise ReadoutError("the configuration lacks a corner of " + ", ".join(CORNERS))
+    missing = [name for name in CORNERS if name not in [corner["name"] for corner in corners]]
+    if missing:
+        raise ReadoutError("the configuration lacks the corners " + ", ".join(missing))
     lines = [f"kind = {toml_value(config['kind'])}", f"kit = {toml_value(config['kit'])}", ""]
     lines += toml_table("models", {"no_liberty": "linearity runs outside CI"}) + [""]
     for corner in corners:
@@ -38,10 +39,6 @@ def tones_config(config):
     lines += toml_table("spec", {"name": "gain", "figure": "tones.gain_db", "min": 0, "unit": "dB"},
                         array=True)
     return "\n".join(lines) + "\n", corners
-
-
-def config_order(config):
-    return [corner["name"] for corner in config["corner"]]
 
 
 def run_levels(config_path, out, corner, levels, second, cores, reuse=False):

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from hasp_lna import RUN_LOGS  # noqa: E402
 from hasp_lna.frsnim import HEADER, SPICEINIT  # noqa: E402
 
 CONFIG = "signoff/hasp-lna.toml"
@@ -59,7 +60,7 @@ END = "<!-- end of results -->"
 def read_figures(folder):
     """Figures that a run's deck and readout printed as 'name = number'"""
     figures = {}
-    for log in ("run.log", "post.log", "command.log"):
+    for log in RUN_LOGS:
         path = folder / log
         if path.exists():
             for line in path.read_text(errors="replace").splitlines():
