@@ -4,7 +4,7 @@ hasp-lna datasheet
 hasp-lna is a 2.4 GHz low-noise amplifier for the receive path of an ISM-band radio on IHP SG13G2.
 It is an inductively degenerated cascode on sg13_lv_nmos with an added gate-source capacitor, biased
 by a constant-gm generator, and it drives 50 ohm through a capacitive tap. It runs from 1.08 to
-1.32 V and from -40 to 125 C and draws about 6.8 mW in receive mode. A gain-test mode closes a MOS
+1.32 V and from -40 to 125 C. A gain-test mode closes a MOS
 switch from the output to an on-chip square-law detector, so that a production tester can read the
 gain of each part with a CW tone and a DC voltmeter.
 
@@ -102,109 +102,121 @@ Power-up
 1. Ramp vdd from 0 V with rst_n low. Release rst_n once vdd is within its range.
 2. Set mode 01 (receive) or 10 (gain test). en rises on the seventh clock edge after the release.
 3. The bias generator raises bias_ok once its reference exceeds about half its nominal current.
-   In the function bench, which releases rst_n at 1.1 us, bias_ok rose at 1.36 to 1.42 us over the
-   four corners. ready rises 64 cycles (2 us) after the synchronised bias_ok and falls at once when
-   bias_ok falls or the amplifier is switched off.
+   ready rises 64 cycles (2 us) after the synchronised bias_ok and falls at once when bias_ok falls
+   or the amplifier is switched off. The results table gives both times in the function bench.
 4. Apply signal once ready is high. The count covers the charging of the M1 gate through its bias
-   resistor, so the core current is within 0.01% of its settled value when ready rises at every
-   corner (function bench, ``core_settling_pct``).
+   resistor. The function bench refuses its gain unless the core current is within 1% of its
+   settled value when ready rises, and the results table gives the difference.
 
 Results
 -------
 
-Every figure below comes from ``signoff sim`` or ``signoff run`` on ``signoff/hasp-lna.toml``, with
-lna_core and rf_detector extracted from their layouts (capacitance only) and bias_cgm and
-test_switch as schematics, unless the source column says otherwise. ``make results`` writes the
-same figures, with the schematic beside them, into the README.
+The table is written by ``make datasheet`` from its own ``signoff sim`` run of every bench at the
+corners of its rows, with lna_core and rf_detector extracted from their layouts (capacitance only).
+The figures of the model bench come from the model, with its parameters from block simulations of
+the same cells. ``make results`` writes the same figures, with the schematic beside them, into the
+README, together with the mismatch, logic and flow rows of the whole ``signoff run``.
+
+.. results: written by tools/datasheet.py
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 14 10 10 14 20
+   :widths: 34 18 10 10 18 10
 
    * - Figure
      - Limit
      - typ
      - Worst
      - Worst at
-     - Source
+     - Bench
    * - S21 at 2.4 GHz (dB)
      - at least 9
      - 14.85
      - 12.75
      - slow_cold
-     - extracted, sp bench
+     - sp
    * - S11, worst from 2.4 to 2.4835 GHz (dB)
      - at most -8 (-10 stretch)
      - -12.39
      - -11.38
      - slow_cold
-     - extracted, sp bench
+     - sp
    * - least mu, 10 MHz to 20 GHz
      - above 1
      - 1.05
      - 1.04
-     - slow_hot, slow_cold
-     - extracted, sp bench
+     - slow_hot
+     - sp
    * - NF at 2.4 GHz (dB)
      - at most 4.5 (3 stretch at typ)
      - 2.54
      - 3.29
      - slow_hot
-     - extracted, noise bench
+     - noise
    * - reference current after start-up (uA)
      - at least 10
-     - 49.3
-     - 30.1
+     - 49.34
+     - 30.05
      - slow_cold
-     - schematic of bias_cgm, startup bench
+     - startup
    * - supply power, receive mode (mW)
      - at most 12 at typ
      - 6.76
-     -
-     -
-     - extracted, power bench
+     - 6.76
+     - typ
+     - power
    * - gain of a -30 dBm tone from power-up with lna_ctrl (dB)
      - at least 9
      - 14.81
      - 12.71
      - slow_cold
-     - extracted, function bench
+     - function
+   * - bias_ok rises, rst_n released at 1.1 us (us)
+     - none
+     - 1.38
+     - 1.42
+     - slow_cold
+     - function
+   * - ready rises (us)
+     - none
+     - 3.43
+     - 3.47
+     - slow_hot
+     - function
+   * - core current when ready rises, less its settled value (%)
+     - within 1, or the gain is refused
+     - -0.001
+     - 0.002
+     - slow_cold
+     - function
    * - detector S21 less .sp S21 at 27 C (dB)
      - within 1.5
-     - -0.11
+     - -0.18
      - -0.37
-     - ff, 1.08 V, 27 C
-     - extracted, testmode bench
-   * - IIP3 (dBm)
+     - fast_cold, temp 27, vdd 1.08
+     - testmode
+   * - IIP3, model (dBm)
      - at least -12
      - -0.97
      - -3.30
      - slow_hot
-     - model, model bench
+     - model
    * - model S21 less transistor S21 (dB)
      - within 0.5
      - 0.02
      - 0.08
      - fast_cold
-     - model and extracted, model bench
-   * - IIP3, two tones 20 MHz apart (dBm)
-     - none
-     - -0.65
-     - -0.65
-     - fast_cold
-     - extracted, ``make iip3``
-   * - input 1 dB compression point (dBm)
-     - none
-     - -14.6
-     - -15.2
-     - fast_cold
-     - extracted, ``make iip3``
+     - model
 
-The mismatch rows run ten fixed-seed samples at typ. In them S21 stays above 14.5 dB and the
-detector error within 0.17 dB. A 100-sample run (``make mismatch``, kept in
-``results/mismatch.md``) found no sample outside a limit. The control logic passes its
-self-checking bench with no failed check and its reset test with no unknown output, and the routed
-lna_ctrl meets setup and hold at the kit's slow and fast corners with a 5% derate (``make flow``).
+Written by ``tools/datasheet.py`` (``make datasheet``) from ``signoff sim signoff/hasp-lna.toml sp noise startup power function testmode model --samples 0 -j 4 --out build/datasheet/results``, on the extracted lna_core and rf_detector with bias_cgm and test_switch as schematics. The typ column gives the worst over the supplies that a row sweeps at typ.
+
+.. end of results
+
+The mismatch rows run ten fixed-seed samples at typ, and a 100-sample run (``make mismatch``) is kept
+in ``results/mismatch.md``. The control logic is judged by its self-checking testbench, its reset
+test and the stock OpenROAD flow at the kit's slow and fast corners with a 5% derate (``make flow``).
+The transistors' IIP3 and input 1 dB compression point stand beside the model's in
+``results/iip3.md`` (``make iip3``).
 
 .. figure:: plot_sparams.png
 
@@ -227,8 +239,7 @@ Large signals are limited by the drain's swing into the cascode's knee, so IIP3 
 depend on the output stage as well as on M1. ``make iip3`` runs two tones 20 MHz apart in the band
 from -45 to -28 dBm a tone, keeps the levels whose third-order products rise with a slope of 3
 within 0.3, and runs one tone for the compression point, at typ and at fast_cold. It keeps its
-figures in ``results/iip3.md``. The model agrees with the transistors within 0.33 dB of IIP3 at typ
-and 0.89 dB at fast_cold, and reads the input 1 dB compression point 0.7 dB low.
+figures, with the model's beside them, in ``results/iip3.md``.
 
 .. figure:: plot_model.png
 
@@ -240,24 +251,22 @@ Gain test
 
 In production you read the gain of each part as follows.
 
-1. Power the part up as above, set mode 10 and wait for ready. The testmode bench reads from 0.7 us
-   after ready.
+1. Power the part up as above, set mode 10 and wait for ready.
 2. Read det_p - det_n with no tone at rf_in.
 3. Apply a -30 dBm CW tone at 2.4 GHz from a 50 ohm source, with rf_out loaded by 50 ohm, and read
-   det_p - det_n again. With 3 pF of voltmeter capacitance on each output, the difference 40 ns
-   after the tone starts is within 0.1% of its value 290 ns after (a longer run of the test-mode
-   transient at typ), so the reading has settled long before a DC voltmeter takes it.
+   det_p - det_n again. The testmode bench and the conversion curve read it 40 to 50 ns after the
+   tone starts, with 3 pF of voltmeter capacitance on each output. No bench holds a later
+   reading.
 4. Map the difference (tone on less tone off) to the output power through the conversion curve in
    ``results/curve.csv`` and subtract the tone's available power.
 
 Use the one curve for every part, with no trim. At 27 C the inferred gain lies within 1.5 dB of the
-normal-mode S21 across process and supply (testmode bench, -0.37 dB worst, at ff and 1.08 V). A -30 dBm tone gives a
-difference of about 8.5 mV at typ.
+normal-mode S21 across process and supply (testmode bench, in the results table).
 
 The detector's conversion follows the thermal voltage, so the curve taken at 27 C reads the gain
-low when the part is hot and high when it is cold. The model puts the error at -1.6 to -1.75 dB at
-125 C and at +0.8 to +1.0 dB at -40 C. Test the gain at 27 C. The error at 125 C is outside
-1.5 dB, and no row of the specification holds it.
+low when the part is hot and high when it is cold. The model's error against temperature is in the
+plot below and in ``results/model.csv`` (``make model``). Test the gain at 27 C. At 125 C the
+model's error is outside 1.5 dB, and no row of the specification holds it.
 
 .. figure:: plot_detector_curve.png
 
@@ -271,8 +280,9 @@ low when the part is hot and high when it is cold. The model puts the error at -
 Layout
 ------
 
-lna_core (29,467 um2) and rf_detector (5,263 um2) are drawn with the kit's PCells, and each passes
-DRC, LVS and extraction in its own sign-off (``signoff/lna_core.toml``, ``signoff/rf_detector.toml``).
+lna_core and rf_detector are drawn with the kit's PCells, and each passes DRC, LVS and extraction
+in its own sign-off (``signoff/lna_core.toml``, ``signoff/rf_detector.toml``). The README gives
+their areas from those runs.
 bias_cgm, test_switch and the logic are not drawn in this release.
 
 .. figure:: layout_lna_core.png
@@ -295,9 +305,9 @@ Open items and limits of this data
 ----------------------------------
 
 - The rows are simulated on lna_core's extraction with the fingers of each RF device merged back
-  into one device, because the kit's RF model reads 32 one-finger devices with a fifteenth of the
-  gate resistance, and NF on signoff's own finger-by-finger netlist reads 1.57 dB at typ against
-  2.54 dB. This stands open in ``signoff/pending`` as a tool row.
+  into one device, because the kit's RF model reads 32 one-finger devices with far less gate
+  resistance, and NF on signoff's own finger-by-finger netlist reads about 1 dB lower (the README
+  compares the netlists). This stands open in ``signoff/pending`` as a tool row.
 - The detector's error is outside 1.5 dB at 125 C in the model. The gain test is specified at 27 C.
 - The transistor IIP3 and compression were run at typ and fast_cold only. The other corners have
   the model's figures.

@@ -90,11 +90,10 @@ fix that the design carries, and the test or run that shows it fixed.
        core at 0.25 mA, 5.6 mA near 1.8 us).
      - serious
      - ready counts 64 cycles (2 us) from the synchronised bias_ok, which covers the gate's
-       charge at every corner. ready rises 3.43 to 3.47 us into the function bench, 2.05 to 2.06 us after
-       bias_ok.
+       charge at every corner.
      - The function bench, with lna_ctrl by d_cosim in front, prints the core current when ready
        rises against its value from 4.8 to 5 us (``core_settling_pct``) at every corner and
-       refuses its gain beyond 1%. It read 0.001 to 0.002% in the runs behind the README.
+       refuses its gain beyond 1%. The README's results table gives the figure at each corner.
    * - F2. The least mu over 10 MHz to 20 GHz (1.04) sits at 10 MHz, where mu is 1/abs(S22) set
        by the 2 kohm rppd at out, so it hides the RF margin.
      - moderate
@@ -108,10 +107,9 @@ fix that the design carries, and the test or run that shows it fixed.
        near -5 dBm. A model of M1's gm3 alone reads IIP3 too high.
      - serious
      - The model includes the output stage: its cubic, taken from a short two-tone transient of
-       the core with its coils and load, and its swing to the cascode's knee for compression. The
-       transistors' IIP3 is near -1 dBm, so the limit of -12 dBm holds with room.
-     - ``make iip3`` (``results/iip3.md``): transistor IIP3 of -0.65 dBm at typ and at fast_cold
-       against the model's -0.97 and -1.54 dBm, and the model bench (row iip3) at every corner.
+       the core with its coils and load, and its swing to the cascode's knee for compression.
+     - ``make iip3``, which keeps the transistors' IIP3 and compression beside the model's in
+       ``results/iip3.md``, and the model bench (row iip3) at every corner.
        The planted fault ``bias_mirror_length_slip`` takes the model's IIP3 below the limit.
    * - F4. The detector's error reaches -1.74 dB at ff, 1.08 V and 125 C (crossing run,
        schematic). The row holds at 27 C alone.

@@ -27,11 +27,13 @@ from hasp_lna.noise import NOISE_FREQUENCY, nf_db, noise_figure_db, read_noise_s
 from hasp_lna.sparams import BAND_HIGH, BAND_LOW, magnitude_db  # noqa: E402
 from hasp_lna.stability import WIDE_HIGH, WIDE_LOW, least_mu, mu  # noqa: E402
 from hasp_lna.touchstone import read_s2p  # noqa: E402
+from results import number, read_figures, worst  # noqa: E402
 
 CONFIG = Path("signoff/hasp-lna.toml")
 CORNERS = ("typ", "slow_hot", "fast_cold", "slow_cold")
 COLOURS = {"typ": "black", "slow_hot": "tab:red", "fast_cold": "tab:blue", "slow_cold": "tab:purple"}
 JOBS = 2
+TABLE_JOBS = 4
 WORK = Path("build/datasheet")
 DOC = Path("doc")
 
@@ -330,6 +332,95 @@ def plot_curve(digest_run):
     return save(figure, "plot_detector_curve.png", title, f"{CURVE} ({curve.header['generator']})")
 
 
+# Results table
+
+DATASHEET = DOC / "datasheet.rst"
+TABLE_BEGIN = ".. results: written by tools/datasheet.py"
+TABLE_END = ".. end of results"
+TABLE_BENCHES = ("sp", "noise", "startup", "power", "function", "testmode", "model")
+
+# Figures of the table with the specification's limit and the sense of worst
+TABLE_FIGURES = [
+    ("sp", "s21_db", "S21 at 2.4 GHz (dB)", "at least 9", "least"),
+    ("sp", "s11_db", "S11, worst from 2.4 to 2.4835 GHz (dB)", "at most -8 (-10 stretch)", "greatest"),
+    ("sp", "mu_min", "least mu, 10 MHz to 20 GHz", "above 1", "least"),
+    ("noise", "nf_db", "NF at 2.4 GHz (dB)", "at most 4.5 (3 stretch at typ)", "greatest"),
+    ("startup", "iref_ua", "reference current after start-up (uA)", "at least 10", "least"),
+    ("power", "supply_mw", "supply power, receive mode (mW)", "at most 12 at typ", "greatest"),
+    ("function", "gain_db", "gain of a -30 dBm tone from power-up with lna_ctrl (dB)", "at least 9", "least"),
+    ("function", "bias_ok_us", "bias_ok rises, rst_n released at 1.1 us (us)", "none", "greatest"),
+    ("function", "ready_us", "ready rises (us)", "none", "greatest"),
+    ("function", "core_settling_pct", "core current when ready rises, less its settled value (%)",
+     "within 1, or the gain is refused", "farthest"),
+    ("testmode", "s21_error_db", "detector S21 less .sp S21 at 27 C (dB)", "within 1.5", "farthest"),
+    ("model", "iip3_dbm", "IIP3, model (dBm)", "at least -12", "least"),
+    ("model", "s21_error_db", "model S21 less transistor S21 (dB)", "within 0.5", "farthest"),
+]
+
+
+def run_words(name):
+    """A run folder's name as its corner and sweep point, such as fast_cold, temp 27, vdd 1.08."""
+    corner = next((corner for corner in CORNERS if name == corner or name.startswith(corner + "_")), name)
+    sweep = name[len(corner):].strip("_").split("_")
+    pairs = [f"{key} {value}" for key, value in zip(sweep[::2], sweep[1::2])]
+    return ", ".join([corner] + pairs)
+
+
+def table_rows(out):
+    """Each figure at typ and at its worst run, with that run's corner and sweep point."""
+    rows = []
+    for bench, name, label, limit, sense in TABLE_FIGURES:
+        found = []
+        for folder in sorted((out / "spec" / bench).iterdir()):
+            value = read_figures(folder).get(name)
+            if value is not None:
+                found.append((float(value), folder.name))
+        if not found:
+            raise DatasheetError(f"{out}: no run of bench {bench} printed {name}")
+        typical = [value for value, folder in found if folder == "typ" or folder.startswith("typ_")]
+        worst_value = worst([value for value, _ in found], sense)
+        where = next(folder for value, folder in found if value == worst_value)
+        rows.append((label, limit, number(worst(typical, sense)) if typical else "not held",
+                     number(worst_value), run_words(where), bench))
+    return rows
+
+
+def write_results_table(out, words):
+    """The datasheet's results table, written between its markers in doc/datasheet.rst."""
+    rows = table_rows(out)
+    lines = [TABLE_BEGIN, "", ".. list-table::", "   :header-rows: 1", "   :widths: 34 18 10 10 18 10", "",
+             "   * - Figure", "     - Limit", "     - typ", "     - Worst", "     - Worst at", "     - Bench"]
+    for row in rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    lines += ["", f"Written by ``tools/datasheet.py`` (``make datasheet``) from ``{words}``, on the "
+              "extracted lna_core and rf_detector with bias_cgm and test_switch as schematics. The typ "
+              "column gives the worst over the supplies that a row sweeps at typ.", "", TABLE_END]
+    text = read_text(DATASHEET)
+    if text.count(TABLE_BEGIN) != 1 or text.count(TABLE_END) != 1:
+        raise DatasheetError(f"{DATASHEET}: the results table's markers are missing")
+    head, _, rest = text.partition(TABLE_BEGIN)
+    _, _, tail = rest.partition(TABLE_END)
+    DATASHEET.write_text(head + "\n".join(lines) + tail, encoding="utf-8")
+    for row in rows:
+        say(f"results: {row[0]}: typ {row[2]}, worst {row[3]} at {row[4]}")
+    say(f"wrote the results table of {DATASHEET}")
+
+
+def simulate_table():
+    """Every bench at its rows' corners on the extracted cells, for the results table."""
+    out = WORK / "results"
+    command = ["signoff", "sim", str(CONFIG), *TABLE_BENCHES, "--samples", "0", "-j", str(TABLE_JOBS),
+               "--out", str(out)]
+    words = " ".join(command)
+    say(words)
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(textwrap.indent(result.stdout.rstrip(), "  "), flush=True)
+    if result.returncode != 0:
+        raise DatasheetError(f"{words} exited with {result.returncode}")
+    write_results_table(out, words)
+    return out
+
+
 # Model
 
 def read_model_table(path):
@@ -481,6 +572,9 @@ def main(argv=None):
         step("plot_detector_curve.png", plot_curve, model_runs["typ"])
     else:
         failures.append("plot_detector_curve.png")
+
+    # Run every bench for the results table
+    step("results table", simulate_table)
 
     # Draw the model's figures
     table = step("model table", read_model_table, MODEL)

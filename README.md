@@ -184,7 +184,7 @@ Further targets:
 | `make model` | the model over 1.08, 1.2, 1.32 V and -40, 27, 125 C at tt, kept in `results/model.csv` |
 | `make iip3` | two-tone IIP3 and one-tone compression of the whole circuit at typ and fast_cold beside the model's, kept in `results/iip3.md` and `results/iip3.csv` |
 | `make flow` | the OpenROAD flow on lna_ctrl, in `build/flow/` |
-| `make datasheet` | the sp bench, a noise sweep from 2.0 to 2.9 GHz and the model bench at the four corners on the extracted cells, and the datasheet's plots `doc/plot_*.png` |
+| `make datasheet` | every bench at its rows' corners and a noise sweep from 2.0 to 2.9 GHz on the extracted cells, the datasheet's results table in `doc/datasheet.rst` and its plots `doc/plot_*.png` |
 | `make views` | the xschem symbols in `xschem/*.sym`, checked by netlisting a testbench that places them, and each corner's Touchstone file `build/views/hasp_lna_CORNER.s2p` |
 
 You need ngspice 45 with its d_cosim library for Icarus, Icarus Verilog, yosys, OpenROAD and the
