@@ -1,20 +1,36 @@
 # hasp-lna build
 
-PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+
+# Python packages in a virtual environment of the project's own, first on PATH, so that the benches'
+# python3 is this one too. A distribution's own python3 refuses pip installs (PEP 668).
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 DRAWN := lna_core rf_detector
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CONFIG := signoff/hasp-lna.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout extracted cosim layout-png results check test frsnim curve crossings mismatch \
+.PHONY: all venv netlists layout extracted cosim layout-png results check test frsnim curve crossings mismatch \
 	model iip3 flow datasheet views clean
 
 all: netlists results
 
 # Everything a simulation of the whole circuit needs
-SIM := netlists layout extracted cosim
+SIM := venv netlists layout extracted cosim
+
+# Make the virtual environment from the system's python3
+venv: $(VENV)/installed
+
+# Stamp a file of its own, because bin/python3 is a link to the system's interpreter
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
 
 # Run every bench on the schematic and the extracted cells, time every sign-off, write the results table
 results: $(SIM)
@@ -38,7 +54,7 @@ extracted: $(EXTRACTED)
 build/magic/lna_core.spice: build/gds/lna_core.gds build/xschem/lna_core.spice signoff/lna_core.toml
 	signoff extract signoff/lna_core.toml lna_core -D merged= --to build/magic --out build/magic/signoff
 
-build/extracted_rf/lna_core.spice: build/magic/lna_core.spice hasp_lna/fingers.py
+build/extracted_rf/lna_core.spice: build/magic/lna_core.spice hasp_lna/fingers.py | $(VENV)/installed
 	$(PYTHON) -m hasp_lna.fingers $< $@
 
 # Compile lna_ctrl for d_cosim in the function and testmode benches
@@ -59,7 +75,7 @@ build/xschem/%.spice: xschem/%.sch tools/netlist.sh
 	tools/netlist.sh $< build/xschem
 
 # Run the readout tests
-test: netlists
+test: venv netlists
 	$(PYTHON) -m pytest -q tests
 
 clean:
@@ -78,7 +94,7 @@ check: $(SIM)
 	done
 
 # Sweep M1 for the FRSNIM pick
-frsnim:
+frsnim: venv
 	$(PYTHON) -m hasp_lna.frsnim --jobs 2
 
 # Run the shortest benches at the crossings of the specification's ranges
