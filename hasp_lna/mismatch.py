@@ -267,6 +267,8 @@ def number(value, digits=4):
 
 def report(header, table_rows, found, missing, verdicts, spec):
     """The Markdown record of the run."""
+    if len(table_rows) != len(found):
+        raise ReadoutError(f"{len(table_rows)} table rows but statistics for {len(found)}")
     lines = ["# Mismatch at the typical corner", "", header, "",
              "| row | figure | unit | samples read | mean | sigma | worst | worst sample | limit | outside |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -327,12 +329,12 @@ def main(argv=None):
         unknown = [name for name, _ in TABLE_ROWS if name not in rows]
         if unknown:
             raise ReadoutError(f"the configuration lacks the rows {', '.join(unknown)}")
-        table_rows, found, missing, lacking = [], [], {}, {}
+        table_rows, row_statistics, missing, lacking = [], [], {}, {}
         for name, source in TABLE_ROWS:
             row = rows[name]
             result = statistics(values[source], row.get("min"), row.get("max"))
             table_rows.append(row)
-            found.append(result)
+            row_statistics.append(result)
             if result is None:
                 print(f"mismatch: {name}: no samples read", flush=True)
             else:
@@ -349,10 +351,11 @@ def main(argv=None):
         # Note the cells that each bench's samples simulated, and refuse samples that simulated others
         digests = {}
         for bench in BENCHES:
-            found = {run_digest(folder, root) for folder in (spec / bench).glob(f"{CORNER}_sample_*")}
-            if len(found) != 1:
-                raise ReadoutError(f"the {bench} runs in {spec} simulated {len(found)} different sets of cells")
-            digests.setdefault(found.pop(), []).append(bench)
+            bench_digests = {run_digest(folder, root) for folder in (spec / bench).glob(f"{CORNER}_sample_*")}
+            if len(bench_digests) != 1:
+                raise ReadoutError(f"the {bench} runs in {spec} simulated {len(bench_digests)} different sets "
+                                   "of cells")
+            digests.setdefault(bench_digests.pop(), []).append(bench)
         digest_words = "; ".join(f"{' and '.join(benches)} {digest}" for digest, benches in digests.items())
         print(f"mismatch: netlist digests {digest_words}", flush=True)
 
@@ -382,9 +385,9 @@ def main(argv=None):
         # Write what was read, then fail on any missing sample
         out = root / args.out
         out.parent.mkdir(parents=True, exist_ok=True)
-        text = report(header, table_rows, found, missing, verdicts, spec.relative_to(root))
+        text = report(header, table_rows, row_statistics, missing, verdicts, spec.relative_to(root))
         out.write_text(text, encoding="utf-8")
-        print(f"mismatch: wrote {out.relative_to(root)}", flush=True)
+        print(f"mismatch: wrote {args.out}", flush=True)
         if missing:
             raise ReadoutError("samples missing: " + "; ".join(
                 f"{name} samples {', '.join(map(str, samples))}" for name, samples in lacking.items()))

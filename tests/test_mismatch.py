@@ -9,6 +9,7 @@ import pytest
 from hasp_lna import ReadoutError
 from hasp_lna import mismatch
 from hasp_lna.curve import load_config
+from hasp_lna.digest import LEVELS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -154,3 +155,80 @@ def test_configuration_runs_every_row_at_typ():
         for key in ("figure", "min", "max", "unit"):
             assert row.get(key) == rows[row["name"]].get(key)
     assert [row["name"] for row in config["spec"]] == list(mismatch.ROWS)
+
+
+COMPLETE = CASES / "mismatch_values_complete.csv"
+CELLS = CASES / "mismatch_cells.spice"
+TABLE_HEADER = "| row | figure | unit | samples read | mean | sigma | worst | worst sample | limit | outside |"
+
+
+def project_copy(root):
+    """The configuration and SPICE levels that a mismatch record reads, copied under root."""
+    for name in ("signoff/hasp-lna.toml", "signoff/hasp-lna.limits.toml", *LEVELS):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_bytes((ROOT / name).read_bytes())
+
+
+def fake_signoff(values_file):
+    """A stand-in for the signoff run that leaves the values file and a run folder for every sample."""
+
+    def run(root, config_path, out, samples, cores):
+        print(f"mismatch test: writing {samples} samples of {len(mismatch.BENCHES)} benches under {out}")
+        spec = root / out / "spec"
+        spec.mkdir(parents=True)
+        (spec / "values.csv").write_bytes(values_file.read_bytes())
+        for bench in mismatch.BENCHES:
+            for sample in range(1, samples + 1):
+                folder = mismatch.run_folder(spec, bench, sample)
+                folder.mkdir(parents=True)
+                (folder / "cells.spice").write_bytes(CELLS.read_bytes())
+                (folder / "run.sp").write_text(f"{bench} sample {sample}\n.option seed={sample}\n.end\n")
+        return 0, [f"row {name}, met on the schematic: 1 (at least 0) at typ sample 1" for name in mismatch.ROWS]
+
+    return run
+
+
+def table_lines(text):
+    """The statistics table of a written record, header and rule left out."""
+    lines = text.splitlines()
+    start = lines.index(TABLE_HEADER) + 2
+    table = []
+    for line in lines[start:]:
+        if not line.startswith("|"):
+            break
+        table.append([cell.strip() for cell in line.strip("|").split("|")])
+    return table
+
+
+def test_written_table_has_a_line_for_every_row(tmp_path, monkeypatch):
+    print("mismatch: the record written from four complete samples fills the statistics table")
+    project_copy(tmp_path)
+    monkeypatch.setattr(mismatch, "run_signoff", fake_signoff(COMPLETE))
+    assert mismatch.main(["--root", str(tmp_path), "--samples", "4", "--cores", "1"]) == 0
+
+    text = (tmp_path / mismatch.OUT).read_text(encoding="utf-8")
+    table = table_lines(text)
+    assert [cells[0] for cells in table] == [name for name, _ in mismatch.TABLE_ROWS]
+
+    # Every line carries the statistics of its own source row
+    values, _ = mismatch.read_values(COMPLETE, mismatch.ROWS)
+    rows = {entry["name"]: entry for entry in load_config(ROOT)["spec"]}
+    for cells, (name, source) in zip(table, mismatch.TABLE_ROWS):
+        print(f"mismatch: table line {' | '.join(cells)}")
+        expected = mismatch.statistics(values[source], rows[name].get("min"), rows[name].get("max"))
+        assert cells[3] == "4"
+        assert cells[4:7] == [mismatch.number(expected.mean), mismatch.number(expected.sigma),
+                              mismatch.number(expected.worst)]
+        assert cells[7] == f"typ sample {expected.worst_sample}"
+        assert cells[9] == str(expected.outside)
+
+    # S21 worked by hand: deviations -0.35, -0.15, 0.05 and 0.45 from the mean
+    s21 = table[0]
+    assert s21[4:8] == ["14.8500", f"{math.sqrt(0.35 / 3):.4f}", "14.5000", "typ sample 1"]
+    assert "## Missing samples" not in text
+
+
+def test_table_rows_without_statistics_fail():
+    print("mismatch: a report with fewer statistics than table rows")
+    with pytest.raises(ReadoutError, match="table rows"):
+        mismatch.report("header", [{"name": "s21", "figure": "sp.s21_db", "min": 9}], [], {}, [], "spec")
