@@ -220,8 +220,9 @@ The transistors' IIP3 and input 1 dB compression point stand beside the model's 
 
 .. figure:: plot_sparams.png
 
-   S21, S11 and S22 at the four corners (extracted). The match is centred for the worst corner, so
-   S11 is deepest near 2.6 GHz at typ, above the band.
+   S21, S11, S22 and S12 at the four corners (extracted). The match is centred for the worst corner,
+   so S11 is deepest near 2.6 GHz at typ, above the band. S12 is about -22 dB across the band at
+   every corner.
 
 .. figure:: plot_nf.png
 

@@ -86,3 +86,35 @@ def test_noise_config_holds_the_project_cells_and_corners():
     assert [bench["deck"] for bench in derived["bench"]] == [datasheet.NOISE_DECK]
     assert derived["spec"][0]["figure"] == f"{datasheet.NOISE_BENCH}.nf_db"
     assert derived["spec"][0]["max"] == 4.5
+
+
+def test_sparams_plot_draws_s12_from_the_same_files(tmp_path, monkeypatch, write_s2p, band_grid, wide_grid,
+                                                   two_port):
+    """Each corner's S12 comes from the wrs2p files of its sp run, beside S21, S11 and S22."""
+    print("datasheet: S-parameter plot of four constant two-ports")
+    networks, runs = {}, {}
+    for index, corner in enumerate(datasheet.CORNERS):
+        s12 = 10 ** (-(30 + index) / 20)
+        folder = tmp_path / corner
+        folder.mkdir()
+        write_s2p(folder / "wide.s2p", wide_grid, two_port(wide_grid, s11=0.2, s21=5, s12=s12, s22=0.3))
+        write_s2p(folder / "band.s2p", band_grid, two_port(band_grid, s11=0.2, s21=5, s12=s12, s22=0.3))
+        runs[corner] = datasheet.Run("sp", corner, folder, tmp_path, "signoff sim sp", ["lna_core"])
+    networks = datasheet.read_sparams(runs)
+
+    # Keep the figure that the plot would save
+    kept = {}
+    monkeypatch.setattr(datasheet, "save", lambda figure, name, title, source: kept.update(
+        figure=figure, name=name, title=title))
+    datasheet.plot_sparams(runs, networks)
+    axes = {axis.get_ylabel(): axis for axis in kept["figure"].axes}
+    assert kept["name"] == "plot_sparams.png"
+    assert "S12" in kept["title"]
+
+    reverse = axes["S12 (dB)"].get_lines()
+    assert len(reverse) == len(datasheet.CORNERS)
+    for index, line in enumerate(reverse):
+        print(f"datasheet: {datasheet.CORNERS[index]} S12 at {line.get_ydata()[0]:.3f} dB")
+        assert np.allclose(line.get_ydata(), -(30 + index), atol=1e-4)
+    assert len(axes["S21 (dB)"].get_lines()) == len(datasheet.CORNERS) + 1
+    datasheet.plt.close(kept["figure"])

@@ -231,7 +231,7 @@ def read_sparams(runs):
 
 
 def plot_sparams(runs, networks):
-    figure, (gain, match) = new_figure(2)
+    figure, (gain, match, reverse) = new_figure(3)
     for corner in CORNERS:
         frequency, s = merged_grid(*networks[corner])
         shown = (frequency >= 1e9) & (frequency <= 4e9)
@@ -240,19 +240,21 @@ def plot_sparams(runs, networks):
         gain.plot(ghz, magnitude_db(s[shown, 1, 0]), color=colour, lw=1, label=corner)
         match.plot(ghz, magnitude_db(s[shown, 0, 0]), color=colour, lw=1)
         match.plot(ghz, magnitude_db(s[shown, 1, 1]), color=colour, lw=1, ls="--")
-    for axis in (gain, match):
+        reverse.plot(ghz, magnitude_db(s[shown, 0, 1]), color=colour, lw=1)
+    for axis in (gain, match, reverse):
         mark_band(axis)
         axis.set_xlim(1, 4)
         axis.set_xlabel("frequency (GHz)")
         axis.grid(alpha=0.3)
     limit_line(gain, S21_MIN_DB, "S21 limit 9 dB", side="left")
-    limit_line(match, S11_MAX_DB, "S11 limit -8 dB")
-    limit_line(match, S11_STRETCH_DB, "stretch -10 dB", ":")
+    limit_line(match, S11_MAX_DB, "S11 limit -8 dB", side="left")
+    limit_line(match, S11_STRETCH_DB, "stretch -10 dB", ":", side="left")
     gain.set_ylabel("S21 (dB)")
     match.set_ylabel("S11 solid, S22 dashed (dB)")
+    reverse.set_ylabel("S12 (dB)")
     gain.legend(loc="lower center")
     first = runs["typ"]
-    title = (f"S21, S11 and S22 at four corners, {netlist_words(first.extracted)}\n"
+    title = (f"S21, S11, S22 and S12 at four corners, {netlist_words(first.extracted)}\n"
              f"signoff sim sp ({first.out}), band 2.4 to 2.4835 GHz shaded")
     return save(figure, "plot_sparams.png", title, first.command)
 
