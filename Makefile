@@ -15,7 +15,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all venv netlists layout extracted cosim layout-png results check test frsnim curve crossings mismatch \
-	model iip3 flow datasheet views clean
+	model iip3 settling flow datasheet views clean
 
 all: netlists results
 
@@ -116,6 +116,10 @@ model: $(SIM)
 # Run the two-tone IIP3 and one-tone compression of the whole circuit at typ and fast_cold
 iip3: $(SIM)
 	$(PYTHON) tools/iip3.py
+
+# Hold the detector's tone for 2 us at the four corners and keep how far its reading moves after 50 ns
+settling: $(SIM)
+	$(PYTHON) tools/settling.py
 
 # Run the OpenROAD flow on lna_ctrl
 flow:

@@ -256,13 +256,22 @@ In production you read the gain of each part as follows.
 2. Read det_p - det_n with no tone at rf_in.
 3. Apply a -30 dBm CW tone at 2.4 GHz from a 50 ohm source, with rf_out loaded by 50 ohm, and read
    det_p - det_n again. The testmode bench and the conversion curve read it 40 to 50 ns after the
-   tone starts, with 3 pF of voltmeter capacitance on each output. No bench holds a later
-   reading.
+   tone starts, with 3 pF of voltmeter capacitance on each output. A reading up to 2 us later
+   differs from it by 0.5% at most (see below).
 4. Map the difference (tone on less tone off) to the output power through the conversion curve in
    ``results/curve.csv`` and subtract the tone's available power.
 
 Use the one curve for every part, with no trim. At 27 C the inferred gain lies within 1.5 dB of the
 normal-mode S21 across process and supply (testmode bench, in the results table).
+
+You can take the tone-on reading at any time from 50 ns to 2 us after the tone starts.
+``make settling`` holds the 45 mV tone of the rf_detector_tone bench for 2 us on the extracted
+rf_detector at the four corners and reads det_p - det_n over the 10 ns that end 50 ns, 100 ns,
+200 ns, 500 ns, 1 us and 2 us after the tone starts. The difference reads 4.16 to 6.85 mV at 50 ns
+and moves from there by 0.50% at most (slow_hot at 100 ns). Between 500 ns and 2 us it moves by
+less than 0.03% at every corner. Because the detector is square-law, 0.5% is about 0.02 dB of
+inferred gain. The run drives the detector alone from 50 ohm, not through lna_core and the test
+switch, and no bench holds a reading later than 2 us. Its figures are in ``results/settling.md``.
 
 The detector's conversion follows the thermal voltage, so the curve taken at 27 C reads the gain
 low when the part is hot and high when it is cold. The model's error against temperature is in the
