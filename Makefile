@@ -15,7 +15,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all venv netlists layout extracted cosim layout-png results check test frsnim curve crossings mismatch \
-	model iip3 recentre flow datasheet views clean
+	model iip3 recentre settling flow datasheet views clean
 
 all: netlists results
 
@@ -120,6 +120,10 @@ iip3: $(SIM)
 # Sweep Lg, Ls and Cext on the extracted core at the four corners
 recentre: $(SIM)
 	$(PYTHON) tools/recentre.py --jobs 2
+
+# Hold the detector's tone for 2 us at the four corners and keep how far its reading moves after 50 ns
+settling: $(SIM)
+	$(PYTHON) tools/settling.py
 
 # Run the OpenROAD flow on lna_ctrl
 flow:
