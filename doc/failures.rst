@@ -209,3 +209,20 @@ the detector's error in that case, and says so. The planted mirror-length fault 
 bench's gm sweep, which stopped at 10 uA and 0.7 mA of bias, and into a 1 dB compression point that a
 starved core never reaches. The sweep now runs from 1 uA to 3 mA, and a compression point that the
 circuit does not reach is left out with its reason, while IIP3 and S21 are still judged.
+
+Mismatch record written with an empty table
+-------------------------------------------
+
+The 100-sample record in ``results/mismatch.md`` held signoff's report but no statistics lines. In
+``hasp_lna.mismatch`` the loop that collects each bench's netlist digests reused the name of the list
+of row statistics and emptied it before the report was written. The two now have separate names, the
+report refuses a table with missing statistics, and a test runs the whole readout on four known samples
+and checks every line of the table.
+
+Continuous integration stopped at pip on a distribution's python3
+-----------------------------------------------------------------
+
+With only the system's directories on PATH, ``python3`` is the distribution's own, and ``.ci/run``
+stopped at ``pip install`` with 'externally-managed-environment' (PEP 668). The Makefile now makes a
+virtual environment under ``build/venv`` from ``requirements.txt`` and puts it first on PATH, so the
+benches' ``python3`` is the same interpreter, and ``.ci/run`` installs ``python3-venv`` with apt.
