@@ -1,10 +1,12 @@
 * hasp-lna analog top
 
-.subckt hasp_lna rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd vss
+.subckt hasp_lna rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd vss vss_src
 
-* Coils, trimmed from the FRSNIM pick with the whole package and the extracted core in place
+* Coils, trimmed from the FRSNIM pick with the whole package and the extracted core in place. The
+* source coil returns through a pad and two bond wires of its own, because the paddle's down-bonds
+* also carry the tap's return and held S12 near -22 dB. Ls went from 0.5 to 0.25 nH with that move.
 xlg rf_in g coil l=5.25n q=8
-xls s vss coil l=0.5n q=5
+xls s vss_src coil l=0.25n q=5
 xld vdd d coil l=6n q=6
 xcore g s d rf_out ibias vdd vss lna_core
 

@@ -4,9 +4,9 @@
 * model line of lna_ctrl_logic, with the path of lna_ctrl compiled by iverilog, because that path
 * differs from one machine to the next.
 
-.subckt hasp_lna_top rf_in rf_out det_p det_n clk rst_n mode1 mode0 ready vdd vss
+.subckt hasp_lna_top rf_in rf_out det_p det_n clk rst_n mode1 mode0 ready vdd vss vss_src
 
-xanalog rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd vss hasp_lna
+xanalog rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd vss vss_src hasp_lna
 
 * Input receivers
 xbuf_clk clk_in clk vdd vss sg13g2_buf_1
