@@ -26,6 +26,11 @@ def s21_db(network, frequency=GAIN_FREQUENCY):
     return float(magnitude_db(network.s[point_at(network, frequency), 1, 0]))
 
 
+def s12_db(network, frequency=GAIN_FREQUENCY):
+    """S12 in dB at a grid point."""
+    return float(magnitude_db(network.s[point_at(network, frequency), 0, 1]))
+
+
 def worst_s11_db(network, f_low=BAND_LOW, f_high=BAND_HIGH, max_step=BAND_STEP):
     """Largest S11 in dB from f_low to f_high, on a grid of max_step or finer."""
     require_linear_grid(network, f_low, f_high, max_step)
@@ -42,6 +47,7 @@ def readouts(band_path, wide_path):
     return {
         "s21_db": s21_db(band, GAIN_FREQUENCY),
         "s11_db": worst_s11_db(band, BAND_LOW, BAND_HIGH),
+        "s12_db": s12_db(band, GAIN_FREQUENCY),
         "mu_min": mu_whole,
         "mu_min_ghz": mu_whole_hz / 1e9,
         "mu_rf_min": mu_rf,

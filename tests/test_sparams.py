@@ -11,6 +11,10 @@ from hasp_lna.touchstone import read_s2p
 
 ATTENUATOR_S21_DB = -10 * math.log10(2)
 
+# The reverse case's hand values, from its y-parameters (tests/cases/sparams_reverse.sp)
+REVERSE_S21_DB = 20 * math.log10(8 / 4.2)
+REVERSE_S12_DB = 20 * math.log10(0.1 / 4.2)
+
 
 def test_attenuator_from_ngspice(ngspice, cases, run_module, figures):
     """A matched 3.01 dB pad reads S21 -3.0103 dB and a negligible S11 through the sp bench's files."""
@@ -18,8 +22,9 @@ def test_attenuator_from_ngspice(ngspice, cases, run_module, figures):
     result = run_module("hasp_lna.sparams", signoff_dir=folder)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert set(printed) == {"s21_db", "s11_db", "mu_min", "mu_min_ghz", "mu_rf_min", "mu_rf_ghz"}
+    assert set(printed) == {"s21_db", "s11_db", "s12_db", "mu_min", "mu_min_ghz", "mu_rf_min", "mu_rf_ghz"}
     assert printed["s21_db"] == pytest.approx(ATTENUATOR_S21_DB, abs=2e-4)
+    assert printed["s12_db"] == pytest.approx(ATTENUATOR_S21_DB, abs=2e-4)
     assert printed["s11_db"] < -80
 
 
@@ -31,6 +36,34 @@ def test_unilateral_from_ngspice(ngspice, cases, run_module, figures):
     printed = figures(result.stdout)
     assert printed["s21_db"] == pytest.approx(20 * math.log10(2), abs=2e-4)
     assert printed["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=2e-4)
+    assert printed["s12_db"] == -math.inf
+
+
+def swap_ports(deck, path):
+    """A copy of a deck with its port numbers 1 and 2 exchanged."""
+    text = deck.read_text()
+    swapped = text.replace("portnum 1", "portnum @").replace("portnum 2", "portnum 1").replace("portnum @", "portnum 2")
+    assert swapped.count("portnum 1") == 1 and swapped.count("portnum 2") == 1
+    path.write_text(swapped)
+    return path
+
+
+@pytest.mark.parametrize("order", ["as written", "swapped"])
+def test_reverse_transfer_in_both_port_orders(ngspice, cases, run_module, figures, tmp_path, order):
+    """S21 of 8 / 4.2 and S12 of -0.1 / 4.2 change places when the ports are swapped."""
+    deck = cases / "sparams_reverse.sp"
+    if order == "swapped":
+        deck = swap_ports(deck, tmp_path / "sparams_reverse_swapped.sp")
+    folder = ngspice(deck)
+    result = run_module("hasp_lna.sparams", signoff_dir=folder)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    forward, reverse = (REVERSE_S21_DB, REVERSE_S12_DB) if order == "as written" else \
+                       (REVERSE_S12_DB, REVERSE_S21_DB)
+    print(f"ports {order}: s21_db {printed['s21_db']:.4f} (hand {forward:.4f}), "
+          f"s12_db {printed['s12_db']:.4f} (hand {reverse:.4f})")
+    assert printed["s21_db"] == pytest.approx(forward, abs=2e-4)
+    assert printed["s12_db"] == pytest.approx(reverse, abs=2e-4)
 
 
 def test_reader_keeps_wrs2p_column_order(tmp_path, write_s2p, band_grid, two_port):
