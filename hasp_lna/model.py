@@ -24,6 +24,8 @@ PARAMETERS = {
     # Coils and package, from spice/
     "lg_h": "H", "lg_q": "", "ls_h": "H", "ls_q": "", "ld_h": "H", "ld_q": "", "coil_q_hz": "Hz",
     "bond_h": "H", "bond_ohm": "ohm", "pad_f": "F", "pin_f": "F", "paddle_bonds": "",
+    "source_bonds": "", "source_bond_k": "", "input_source_k": "",
+    "vdd_paddle_bonds": "", "vdd_paddle_k": "", "output_paddle_bonds": "", "output_paddle_k": "",
     # Input of lna_core
     "cin_f": "F", "cin_ohm": "ohm", "g_shunt_s": "S", "g_shunt_f": "F", "rb_s": "S", "rb_f": "F",
     "gate_shunt_s": "S", "gate_shunt_f": "F", "gate_source_s": "S", "gate_source_f": "F",
@@ -84,11 +86,19 @@ def read_parameters(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ReadoutError(f"{path}: {key} = {value!r} is not a finite number")
         parameters[key] = float(value)
-    positive = ("frequency_hz", "coil_q_hz", "lg_q", "ls_q", "ld_q", "paddle_bonds", "cin_f", "tap_f",
-                "decoupler_f", "gm_s")
+    positive = ("frequency_hz", "coil_q_hz", "lg_q", "ls_q", "ld_q", "paddle_bonds", "source_bonds", "cin_f",
+                "tap_f", "decoupler_f", "gm_s")
     for key in positive:
         if parameters[key] <= 0:
             raise ReadoutError(f"{path}: {key} must be positive")
+    for key in ("paddle_bonds", "source_bonds", "vdd_paddle_bonds", "output_paddle_bonds"):
+        if parameters[key] < 0 or parameters[key] != round(parameters[key]):
+            raise ReadoutError(f"{path}: {key} = {parameters[key]:g} is not a whole number of bond wires")
+    if parameters["vdd_paddle_bonds"] + parameters["output_paddle_bonds"] > parameters["paddle_bonds"]:
+        raise ReadoutError(f"{path}: more paddle bonds beside vdd and rf_out than the paddle has")
+    for key in ("source_bond_k", "input_source_k", "vdd_paddle_k", "output_paddle_k"):
+        if not 0 <= parameters[key] < 1:
+            raise ReadoutError(f"{path}: {key} = {parameters[key]:g} is not a coupling factor from 0 to below 1")
     return parameters
 
 
@@ -103,9 +113,14 @@ def coil(p, inductance, q):
     return 2 * math.pi * p["coil_q_hz"] * inductance / q + 1j * angular_frequency(p) * inductance
 
 
-def bond(p, count=1):
-    """count bond wires in parallel."""
-    return (p["bond_ohm"] + 1j * angular_frequency(p) * p["bond_h"]) / count
+def bond(p):
+    """One bond wire."""
+    return p["bond_ohm"] + 1j * angular_frequency(p) * p["bond_h"]
+
+
+def mutual(p, k):
+    """Mutual impedance of two bond wires coupled by k."""
+    return 1j * angular_frequency(p) * k * p["bond_h"]
 
 
 def series_rc(p, resistance, capacitance):
@@ -132,6 +147,7 @@ class Network:
     def __init__(self):
         self.nodes = []
         self.series = []
+        self.couplings = []
         self.shunts = []
         self.sources = []
         self.noise = []
@@ -144,11 +160,16 @@ class Network:
         return self.nodes.index(name)
 
     def add_series(self, a, b, impedance, noise_psd=0.0):
-        """Series element from a to b; noise_psd is its noise voltage in V^2/Hz."""
+        """Series element from a to b; noise_psd is its noise voltage in V^2/Hz. Returns its branch."""
         self.node(a), self.node(b)
         self.series.append((a, b, complex(impedance)))
         if noise_psd > 0:
             self.noise.append((noise_psd, [("branch", len(self.series) - 1, 1.0)]))
+        return len(self.series) - 1
+
+    def add_coupling(self, first, second, impedance):
+        """Mutual impedance between two series branches, each taken from its a to its b."""
+        self.couplings.append((first, second, complex(impedance)))
 
     def add_shunt(self, a, b, admittance, noise_psd=0.0):
         """Admittance between a and b; noise_psd is its noise current in A^2/Hz."""
@@ -184,6 +205,10 @@ class Network:
             stamp(i, row, 1), stamp(j, row, -1)
             stamp(row, i, 1), stamp(row, j, -1)
             matrix[row, row] -= impedance
+        for first, second, impedance in self.couplings:
+            first_row, second_row = len(self.nodes) + first, len(self.nodes) + second
+            matrix[first_row, second_row] -= impedance
+            matrix[second_row, first_row] -= impedance
         for into, leaving, plus, minus, gm in self.sources:
             i, j, c, d = self.node(into), self.node(leaving), self.node(plus), self.node(minus)
             stamp(j, c, gm), stamp(j, d, -gm)
@@ -264,35 +289,48 @@ def amplifier(p, test_mode=False):
     four_kt = thermal(p)
     die = "vss_die"
 
-    # Source, pin, bond wire and pad
+    # Source and pin
     network.add_shunt("rf_in", "0", 1 / SOURCE_RESISTANCE,
                       4 * BOLTZMANN * REFERENCE_TEMPERATURE / SOURCE_RESISTANCE)
     network.add_shunt("rf_in", "0", 1j * angular_frequency(p) * p["pin_f"])
-    network.add_series("rf_in", "pad_in", bond(p), four_kt * p["bond_ohm"])
-    network.add_shunt("pad_in", die, 1j * angular_frequency(p) * p["pad_f"])
 
-    # Coils around the core
+    # Coils around the core, the source coil to a pad of its own
     lg, ls, ld = coil(p, p["lg_h"], p["lg_q"]), coil(p, p["ls_h"], p["ls_q"]), coil(p, p["ld_h"], p["ld_q"])
     network.add_series("pad_in", "g", lg, four_kt * lg.real)
-    network.add_series("s", die, ls, four_kt * ls.real)
+    network.add_series("s", "pad_source", ls, four_kt * ls.real)
     network.add_series("d", "vdd", ld, four_kt * ld.real)
     add_core(network, p, "g", "s", "d", "out", "vdd", die)
 
-    # Supply pad and bond to an ideal supply
-    network.add_shunt("vdd", die, 1j * angular_frequency(p) * p["pad_f"])
-    network.add_series("vdd", "0", bond(p), four_kt * p["bond_ohm"])
-
-    # Test switch at out, output pad, bond wire, pin and load
+    # Pads
     switch = ("switch_on_s", "switch_on_f") if test_mode else ("switch_off_s", "switch_off_f")
     network.add_shunt("out", die, shunt_gc(p, p[switch[0]], p[switch[1]]))
-    network.add_shunt("out", die, 1j * angular_frequency(p) * p["pad_f"])
-    network.add_series("out", "rf_out", bond(p), four_kt * p["bond_ohm"])
+    for pad in ("pad_in", "pad_source", "vdd", "out"):
+        network.add_shunt(pad, die, 1j * angular_frequency(p) * p["pad_f"])
+
+    # Output pin and load
     network.add_shunt("rf_out", "0", 1j * angular_frequency(p) * p["pin_f"])
     network.add_shunt("rf_out", "0", 1 / LOAD_RESISTANCE)
 
-    # Exposed paddle, its down-bonds in parallel
-    paddle = bond(p, p["paddle_bonds"])
-    network.add_series(die, "0", paddle, four_kt * paddle.real)
+    # Bond wires, each from the board to the die so that a coupling factor is positive. The supply
+    # is ideal on the board.
+    def wire(board, pad):
+        return network.add_series(board, pad, bond(p), four_kt * p["bond_ohm"])
+
+    input_bond, supply_bond, output_bond = wire("rf_in", "pad_in"), wire("0", "vdd"), wire("rf_out", "out")
+    source_bonds = [wire("0", "pad_source") for _ in range(int(p["source_bonds"]))]
+    paddle_bonds = [wire("0", die) for _ in range(int(p["paddle_bonds"]))]
+
+    # Neighbours: the source bonds in a row with the first beside rf_in's, and paddle bonds beside
+    # vdd's and rf_out's
+    for first, second in zip(source_bonds, source_bonds[1:]):
+        network.add_coupling(first, second, mutual(p, p["source_bond_k"]))
+    network.add_coupling(input_bond, source_bonds[0], mutual(p, p["input_source_k"]))
+    beside_supply = int(p["vdd_paddle_bonds"])
+    beside_output = int(p["output_paddle_bonds"])
+    for paddle in paddle_bonds[:beside_supply]:
+        network.add_coupling(supply_bond, paddle, mutual(p, p["vdd_paddle_k"]))
+    for paddle in paddle_bonds[beside_supply:beside_supply + beside_output]:
+        network.add_coupling(output_bond, paddle, mutual(p, p["output_paddle_k"]))
     return network
 
 

@@ -100,6 +100,72 @@ def subcircuit(lines, name, where):
     raise ReadoutError(f"{where}: no complete subcircuit {name}")
 
 
+def package_bonds(body, where):
+    """Bond wires of a package body as an L from the board into an inner node and an R from there to
+    the die, with their couplings: {L name: (board, die, henry, ohm)} and {(L, L): k}."""
+    elements = [line.split() for line in body]
+    inductors = {words[0].lower(): words for words in elements if words[0][0] in "lL"}
+    resistors = [words for words in elements if words[0][0] in "rR"]
+    bonds = {}
+    for name, words in inductors.items():
+        if len(words) != 4:
+            raise ReadoutError(f"{where}: '{' '.join(words)}' is not an L between two nodes with a value")
+        inner = words[2]
+        found = [r for r in resistors if len(r) == 4 and inner in r[1:3]]
+        users = [w for w in elements if inner in w[1:] and w is not words and w not in found]
+        if len(found) != 1 or users:
+            raise ReadoutError(f"{where}: {words[0]} does not run into exactly one R and nothing else")
+        die = found[0][2] if found[0][1] == inner else found[0][1]
+        bonds[name] = (words[1], die, spice_number(words[3], where), spice_number(found[0][3], where))
+
+    couplings = {}
+    for words in elements:
+        if words[0][0] not in "kK":
+            continue
+        if len(words) != 4 or words[1].lower() not in bonds or words[2].lower() not in bonds:
+            raise ReadoutError(f"{where}: '{' '.join(words)}' does not couple two bond wires of the package")
+        k = spice_number(words[3], where)
+        if not 0 < k < 1:
+            raise ReadoutError(f"{where}: {words[0]} has k = {words[3]}, not between 0 and 1")
+        couplings[frozenset((words[1].lower(), words[2].lower()))] = k
+    return bonds, couplings
+
+
+def source_row(source, couplings, input_bond, where):
+    """The source pad's bonds in their order beside each other, the one beside rf_in's first, with the
+    coupling factor of neighbours and of rf_in's bond to the first."""
+    pairs = {pair: k for pair, k in couplings.items() if pair <= set(source)}
+    if len(source) > 1 and len(pairs) not in (0, len(source) - 1):
+        raise ReadoutError(f"{where}: the source pad's {len(source)} bonds are coupled in {len(pairs)} pairs, "
+                           f"where the model takes them as a row of neighbours")
+    factors = set(pairs.values())
+    if len(factors) > 1:
+        raise ReadoutError(f"{where}: the source pad's bonds are coupled by {sorted(factors)}, where the model "
+                           "takes one factor")
+
+    beside_input = [name for name in source if frozenset((input_bond, name)) in couplings]
+    if len(beside_input) > 1:
+        raise ReadoutError(f"{where}: rf_in's bond is coupled to {len(beside_input)} source bonds")
+
+    # Walk the row from an end, the end beside rf_in's bond where there is one
+    neighbours = {name: [other for other in source if frozenset((name, other)) in pairs] for name in source}
+    ends = [name for name in source if len(neighbours[name]) <= 1]
+    start = beside_input[0] if beside_input else (ends[0] if ends else None)
+    if start not in ends:
+        raise ReadoutError(f"{where}: rf_in's bond sits beside {start}, which is not at the end of the "
+                           "source pad's row")
+    row = [start]
+    while len(row) < len(source) and pairs:
+        following = [name for name in neighbours[row[-1]] if name not in row]
+        if len(following) != 1:
+            raise ReadoutError(f"{where}: the source pad's bonds do not form one row of neighbours")
+        row.append(following[0])
+    if pairs and len(row) != len(source):
+        raise ReadoutError(f"{where}: the source pad's bonds do not form one row of neighbours")
+    input_k = couplings[frozenset((input_bond, start))] if beside_input else 0.0
+    return row, (factors.pop() if factors else 0.0), input_k
+
+
 def passive_parameters(root):
     """Coils, bond wires, pads and pins as spice/ writes them."""
     top = root / "spice/hasp_lna.spice"
@@ -116,27 +182,89 @@ def passive_parameters(root):
         values[f"{key}_h"] = spice_number(keys["l"], top)
         values[f"{key}_q"] = spice_number(keys["q"], top)
 
-    # Coil loss frequency and the bond wire
+    # Coil loss frequency
     coil_body = subcircuit(coil_lines, "coil", coils)
     match = re.search(rf"\*\s*({NUMBER})\s*\*\s*l\s*/\s*q", " ".join(coil_body))
     if not match:
         raise ReadoutError(f"{coils}: the coil's R is not 2 pi f0 l / q")
     values["coil_q_hz"] = float(match.group(1))
-    bond_body = subcircuit(coil_lines, "bond", coils)
-    inductors = [line.split() for line in bond_body if line.lower().startswith("l")]
-    resistors = [line.split() for line in bond_body if line.lower().startswith("r")]
-    if len(inductors) != 1 or len(resistors) != 1:
-        raise ReadoutError(f"{coils}: the bond wire must be one L and one R")
-    values["bond_h"] = spice_number(inductors[0][3], coils)
-    values["bond_ohm"] = spice_number(resistors[0][3], coils)
 
-    # Pad and pin capacitance, and the paddle's down-bonds
+    # The source coil must return to the die's own source pad, not to the paddle
+    tokens, _ = instance(top_lines, "xls", top)
+    headers = [line.split() for line in top_lines if line.split()[:2] == [".subckt", "hasp_lna"]]
+    if len(headers) != 1:
+        raise ReadoutError(f"{top}: expected one .subckt hasp_lna, found {len(headers)}")
+    top_pins = headers[0][2:]
     package_body = subcircuit(package_lines, "hasp_lna_pkg", package)
+    die_tokens = instance(package_body, "xdie", package)[0]
+    if len(tokens) < 3 or tokens[2] not in top_pins or len(die_tokens) != len(top_pins) + 2:
+        raise ReadoutError(f"{top}: xls does not return to a pin of hasp_lna that the package places")
+    source_pad = die_tokens[1 + top_pins.index(tokens[2])]
+
+    # Bond wires that the model holds, read from the package
+    bonds, couplings = package_bonds(package_body, package)
+
+    def bonds_between(board, die):
+        return [name for name, bond in bonds.items() if bond[:2] == (board, die)]
+
+    named = {}
+    for board, die in (("rf_in", "pad_rf_in"), ("rf_out", "pad_rf_out"), ("vdd", "pad_vdd")):
+        found = bonds_between(board, die)
+        if len(found) != 1:
+            raise ReadoutError(f"{package}: expected one bond wire from {board} to {die}, found {len(found)}")
+        named[board] = found[0]
+    source, paddle = bonds_between("vss", source_pad), bonds_between("vss", "vss_die")
+    if not source:
+        raise ReadoutError(f"{package}: no bond wire from vss to the source pad {source_pad}")
+    if not paddle:
+        raise ReadoutError(f"{package}: no paddle bond wires from vss to vss_die")
+    held = list(named.values()) + source + paddle
+    kinds = {bonds[name][2:] for name in held}
+    if len(kinds) != 1:
+        raise ReadoutError(f"{package}: the model takes one bond wire, and these differ in L or R: "
+                           f"{', '.join(sorted(held))}")
+    values["bond_h"], values["bond_ohm"] = kinds.pop()
+
+    row, values["source_bond_k"], values["input_source_k"] = source_row(source, couplings, named["rf_in"],
+                                                                         package)
+    values["source_bonds"] = len(source)
+    values["paddle_bonds"] = len(paddle)
+
+    # Paddle bonds beside vdd's and rf_out's
+    for pin, key in (("vdd", "vdd_paddle"), ("rf_out", "output_paddle")):
+        beside = {name: k for pair, k in couplings.items() if named[pin] in pair
+                  for name in pair - {named[pin]} if name in paddle}
+        if len(set(beside.values())) > 1:
+            raise ReadoutError(f"{package}: the paddle bonds beside {pin}'s are coupled by "
+                               f"{sorted(set(beside.values()))}, where the model takes one factor")
+        values[f"{key}_bonds"] = len(beside)
+        values[f"{key}_k"] = next(iter(beside.values()), 0.0)
+
+    # Refuse a coupling among the held bonds that the model has no place for, and name those to
+    # bonds that it does not hold
+    placed = {frozenset((named["rf_in"], row[0]))} | {pair for pair in couplings if pair <= set(source)} | \
+             {pair for pair in couplings if len(pair & set(paddle)) == 1 and pair & {named["vdd"], named["rf_out"]}}
+    for pair in couplings:
+        if pair <= set(held) and pair not in placed:
+            raise ReadoutError(f"{package}: the model holds no coupling between {' and '.join(sorted(pair))}")
+    twice = [name for name in paddle if all(frozenset((name, named[pin])) in couplings for pin in ("vdd", "rf_out"))]
+    if twice:
+        raise ReadoutError(f"{package}: {', '.join(twice)} sits beside both vdd's and rf_out's bonds, where the "
+                           "model takes a paddle bond beside one of them")
+    left_out = sorted(" and ".join(sorted(pair)) for pair in couplings if pair & set(held) and not pair <= set(held))
+    log(f"source pad {source_pad}: bonds {' '.join(row)}, k {values['source_bond_k']:g} between neighbours, "
+        f"k {values['input_source_k']:g} to rf_in's; paddle bonds beside vdd's {values['vdd_paddle_bonds']}, "
+        f"beside rf_out's {values['output_paddle_bonds']}; couplings to bonds outside the model: "
+        f"{', '.join(left_out) if left_out else 'none'}")
+
+    # Pad and pin capacitance, the source pad's as every other pad's
     values["pad_f"] = spice_number(instance(package_body, "cp_rf_in", package)[0][3], package)
     values["pin_f"] = spice_number(instance(package_body, "cl_rf_in", package)[0][3], package)
-    values["paddle_bonds"] = sum(1 for line in package_body if re.match(r"xb_paddle\d+\s", line, re.IGNORECASE))
-    if values["paddle_bonds"] < 1:
-        raise ReadoutError(f"{package}: no paddle bond wires")
+    source_caps = [words for words in map(str.split, package_body) if words[0][0] in "cC" and source_pad in words[1:3]]
+    if len(source_caps) != 1 or spice_number(source_caps[0][3], package) != values["pad_f"] \
+            or "vss_die" not in source_caps[0][1:3]:
+        raise ReadoutError(f"{package}: the source pad {source_pad} needs one pad capacitance to vss_die, "
+                           f"{values['pad_f']:g} F as rf_in's")
     return values
 
 
