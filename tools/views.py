@@ -36,6 +36,10 @@ RIGHT = {
     TOP: ("rf_out", "det_p", "det_n", "bias_ok"),
 }
 PITCH = 20
+
+# Ground pins at the bottom, side by side where a cell has more than one (hasp_lna's vss_src)
+BOTTOM = ("vss", "vss_src")
+BOTTOM_PITCH = 80
 TOP_NOTE = ("The testbench must also include spice/coil.spice, "
             "the four leaf cells and sg13g2_stdcell.spice")
 STUB = 20
@@ -111,7 +115,7 @@ def pin_places(name, pins):
     """Each pin's end, the box edge it starts from and its side, with the box's half width and height."""
     right = [pin for pin in pins if pin in RIGHT.get(name, ())]
     top = [pin for pin in pins if pin == "vdd"]
-    bottom = [pin for pin in pins if pin == "vss"]
+    bottom = [pin for pin in pins if pin in BOTTOM]
     left = [pin for pin in pins if pin not in right + top + bottom]
     rows = max(len(left), len(right), 1)
     half_height = PITCH * (rows + 1) // 2 + PITCH // 2
@@ -124,8 +128,9 @@ def pin_places(name, pins):
         places[pin] = (half_width + STUB, first + PITCH * index, half_width, "right")
     for pin in top:
         places[pin] = (0, -half_height - STUB, -half_height, "top")
-    for pin in bottom:
-        places[pin] = (0, half_height + STUB, half_height, "bottom")
+    for index, pin in enumerate(bottom):
+        x = BOTTOM_PITCH * index - BOTTOM_PITCH * (len(bottom) - 1) // 2
+        places[pin] = (x, half_height + STUB, half_height, "bottom")
     return places, half_width, half_height
 
 
@@ -156,7 +161,7 @@ def symbol_text(name, pins, source, definition=None):
         elif side == "top":
             lines.append(f"T {{{pin}}} 5 {edge + 3} 0 0 0.2 0.2 {{}}")
         else:
-            lines.append(f"T {{{pin}}} 5 {edge - 15} 0 0 0.2 0.2 {{}}")
+            lines.append(f"T {{{pin}}} {x + 5} {edge - 15} 0 0 0.2 0.2 {{}}")
     if definition:
         lines.append(f"T {{{TOP_NOTE}}} {-half_width} {half_height + STUB + 5} 0 0 0.15 0.15 {{}}")
     lines.append(f"T {{@symname}} {-half_width} {-half_height - STUB - 20} 0 0 0.3 0.3 {{}}")
@@ -282,6 +287,7 @@ rdp n_det_p 0 10meg
 rdn n_det_n 0 10meg
 cok n_bias_ok 0 5f
 vss n_vss 0 0
+vss_src n_vss_src 0 0
 .option method=gear reltol=1e-4
 .control
 op
