@@ -9,9 +9,11 @@ switch from the output to an on-chip square-law detector, so that a production t
 gain of each part with a CW tone and a DC voltmeter.
 
 You place ``hasp_lna_top``, which holds the analog top ``hasp_lna`` and its control logic
-``lna_ctrl``. The gate, source and drain coils (5.25 nH, 0.5 nH and 6 nH, with Q of 8, 5 and 6) are
+``lna_ctrl``. The gate, source and drain coils (5.25 nH, 0.25 nH and 6 nH, with Q of 8, 5 and 6) are
 off the drawn core and are part of the IP's netlist. The figures below assume a package with 1 nH
-bond wires on every pad and an exposed paddle with four down-bonds (``spice/package_top.spice``).
+bond wires on every pad, adjacent wires coupled with k = 0.5, an exposed paddle with four down-bonds
+and a source pad with two bond wires of its own beside rf_in (``spice/package_top.spice``, which
+gives the pad order).
 
 Ports
 -----
@@ -48,6 +50,10 @@ Ports
    * - vdd, vss
      - supply
      - 1.2 V nominal, 1.08 to 1.32 V, and ground (the exposed paddle).
+   * - vss_src
+     - ground
+     - Return of M1's source coil. Bond it to the board's ground with two wires side by side, next
+       to rf_in and apart from the paddle's down-bonds.
 
 The analog top ``hasp_lna`` alone has en, det_en and tsw_en as inputs in place of the logic, and
 bias_ok as an output. ``xschem/hasp_lna.sym`` places it in an xschem testbench.

@@ -29,7 +29,7 @@ corners (see the design failures).
                   bias_cgm --ibias--> Cin, M1, M2, Cext, tap, |-- out -- pad --Lbond 1n-- rf_out pin
                     |  |  |           mirror, Rb, decoupler   |             (50 ohm load)
                     |  |  |         s                         |
-                    |  |  |         +--Ls 0.5n (Q 5)-- vss     |
+                    |  |  |         +--Ls 0.25n (Q 5)-- vss_src|
                     |  |  +--idet--> rf_detector <-- test_switch <-- out
                     |  |               det_p, det_n (DC)
                     |  +-- bias_ok ----------------------+
@@ -40,7 +40,10 @@ corners (see the design failures).
 
 The coils and bond wires are lumped models outside the core: a coil is a series L and R with
 R = 2 pi f0 L / Q at 2.4 GHz. Every pad has a 1 nH bond wire and an estimated 100 fF of pad
-capacitance, and the ground is an exposed paddle with four 1 nH down-bonds shared by every block.
+capacitance. The ground is an exposed paddle with four 1 nH down-bonds shared by every block, except
+M1's source coil, which returns through a pad (vss_src) and two bond wires of its own beside rf_in.
+Neighbouring bond wires on one side of the die are coupled with k = 0.5, and the pad order is
+written in `spice/package.spice`.
 
 ## Results
 
@@ -209,6 +212,7 @@ run ends in SIGNOFF OPEN. Python 3 needs numpy, scipy, scikit-rf, matplotlib and
 | mode1, mode0 | digital input | 00 off, 01 receive, 10 gain test, 11 taken as receive |
 | ready | digital output | 1 once the bias has been good for 64 cycles |
 | vdd, vss | supply | 1.2 V nominal, ground |
+| vss_src | ground | return of M1's source coil, a pad with two bond wires of its own |
 
 The analog top `hasp_lna` alone takes en, det_en and tsw_en in place of lna_ctrl and gives bias_ok.
 
