@@ -119,9 +119,14 @@ def worst(rows):
     return summary
 
 
+def margin(point):
+    """Least margin in dB of a point to the four targets, negative where one is missed"""
+    return min(point["s21_db"] - S21_MIN_DB, NF_TYP_MAX_DB - point["nf_typ_db"],
+               NF_MAX_DB - point["nf_db"], S11_MAX_DB - point["s11_db"])
+
+
 def meets(point):
-    return (point["s21_db"] >= S21_MIN_DB and point["nf_typ_db"] <= NF_TYP_MAX_DB
-            and point["nf_db"] <= NF_MAX_DB and point["s11_db"] <= S11_MAX_DB)
+    return margin(point) >= 0
 
 
 def write_record(rows, summary, chosen):
@@ -134,7 +139,7 @@ def write_record(rows, summary, chosen):
             writer.writerow({key: (f"{value:.4f}" if isinstance(value, float) else value)
                              for key, value in row.items()})
 
-    ranked = sorted(summary, key=lambda point: (not meets(point), point["s11_db"]))
+    ranked = sorted(summary, key=margin, reverse=True)
     lines = [
         "<!-- written by tools/recentre.py (make recentre) -->",
         "",
@@ -145,8 +150,8 @@ def write_record(rows, summary, chosen):
         f"{len(rows) * 2} ngspice runs). Lg and Ls are the lumped coils of the analog top, and Cext is "
         "the square cmim from the M1 gate to its source, given by its side. A point meets the targets "
         f"when its worst S21 is at least {S21_MIN_DB} dB, its NF is at most {NF_TYP_MAX_DB} dB at typ and "
-        f"{NF_MAX_DB} dB at every corner, and its worst S11 in band is at most {S11_MAX_DB} dB. Of those, "
-        "the point with the lowest worst S11 is chosen.",
+        f"{NF_MAX_DB} dB at every corner, and its worst S11 in band is at most {S11_MAX_DB} dB. The point "
+        "whose least margin to the four targets is largest is chosen.",
         "",
     ]
     if chosen is None:
@@ -156,13 +161,13 @@ def write_record(rows, summary, chosen):
                   f"{chosen['cext_um']:g} um square.", ""]
     lines += ["Worst over the four corners, best points first:", "",
               "| Lg (nH) | Ls (nH) | Cext (um) | S11 (dB) | S21 (dB) | S12 (dB) | NF typ (dB) | NF (dB) | "
-              "least mu | targets |",
+              "least mu | least margin (dB) |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for point in ranked[:15]:
         lines.append(f"| {point['lg_nh']:g} | {point['ls_nh']:g} | {point['cext_um']:g} | "
                      f"{point['s11_db']:.2f} | {point['s21_db']:.2f} | {point['s12_db']:.2f} | "
                      f"{point['nf_typ_db']:.2f} | {point['nf_db']:.2f} | {point['mu_min']:.3f} | "
-                     f"{'met' if meets(point) else 'missed'} |")
+                     f"{margin(point):.2f} |")
     RESULTS.write_text("\n".join(lines) + "\n")
 
 
@@ -189,8 +194,8 @@ def main():
 
         # Pick and write the record
         summary = worst(rows)
-        candidates = [point for point in summary if meets(point)]
-        chosen = min(candidates, key=lambda point: point["s11_db"]) if candidates else None
+        best = max(summary, key=margin)
+        chosen = best if meets(best) else None
         write_record(rows, summary, chosen)
     except (ReadoutError, OSError) as error:
         print(f"recentre: error: {error}", file=sys.stderr)
