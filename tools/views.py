@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from datasheet import CONFIG, CORNERS, DatasheetError, drawn_cells, merged_grid, simulate  # noqa: E402
 from hasp_lna import ReadoutError, read_text  # noqa: E402
 from hasp_lna.curve import corner_words, load_config  # noqa: E402
-from hasp_lna.frsnim import HEADER, SPICEINIT  # noqa: E402
+from hasp_lna.frsnim import SPICEINIT, header as corner_header  # noqa: E402
 from hasp_lna.touchstone import read_s2p  # noqa: E402
 
 LEAVES = ("lna_core", "bias_cgm", "test_switch", "rf_detector")
@@ -296,7 +296,7 @@ def check_top_bench(typ_run):
     folder.mkdir(parents=True, exist_ok=True)
     nets = {pin: f"n_{pin}" for pin in subckt_pins(TOP_NETLIST, TOP)}
     leaves = "\n".join(f".include {(Path('build/xschem') / f'{cell}.spice').resolve()}" for cell in LEAVES)
-    code = TOP_BENCH.format(header=HEADER, stdcells=STDCELLS, coil=(Path("spice/coil.spice")).resolve(),
+    code = TOP_BENCH.format(header=corner_header("typ"), stdcells=STDCELLS, coil=(Path("spice/coil.spice")).resolve(),
                             leaves=leaves)
     body = placement(TOP, "x1", 0, 0, list(nets), nets)
     body.append('C {code.sym} 0 300 0 0 {name=bench only_toplevel=false value="' + code + '"}')
