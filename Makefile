@@ -46,7 +46,7 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
-# Extract lna_core and merge each RF device's fingers into one multi-finger device
+# Extract lna_core and merge each RF device's fingers into the schematic's instances
 EXTRACTED := build/extracted_rf/lna_core.spice
 
 extracted: $(EXTRACTED)
@@ -54,8 +54,9 @@ extracted: $(EXTRACTED)
 build/magic/lna_core.spice: build/gds/lna_core.gds build/xschem/lna_core.spice signoff/lna_core.toml
 	signoff extract signoff/lna_core.toml lna_core -D merged= --to build/magic --out build/magic/signoff
 
-build/extracted_rf/lna_core.spice: build/magic/lna_core.spice hasp_lna/fingers.py | $(VENV)/installed
-	$(PYTHON) -m hasp_lna.fingers $< $@
+build/extracted_rf/lna_core.spice: build/magic/lna_core.spice build/xschem/lna_core.spice hasp_lna/fingers.py \
+		| $(VENV)/installed
+	$(PYTHON) -m hasp_lna.fingers build/magic/lna_core.spice build/xschem/lna_core.spice $@
 
 # Compile lna_ctrl for d_cosim in the function and testmode benches
 COSIM := build/cosim/lna_ctrl

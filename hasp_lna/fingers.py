@@ -1,4 +1,4 @@
-"""RF device fingers merged."""
+"""RF device fingers merged into the schematic's instances."""
 
 import re
 import sys
@@ -10,7 +10,8 @@ RF_MODELS = ("sg13_lv_nmos",)
 GEOMETRY = ("ad", "as", "pd", "ps", "w")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)")
-DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\S+=\S+)*)\s*$", re.IGNORECASE)
+DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\S+=\S+)*)\s*$", re.IGNORECASE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)((?:\s+[^\s=]+)*)", re.IGNORECASE)
 
 
 def parse_value(text, where):
@@ -21,83 +22,242 @@ def parse_value(text, where):
 
 
 def parse_device(line, where):
-    """Nets, model and parameters of an instance line, or None for any other line."""
+    """Name, nets and parameters of an RF instance line (rfmode=1), or None for any other line."""
     match = DEVICE.match(line)
-    if not match or match.group(5) not in RF_MODELS:
+    if not match or match.group(6) not in RF_MODELS:
         return None
-    parameters = dict(pair.split("=", 1) for pair in match.group(6).split())
+    parameters = dict(pair.split("=", 1) for pair in match.group(7).split())
     if parameters.get("rfmode") != "1":
         return None
-    missing = [key for key in GEOMETRY + ("l",) if key not in parameters]
-    if missing:
-        raise ReadoutError(f"{where}: RF device lacks {', '.join(missing)}")
-    if parameters.get("ng", "1") != "1":
-        raise ReadoutError(f"{where}: RF device is already multi-finger (ng={parameters['ng']})")
-    return match.group(1, 2, 3, 4), parameters
+    return match.group(1), match.group(2, 3, 4, 5), parameters
 
 
-def merge_fingers(text, where="netlist"):
-    """The netlist with the one-finger RF devices of each gate, bulk, length and channel as one device.
+def group_key(gate, bulk, length, drain, source):
+    return gate, bulk, length, frozenset((drain, source))
 
-    The fingers' drain and source areas and perimeters add up, taken in the orientation of the
-    first finger, because the extraction writes half of them with drain and source swapped.
+
+def describe(key):
+    gate, bulk, length, channel = key
+    return f"gate {gate}, channel {' '.join(sorted(channel))}, bulk {bulk}, L {length}"
+
+
+def netlist_nets(lines):
+    """Every net named on a device line or on the subcircuit line."""
+    nets = set()
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", "+")):
+            continue
+        subckt = SUBCKT.match(line)
+        if subckt:
+            nets.update(subckt.group(2).split())
+        elif fields[0][0].upper() in "XCRLM" and not fields[0].startswith("."):
+            nets.update(field for field in fields[1:] if "=" not in field)
+    return nets
+
+
+def read_schematic(text, where="schematic"):
+    """The schematic's RF devices, grouped by gate, bulk, length and channel nets.
+
+    Each group gives its instance names, instance count and fingers per instance. Instances of one
+    group must agree in size, because the extraction cannot tell them apart.
     """
-    lines = text.splitlines()
     groups = {}
-    kept = []
+    lines = text.splitlines()
     for number, line in enumerate(lines, 1):
         device = parse_device(line, f"{where}:{number}")
         if device is None:
+            continue
+        name, (drain, gate, source, bulk), parameters = device
+        place = f"{where}:{number}"
+        missing = [key for key in ("w", "l") if key not in parameters]
+        if missing:
+            raise ReadoutError(f"{place}: {name} lacks {', '.join(missing)}")
+        if parse_value(parameters.get("m", "1"), place) != 1:
+            raise ReadoutError(f"{place}: {name} has m={parameters['m']}; draw separate instances instead")
+        fingers = int(parse_value(parameters.get("ng", "1"), place))
+        width = parse_value(parameters["w"], place)
+        key = group_key(gate, bulk, parameters["l"], drain, source)
+        group = groups.setdefault(key, {"names": [], "drain": drain, "source": source,
+                                        "fingers": fingers, "finger_width": width / fingers})
+        if fingers != group["fingers"] or abs(width / fingers / group["finger_width"] - 1) > 1e-6:
+            raise ReadoutError(f"{place}: {name} differs in size from {group['names'][0]} on the same nets")
+        group["names"].append(name)
+    if not groups:
+        raise ReadoutError(f"{where}: no RF device (rfmode=1) in the schematic")
+    return groups, netlist_nets(lines)
+
+
+def read_fingers(lines, where):
+    """Magic's one-finger RF devices, grouped by gate, bulk, length and channel nets."""
+    groups = {}
+    kept = []
+    for number, line in enumerate(lines, 1):
+        place = f"{where}:{number}"
+        device = parse_device(line, place)
+        if device is None:
             kept.append(line)
             continue
-        (drain, gate, source, bulk), parameters = device
-        key = (gate, bulk, parameters["l"], frozenset((drain, source)))
+        _, (drain, gate, source, bulk), parameters = device
+        missing = [key for key in GEOMETRY + ("l",) if key not in parameters]
+        if missing:
+            raise ReadoutError(f"{place}: RF device lacks {', '.join(missing)}")
+        if parameters.get("ng", "1") != "1":
+            raise ReadoutError(f"{place}: RF device is already multi-finger (ng={parameters['ng']})")
+        rest = {k: v for k, v in parameters.items() if k not in GEOMETRY + ("l", "ng")}
+        key = group_key(gate, bulk, parameters["l"], drain, source)
         if key not in groups:
-            groups[key] = {"slot": len(kept), "drain": drain, "source": source, "fingers": 0,
-                           "rest": {k: v for k, v in parameters.items() if k not in GEOMETRY + ("l", "ng")},
-                           **{name: 0.0 for name in GEOMETRY}}
+            groups[key] = {"slot": len(kept), "rest": rest, "fingers": [], "place": place}
             kept.append(None)
-        group = groups[key]
-        if group["rest"] != {k: v for k, v in parameters.items() if k not in GEOMETRY + ("l", "ng")}:
-            raise ReadoutError(f"{where}:{number}: finger parameters differ from the first finger's")
-        flipped = drain != group["drain"]
-        values = {name: parse_value(parameters[name], f"{where}:{number}") for name in GEOMETRY}
-        group["ad"] += values["as" if flipped else "ad"]
-        group["as"] += values["ad" if flipped else "as"]
-        group["pd"] += values["ps" if flipped else "pd"]
-        group["ps"] += values["pd" if flipped else "ps"]
-        group["w"] += values["w"]
-        group["fingers"] += 1
+        if groups[key]["rest"] != rest:
+            raise ReadoutError(f"{place}: finger parameters differ from the first finger's")
+        values = {name: parse_value(parameters[name], place) for name in GEOMETRY}
+        groups[key]["fingers"].append((drain, values))
     if not groups:
         raise ReadoutError(f"{where}: no one-finger RF device to merge")
+    return groups, kept
 
-    # Write each group back in the place of its first finger
-    for index, (key, group) in enumerate(groups.items()):
-        gate, bulk, length, _ = key
+
+def net_fits(extracted, schematic, mapping, extracted_nets, schematic_nets):
+    """Whether an extracted net can stand for a schematic net under the mapping so far.
+
+    A net of the same name fits. Magic names an unlabelled net after its place, so a net whose name
+    the schematic does not have may stand for a schematic net that the extraction does not name.
+    """
+    if extracted in mapping:
+        return mapping[extracted] == schematic
+    if schematic in mapping.values():
+        return False
+    return extracted == schematic or (extracted not in schematic_nets and schematic not in extracted_nets)
+
+
+def pairings(extracted_key, schematic_key, mapping, extracted_nets, schematic_nets):
+    """Every way the nets of an extracted group can stand for those of a schematic group."""
+    gate, bulk, length, channel = extracted_key
+    s_gate, s_bulk, s_length, s_channel = schematic_key
+    if length != s_length or len(channel) != len(s_channel):
+        return []
+    found = []
+    channel, s_channel = sorted(channel), sorted(s_channel)
+    orders = [s_channel] if len(s_channel) == 1 else [s_channel, s_channel[::-1]]
+    for order in orders:
+        trial = dict(mapping)
+        fits = True
+        for extracted, schematic in zip([gate, bulk] + channel, [s_gate, s_bulk] + list(order)):
+            if not net_fits(extracted, schematic, trial, extracted_nets, schematic_nets):
+                fits = False
+                break
+            trial[extracted] = schematic
+        if fits and trial not in found:
+            found.append(trial)
+    return found
+
+
+def match_groups(extracted_keys, schematic_keys, extracted_nets, schematic_nets):
+    """One schematic group for each extracted group, with consistent net names, or a ReadoutError."""
+    solutions = []
+
+    def search(index, mapping, used, chosen):
+        if len(solutions) > 1:
+            return
+        if index == len(extracted_keys):
+            solutions.append((dict(chosen), mapping))
+            return
+        key = extracted_keys[index]
+        for candidate in schematic_keys:
+            if candidate in used:
+                continue
+            for trial in pairings(key, candidate, mapping, extracted_nets, schematic_nets):
+                chosen[key] = candidate
+                search(index + 1, trial, used | {candidate}, chosen)
+                del chosen[key]
+
+    search(0, {}, frozenset(), {})
+    if not solutions:
+        # Name the first group that nothing in the schematic can stand for
+        for key in extracted_keys:
+            if not any(pairings(key, candidate, {}, extracted_nets, schematic_nets) for candidate in schematic_keys):
+                raise ReadoutError(f"no schematic device matches the extracted RF group on {describe(key)}")
+        raise ReadoutError("the extracted RF groups cannot all be matched to schematic devices at once")
+    if len(solutions) > 1:
+        raise ReadoutError("the extracted RF groups match the schematic devices in more than one way")
+    return solutions[0]
+
+
+def merge_fingers(text, schematic_text, where="netlist", schematic_where="schematic"):
+    """The netlist with each group of one-finger RF devices written as the schematic's instances.
+
+    A group's drain and source areas and perimeters are summed on the net that stands for the
+    schematic's drain, because the extraction writes half of the fingers with drain and source
+    swapped, and then split evenly over the instances.
+    """
+    schematic, schematic_nets = read_schematic(schematic_text, schematic_where)
+    lines = text.splitlines()
+    groups, kept = read_fingers(lines, where)
+    chosen, mapping = match_groups(list(groups), list(schematic), netlist_nets(lines), schematic_nets)
+
+    summary = []
+    for key, group in groups.items():
+        target = schematic[chosen[key]]
+        names = target["names"]
+        total = len(group["fingers"])
+        if total % len(names):
+            raise ReadoutError(
+                f"{where}: {total} fingers on {describe(key)} do not divide into the {len(names)} instances "
+                f"of the schematic ({', '.join(names)})")
+        per_instance = total // len(names)
+        if per_instance != target["fingers"]:
+            raise ReadoutError(
+                f"{where}: {total} fingers on {describe(key)} make {len(names)} instances of {per_instance}, "
+                f"where the schematic has {target['fingers']} ({', '.join(names)})")
+
+        # Sum each side on the net that stands for the schematic's drain
+        drain = next(net for net in key[3] if mapping[net] == target["drain"]) if len(key[3]) == 2 else None
+        sums = dict.fromkeys(GEOMETRY, 0.0)
+        for finger_drain, values in group["fingers"]:
+            flipped = drain is not None and finger_drain != drain
+            sums["ad"] += values["as" if flipped else "ad"]
+            sums["as"] += values["ad" if flipped else "as"]
+            sums["pd"] += values["ps" if flipped else "pd"]
+            sums["ps"] += values["pd" if flipped else "ps"]
+            sums["w"] += values["w"]
+        if abs(sums["w"] / total / target["finger_width"] - 1) > 0.01:
+            raise ReadoutError(f"{where}: fingers on {describe(key)} are {sums['w'] / total * 1e6:.3g} um wide, "
+                               f"where the schematic's are {target['finger_width'] * 1e6:.3g} um")
+
+        # Write the instances in the place of the group's first finger
+        gate, bulk, length, channel = key
+        drain = drain or next(iter(channel))
+        source = next((net for net in channel if net != drain), drain)
         rest = " ".join(f"{name}={value}" for name, value in group["rest"].items())
-        kept[group["slot"]] = (
-            f"XRF{index} {group['drain']} {gate} {group['source']} {bulk} {RF_MODELS[0]} "
-            f"ad={group['ad']:.6g} pd={group['pd']:.6g} as={group['as']:.6g} ps={group['ps']:.6g} "
-            f"w={group['w']:.6g} l={length} ng={group['fingers']} {rest}".rstrip())
-    return "\n".join(kept) + "\n", {key: group["fingers"] for key, group in groups.items()}
+        share = {name: value / len(names) for name, value in sums.items()}
+        kept[group["slot"]] = "\n".join(
+            f"XRF_{name.lstrip('Xx')} {drain} {gate} {source} {bulk} {RF_MODELS[0]} "
+            f"ad={share['ad']:.6g} pd={share['pd']:.6g} as={share['as']:.6g} ps={share['ps']:.6g} "
+            f"w={share['w']:.6g} l={length} ng={per_instance} {rest}".rstrip()
+            for name in names)
+        summary.append((key, total, names, per_instance))
+    return "\n".join(kept) + "\n", summary
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: python3 -m hasp_lna.fingers EXTRACTED.spice MERGED.spice", file=sys.stderr)
+    if len(arguments) != 3:
+        print("usage: python3 -m hasp_lna.fingers EXTRACTED.spice SCHEMATIC.spice MERGED.spice", file=sys.stderr)
         return 2
-    source, target = (Path(argument) for argument in arguments)
+    source, schematic, target = (Path(argument) for argument in arguments)
     try:
-        text, groups = merge_fingers(read_text(source, "extracted netlist is missing"), str(source))
+        text, summary = merge_fingers(read_text(source, "extracted netlist is missing"),
+                                      read_text(schematic, "schematic netlist is missing"),
+                                      str(source), str(schematic))
     except ReadoutError as error:
         print(f"fingers: error: {error}", file=sys.stderr)
         return 1
-    for (gate, bulk, length, channel), fingers in groups.items():
-        print(f"fingers: {fingers} fingers of L {length} on gate {gate} ({' '.join(sorted(channel))}) "
-              "merged into one device")
+    for key, total, names, per_instance in summary:
+        print(f"fingers: {total} fingers on {describe(key)} written as {len(names)} x {per_instance} "
+              f"({', '.join(names)})")
     target.parent.mkdir(parents=True, exist_ok=True)
-    header = (f"* {source.name} with the fingers of each RF device merged, written by "
-              "hasp_lna.fingers from signoff's extraction\n")
+    header = (f"* {source.name} with the fingers of each RF device merged into the instances of "
+              f"{schematic.name}, written by hasp_lna.fingers from signoff's extraction\n")
     target.write_text(header + text)
     print(f"fingers: wrote {target}")
     return 0

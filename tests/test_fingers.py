@@ -14,13 +14,19 @@ def parameters(fields):
     return dict(field.split("=") for field in fields[6:])
 
 
-def test_two_fingers_merge_in_the_first_finger_orientation(cases):
+def split_case(cases):
+    return ((cases / "fingers_split_extracted.spice").read_text(),
+            (cases / "fingers_split_schematic.spice").read_text())
+
+
+def test_two_fingers_merge_in_the_schematic_orientation(cases):
     """X2 is written source first, so its drain figures are its as and ps."""
-    text, groups = merge_fingers((cases / "fingers_extracted.spice").read_text())
+    text, summary = merge_fingers((cases / "fingers_extracted.spice").read_text(),
+                                  (cases / "fingers_schematic.spice").read_text())
     merged = devices(text)
     print("\n".join(" ".join(fields) for fields in merged))
-    assert [fields[1:6] for fields in merged] == [["d", "g", "s", "vss", "sg13_lv_nmos"],
-                                                 ["ibias", "ibias", "vss", "vss", "sg13_lv_nmos"]]
+    assert [fields[:6] for fields in merged] == [["XRF_M1", "d", "g", "s", "vss", "sg13_lv_nmos"],
+                                                 ["XRF_Mb", "ibias", "ibias", "vss", "vss", "sg13_lv_nmos"]]
     first = parameters(merged[0])
     assert first["ng"] == "2" and first["rfmode"] == "1" and first["l"] == "0.13u"
     assert float(first["w"]) == pytest.approx(10e-6)
@@ -28,7 +34,7 @@ def test_two_fingers_merge_in_the_first_finger_orientation(cases):
     assert float(first["as"]) == pytest.approx(2e-12 + 3e-12)
     assert float(first["pd"]) == pytest.approx(6e-6 + 12e-6)
     assert float(first["ps"]) == pytest.approx(11e-6 + 7e-6)
-    assert sorted(groups.values()) == [1, 2]
+    assert sorted(total for _, total, _, _ in summary) == [1, 2]
 
     # Check that the capacitor, the dummy and the wiring stay as written
     assert "X1 c1 vss cap_cmim l=10u w=10u" in text
@@ -36,16 +42,106 @@ def test_two_fingers_merge_in_the_first_finger_orientation(cases):
     assert "X0 " not in text and "X2 " not in text
 
 
-def test_finger_order_does_not_change_the_sums(cases):
-    """The same fingers listed the other way round give the same totals, seen from the drain d."""
+def test_finger_order_does_not_change_the_device(cases):
+    """The same fingers listed the other way round give the same device, drain on the schematic's d."""
     lines = (cases / "fingers_extracted.spice").read_text().splitlines()
     swapped = lines[:2] + [lines[4], lines[3], lines[2]] + lines[5:]
-    forward = parameters(devices(merge_fingers((cases / "fingers_extracted.spice").read_text())[0])[0])
-    reverse_device = devices(merge_fingers("\n".join(swapped))[0])[0]
-    reverse = parameters(reverse_device)
-    assert reverse_device[1] == "s"
-    assert float(reverse["ad"]) == pytest.approx(float(forward["as"]))
-    assert float(reverse["ps"]) == pytest.approx(float(forward["pd"]))
+    schematic = (cases / "fingers_schematic.spice").read_text()
+    forward = devices(merge_fingers("\n".join(lines), schematic)[0])[0]
+    reverse = devices(merge_fingers("\n".join(swapped), schematic)[0])[0]
+    assert reverse[:6] == forward[:6]
+    for name in ("ad", "as", "pd", "ps", "w"):
+        assert float(parameters(reverse)[name]) == pytest.approx(float(parameters(forward)[name]))
+
+
+def test_thirty_two_fingers_become_four_instances_of_eight(cases):
+    text, summary = merge_fingers(*split_case(cases))
+    merged = devices(text)
+    print("\n".join(" ".join(fields) for fields in merged))
+    inputs = [fields for fields in merged if fields[2] == "gate"]
+    assert [fields[0] for fields in inputs] == ["XRF_M1a", "XRF_M1b", "XRF_M1c", "XRF_M1d"]
+
+    # Check that each instance takes a quarter of the fingers, drain on mid as in the schematic
+    for fields in inputs:
+        assert fields[1:6] == ["mid", "gate", "s", "vss", "sg13_lv_nmos"]
+        values = parameters(fields)
+        assert values["ng"] == "8" and values["rfmode"] == "1" and values["pre_layout"] == "0"
+        assert float(values["w"]) == pytest.approx(40e-6)
+        assert float(values["ad"]) == pytest.approx(8e-12)
+        assert float(values["as"]) == pytest.approx(16e-12)
+        assert float(values["pd"]) == pytest.approx(48e-6)
+        assert float(values["ps"]) == pytest.approx(88e-6)
+    assert ("gate", 32, ["XM1a", "XM1b", "XM1c", "XM1d"], 8) in [
+        (key[0], total, names, per) for key, total, names, per in summary]
+
+    # Check that nothing else moved
+    assert "X65 g gate cap_cmim l=57.28u w=57.28u" in text and "C0 gate mid 4.7f" in text
+    assert not any(line.startswith(("X0 ", "X1 ", "X63 ")) for line in text.splitlines())
+
+
+def test_two_groups_on_different_nets_stay_apart(cases):
+    """The cascode shares mid with the input device, and stays one device of 32 on its own gate."""
+    merged = devices(merge_fingers(*split_case(cases))[0])
+    cascodes = [fields for fields in merged if fields[2] == "casc"]
+    assert len(cascodes) == 1 and len(merged) == 6
+    cascode = cascodes[0]
+    assert cascode[:6] == ["XRF_M2", "d", "casc", "mid", "vss", "sg13_lv_nmos"]
+    values = parameters(cascode)
+    assert values["ng"] == "32" and float(values["w"]) == pytest.approx(160e-6)
+    assert float(values["ad"]) == pytest.approx(32 * 3e-12)
+    assert float(values["as"]) == pytest.approx(32 * 4e-12)
+    assert float(values["pd"]) == pytest.approx(32 * 8e-6)
+    assert float(values["ps"]) == pytest.approx(32 * 9e-6)
+
+
+def test_net_that_magic_names_by_place_matches(cases):
+    """mid without its label comes out under a name of Magic's own, which the schematic lacks."""
+    extracted, schematic = split_case(cases)
+    renamed = extracted.replace(" mid ", " a_12_40# ")
+    merged = devices(merge_fingers(renamed, schematic)[0])
+    assert [fields[1:4] for fields in merged if fields[2] == "gate"] == [["a_12_40#", "gate", "s"]] * 4
+    assert [fields[1:4] for fields in merged if fields[2] == "casc"] == [["d", "casc", "a_12_40#"]]
+
+
+def test_count_that_does_not_divide_fails(cases, tmp_path, capsys):
+    """30 fingers cannot be four equal instances."""
+    extracted, schematic = split_case(cases)
+    lines = extracted.splitlines()
+    dropped = [index for index, line in enumerate(lines) if " gate " in line and "sg13_lv_nmos" in line][:2]
+    cut = "\n".join(line for index, line in enumerate(lines) if index not in dropped) + "\n"
+    with pytest.raises(ReadoutError, match="30 fingers .* do not divide into the 4 instances"):
+        merge_fingers(cut, schematic)
+
+    # Check that the command stops with a non-zero exit and writes nothing
+    (tmp_path / "cut.spice").write_text(cut)
+    (tmp_path / "schematic.spice").write_text(schematic)
+    assert main([str(tmp_path / "cut.spice"), str(tmp_path / "schematic.spice"), str(tmp_path / "out.spice")]) == 1
+    assert "do not divide" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_count_that_differs_from_the_schematic_fails(cases):
+    """28 fingers divide into four, but not into the schematic's instances of eight."""
+    extracted, schematic = split_case(cases)
+    lines = extracted.splitlines()
+    dropped = [index for index, line in enumerate(lines) if " gate " in line and "sg13_lv_nmos" in line][:4]
+    cut = "\n".join(line for index, line in enumerate(lines) if index not in dropped)
+    with pytest.raises(ReadoutError, match="make 4 instances of 7, where the schematic has 8"):
+        merge_fingers(cut, schematic)
+
+
+def test_group_without_schematic_match_fails(cases):
+    """A finger whose gate sits on ibias forms a group that no schematic device has."""
+    extracted, schematic = split_case(cases)
+    stray = extracted.replace("X0 mid gate s vss", "X0 mid ibias s vss", 1)
+    with pytest.raises(ReadoutError, match="no schematic device matches the extracted RF group on gate ibias"):
+        merge_fingers(stray, schematic)
+
+
+def test_schematic_copies_by_m_fail(cases):
+    extracted, schematic = split_case(cases)
+    with pytest.raises(ReadoutError, match="m=2"):
+        merge_fingers(extracted, schematic.replace("ng=32 m=1", "ng=32 m=2"))
 
 
 @pytest.mark.parametrize("line, message", [
@@ -53,16 +149,19 @@ def test_finger_order_does_not_change_the_sums(cases):
     ("X0 d g s vss sg13_lv_nmos ad=1q pd=6u as=2p ps=11u w=5u l=0.13u rfmode=1", "is not a value"),
     ("X0 d g s vss sg13_lv_nmos ad=1p pd=6u as=2p ps=11u w=5u l=0.13u ng=4 rfmode=1", "already multi-finger"),
 ])
-def test_garbled_device_fails(line, message):
+def test_garbled_device_fails(cases, line, message):
     with pytest.raises(ReadoutError, match=message):
-        merge_fingers(f".subckt cell d g s vss\n{line}\n.ends\n")
+        merge_fingers(f".subckt cell d g s vss\n{line}\n.ends\n", (cases / "fingers_schematic.spice").read_text())
 
 
-def test_netlist_without_rf_devices_fails(tmp_path, capsys):
+def test_netlist_without_rf_devices_fails(cases, tmp_path, capsys):
     """A netlist cut short before its devices, or missing, is refused with a non-zero exit."""
     cut = tmp_path / "cut.spice"
     cut.write_text(".subckt cell d g s vss\n")
-    assert main([str(cut), str(tmp_path / "out.spice")]) == 1
-    assert main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
-    assert "no one-finger RF device" in capsys.readouterr().err
+    schematic = cases / "fingers_schematic.spice"
+    assert main([str(cut), str(schematic), str(tmp_path / "out.spice")]) == 1
+    assert main([str(tmp_path / "absent.spice"), str(schematic), str(tmp_path / "out.spice")]) == 1
+    assert main([str(cut), str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+    errors = capsys.readouterr().err
+    assert "no one-finger RF device" in errors and "schematic netlist is missing" in errors
     assert not (tmp_path / "out.spice").exists()
