@@ -41,14 +41,21 @@ CCASC_UM, CB_UM, CTAP1_UM, CTAP2_UM = 36.0, 36.0, 22.0, 25.0
 MIM_MARGIN = 0.6          # Metal5 around a MIM, as the PCell draws it
 MIM_PLATE_INSET = 0.29    # TopMetal1 plate inside a MIM, as the PCell draws it
 
+# M1 and M2 as the schematic's M1a to M1h and M2a to M2d, all of 5 um fingers
+FINGER_UM = 5.0
+M1_INSTANCES, M1_FINGERS = 8, 4
+M2_INSTANCES, M2_FINGERS = 4, 8
+
 # rfnmos PCell geometry for 5 um fingers at L 0.13 um, in cell coordinates
 STRIP_Y0, STRIP_PITCH, STRIP_H = 1.3, 0.52, 0.2    # Metal2 of source/drain strip k
 STRIP_X = (1.19, 6.09)
 GATE_BAR_LEFT, GATE_BAR_RIGHT = (0.71, 1.01), (6.27, 6.57)
+GATE_BAR_INSET = 0.71                              # gate bar ends inside the cell's top and bottom
 GUARD_BAR_RIGHT = (6.93, 7.25)
 GUARD_ROW = (0.03, 0.35)
-CELL_H1, CELL_H32, ROW_OVERLAP = 3.32, 19.44, 0.38
+CELL_H1, ROW_OVERLAP = 3.32, 0.38
 BUS_LEFT, BUS_RIGHT = (1.19, 3.44), (3.84, 6.09)   # Metal3 buses over the two halves of the fingers
+RB_TOP_TO_MB = 17.7                                # Rb's origin below Mb, so its top head lands on ibias
 
 
 class Drawing:
@@ -122,6 +129,19 @@ def strip_y(k):
     return STRIP_Y0 + k * STRIP_PITCH
 
 
+def cell_height(fingers):
+    return CELL_H1 + (fingers - 1) * STRIP_PITCH
+
+
+def stacked(y, count, fingers):
+    """Origins of count rfnmos cells stacked from y, each sharing its guard row with the next"""
+    return [y + i * (cell_height(fingers) - ROW_OVERLAP) for i in range(count)]
+
+
+def stack_top(origins, fingers):
+    return origins[-1] + cell_height(fingers)
+
+
 def finger_vias(drawing, x0, y0, strips, half):
     """Via2 from the Metal2 of each listed strip up to the Metal3 bus over one half of the fingers."""
     left, right = half
@@ -174,11 +194,13 @@ def build(drawing):
     cext_x = gate_right + 0.9 + MIM_MARGIN
     cext = pya.DBox(cext_x, edge + MIM_MARGIN, cext_x + CEXT_UM, edge + MIM_MARGIN + CEXT_UM)
     y_dummy0 = bottom(cext).top + 0.34
-    y_m1 = y_dummy0 + CELL_H1 - ROW_OVERLAP
-    y_mb = y_m1 + CELL_H32 - ROW_OVERLAP
+    m1 = stacked(y_dummy0 + CELL_H1 - ROW_OVERLAP, M1_INSTANCES, M1_FINGERS)
+    y_m1, m1_top = m1[0], stack_top(m1, M1_FINGERS)
+    y_mb = m1_top - ROW_OVERLAP
     y_dummy1 = y_mb + CELL_H1 - ROW_OVERLAP
-    y_m2 = y_dummy1 + CELL_H1 - ROW_OVERLAP
-    bar_low, bar_high = y_m1 + 0.71, y_m1 + 18.73
+    m2 = stacked(y_dummy1 + CELL_H1 - ROW_OVERLAP, M2_INSTANCES, M2_FINGERS)
+    y_m2, m2_top = m2[0], stack_top(m2, M2_FINGERS)
+    bar_low, bar_high = y_m1 + GATE_BAR_INSET, m1_top - GATE_BAR_INSET
 
     # Extend the gate plate into a strip beside M1
     rect("Metal5", gate_left, edge, gate_right, bar_high + 0.3)
@@ -191,12 +213,16 @@ def build(drawing):
     rect("Metal5", cext.center().x - 5.0, 0.0, cext.center().x + 5.0, edge)
     label("Metal5", "s", cext.center().x, 0.6)
 
-    # Place the transistors
-    finger = {"w": "5u", "l": "0.13u", "ng": "1"}
-    array = {"w": "160u", "l": "0.13u", "ng": "32"}
-    for params, y in ((finger, y_dummy0), (array, y_m1), (finger, y_mb), (finger, y_dummy1), (array, y_m2)):
+    # Place the transistors, M1's and M2's instances stacked on shared guard rows
+    def rfnmos(fingers):
+        return {"w": f"{fingers * FINGER_UM:g}u", "l": "0.13u", "ng": str(fingers)}
+
+    placed = [(rfnmos(1), y_dummy0)] + [(rfnmos(M1_FINGERS), y) for y in m1] + \
+        [(rfnmos(1), y_mb), (rfnmos(1), y_dummy1)] + [(rfnmos(M2_FINGERS), y) for y in m2]
+    for params, y in placed:
         drawing.place("rfnmos", params, cell_x, y)
-    print(f"lna_core: transistors from y {y_dummy0:.2f} to {y_m2 + CELL_H32:.2f} at x {cell_x:.2f}")
+    print(f"lna_core: M1 as {M1_INSTANCES} x {M1_FINGERS} fingers and M2 as {M2_INSTANCES} x {M2_FINGERS}, "
+          f"transistors from y {y_dummy0:.2f} to {m2_top:.2f} at x {cell_x:.2f}")
 
     # Tie the dummies and the source of Mb to vss
     tie_to_guard(drawing, cell_x, y_dummy0, (0, 1), True)
@@ -206,30 +232,32 @@ def build(drawing):
     # Join the guard rows to the ring
     rect("Metal1", cell_x + GUARD_ROW[0], 0.43, cell_x + 1.5, y_dummy0 + GUARD_ROW[1])
 
-    # Collect source, mid and drain on Metal3 buses, drains on the 16 inner strips
-    even, odd = range(0, 33, 2), range(1, 33, 2)
-    finger_vias(drawing, cell_x, y_m1, even, BUS_LEFT)
-    finger_vias(drawing, cell_x, y_m1, odd, BUS_RIGHT)
-    finger_vias(drawing, cell_x, y_m2, even, BUS_RIGHT)
-    finger_vias(drawing, cell_x, y_m2, odd, BUS_LEFT)
+    # Collect source, mid and drain on Metal3 buses, each instance's outer strips on its source
+    for y in m1:
+        finger_vias(drawing, cell_x, y, range(0, M1_FINGERS + 1, 2), BUS_LEFT)
+        finger_vias(drawing, cell_x, y, range(1, M1_FINGERS + 1, 2), BUS_RIGHT)
+    for y in m2:
+        finger_vias(drawing, cell_x, y, range(0, M2_FINGERS + 1, 2), BUS_RIGHT)
+        finger_vias(drawing, cell_x, y, range(1, M2_FINGERS + 1, 2), BUS_LEFT)
     s_bus = (cell_x + BUS_LEFT[0], cell_x + BUS_LEFT[1])
     mid_bus = (cell_x + BUS_RIGHT[0], cell_x + BUS_RIGHT[1])
     s_bottom = y_dummy0 + 0.2
-    rect("Metal3", s_bus[0], s_bottom, s_bus[1], y_m1 + strip_y(32) + 0.25)
-    rect("Metal3", mid_bus[0], y_m1 + strip_y(1) - 0.05, mid_bus[1], y_m2 + strip_y(32) + 0.25)
+    rect("Metal3", s_bus[0], s_bottom, s_bus[1], m1[-1] + strip_y(M1_FINGERS) + 0.25)
+    rect("Metal3", mid_bus[0], y_m1 + strip_y(1) - 0.05, mid_bus[1], m2[-1] + strip_y(M2_FINGERS) + 0.25)
     label("Metal3", "mid", mid_bus[0] + 1.0, y_mb + 1.6)
 
     # Take s down to the bottom plate of Cext
     rect("Metal5", s_bus[0] - 0.2, bottom(cext).top - 0.1, s_bus[1] + 0.2, y_m1 + 1.0)
     stack("Metal3", "Metal5", s_bus[0], s_bottom, s_bus[1], y_m1 + 0.95)
 
-    # Take the M1 gate left to the gate strip
-    gate_bar_vias(drawing, cell_x, bar_low, bar_high, "left")
+    # Take the gates of M1's instances left to the gate strip on one Metal2 strap
+    for y in m1:
+        gate_bar_vias(drawing, cell_x, y + GATE_BAR_INSET, y + cell_height(M1_FINGERS) - GATE_BAR_INSET, "left")
     rect("Metal2", gate_left + 0.2, bar_low, cell_x + 0.915, bar_high)
     stack("Metal2", "Metal5", gate_left + 0.2, bar_low, gate_right - 0.3, bar_high)
 
-    # Place Rb from the mirror to the gate, beside the M1 gate bar
-    rb_x, rb_y = gate_left + 1.32, y_m1 + 1.36
+    # Place Rb from the mirror down onto the gate strap, beside the M1 gate bars
+    rb_x, rb_y = gate_left + 1.32, y_mb - RB_TOP_TO_MB
     drawing.place("rppd", {"w": "0.5u", "l": "19u", "b": "0"}, rb_x, rb_y)
     rect("Via1", rb_x + 0.155, rb_y - 0.375, rb_x + 0.345, rb_y - 0.185)
     ibias_low, ibias_high = y_mb + 0.9, y_mb + STRIP_Y0 + STRIP_PITCH + STRIP_H
@@ -258,10 +286,14 @@ def build(drawing):
     stack("Metal2", "Metal5", bottom(cb).left + 0.2, 0.03, zone_right - 0.2, 0.83)
     label("Metal5", "vss", (bottom(cb).left + zone_right) / 2, 0.6)
 
-    # Take the M2 gate right to Ccasc
-    casc_low, casc_high = y_m2 + 0.71, y_m2 + 18.73
-    casc_y = (y_m2 + 6.72, y_m2 + 12.72)
-    gate_bar_vias(drawing, cell_x, casc_low, casc_high, "right")
+    # Take the M2 gate right to Ccasc, its feed kept on the Ccasc plate
+    casc_low, casc_high = y_m2 + GATE_BAR_INSET, m2_top - GATE_BAR_INSET
+    casc_top = min(y_m2 + 12.72, plate(ccasc).top - 2.0)
+    casc_y = (casc_top - 6.0, casc_top)
+    if casc_y[0] < casc_low:
+        raise SystemExit("lna_core: the casc feed misses the M2 gate bars")
+    for y in m2:
+        gate_bar_vias(drawing, cell_x, y + GATE_BAR_INSET, y + cell_height(M2_FINGERS) - GATE_BAR_INSET, "right")
     rect("Metal2", cell_x + 6.365, casc_low, cell_x + 7.3, casc_high)
     rect("Metal2", cell_x + 7.3, casc_y[0], ibias_x[1], casc_y[1])
     stack("Metal2", "TopMetal1", ibias_x[0], casc_y[0], ibias_x[1], casc_y[1])
@@ -270,15 +302,15 @@ def build(drawing):
 
     # Place Ctap1 above the transistors and take d up to its top plate and the top edge
     ctap1 = mim(drawing, CTAP1_UM, cext.left, plate_top - CTAP1_UM - MIM_MARGIN)
-    d_top = y_m2 + CELL_H32 + 4.3
+    d_top = m2_top + 4.3
     rect("Metal3", s_bus[0], y_m2 + strip_y(1) - 0.05, s_bus[1], d_top)
-    stack("Metal3", "TopMetal1", s_bus[0], y_m2 + CELL_H32 + 0.5, s_bus[1], d_top)
-    rect("TopMetal1", s_bus[0], y_m2 + CELL_H32 + 0.5, s_bus[0] + 5.0, plate(ctap1).bottom + 1.0)
+    stack("Metal3", "TopMetal1", s_bus[0], m2_top + 0.5, s_bus[1], d_top)
+    rect("TopMetal1", s_bus[0], m2_top + 0.5, s_bus[0] + 5.0, plate(ctap1).bottom + 1.0)
     rect("TopMetal1", plate(ctap1).center().x - 5.0, plate(ctap1).top - 1.0, plate(ctap1).center().x + 5.0, height)
     label("TopMetal1", "d", plate(ctap1).center().x, height - 0.4)
 
     # Place Rout on the M2 guard row, its out end up to the bottom plate of Ctap1
-    row_top = y_m2 + CELL_H32 - 0.35
+    row_top = m2_top - 0.35
     rout_x, rout_y = cell_x + 8.5, row_top + 1.6
     drawing.place("rppd", {"w": "0.5u", "l": "4u", "b": "0"}, rout_x, rout_y)
     rect("Metal1", cell_x + 7.0, row_top, rout_x + 0.48, row_top + 0.32)

@@ -23,18 +23,6 @@ C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cext model=cap_cmim w=16.33u l=16.33u
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=s}
 T {0.4 pF, down from the FRSNIM pick of 0.5 pF because the extracted gate carries about 0.1 pF more, Re(Zin) near 50 ohm with Ls. Top plate on gate, so the bottom plate's substrate capacitance lands on s, across Ls, and not on the gate} 180 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M1 l=0.13u w=160u ng=32 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=mid}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=gate}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=s}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {32 x 5 um, the FRSNIM pick at 6 mA} 380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=160u ng=32 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=d}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=casc}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=mid}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {Same as M1, so one finger pitch serves both; drawn as its own RF device beside M1} 580 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rcasc w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=casc}
@@ -48,7 +36,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=ibias}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {One finger of M1, mirror ratio 1:32} 1180 50 0 0 0.2 0.2 {}
+T {One finger of M1, mirror ratio 1:32 to the eight instances together} 1180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=Rb w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l21 lab=ibias}
 C {lab_pin.sym} 1400 30 0 0 {name=l22 lab=gate}
@@ -90,3 +78,75 @@ C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=Rdec w=20u l=0.5u model=rppd body=vss s
 C {lab_pin.sym} 800 270 0 0 {name=l33 lab=dec}
 C {lab_pin.sym} 800 330 0 0 {name=l34 lab=vss}
 T {10 ohm, damps Cdec against the 1 nH supply bond} 780 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1000 0 0 {name=M1a l=0.13u w=20u ng=4 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l60 lab=mid}
+C {lab_pin.sym} -20 1000 0 0 {name=l61 lab=gate}
+C {lab_pin.sym} 20 1030 0 0 {name=l62 lab=s}
+C {lab_pin.sym} 20 1000 0 0 {name=l63 lab=vss}
+T {M1, 32 x 5 um (FRSNIM pick at 6 mA), as eight instances of 4 fingers. The kit's RF card adds rgo, 40 ohm, at the gate of every instance, so eight in parallel put 5 ohm there where one 32-finger device puts 41.5 ohm} -20 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 1000 0 0 {name=M1b l=0.13u w=20u ng=4 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 220 970 0 0 {name=l64 lab=mid}
+C {lab_pin.sym} 180 1000 0 0 {name=l65 lab=gate}
+C {lab_pin.sym} 220 1030 0 0 {name=l66 lab=s}
+C {lab_pin.sym} 220 1000 0 0 {name=l67 lab=vss}
+T {Second of eight, separate so that it takes its own rgo and its own mismatch draw (m copies share one)} 180 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 1000 0 0 {name=M1c l=0.13u w=20u ng=4 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=l68 lab=mid}
+C {lab_pin.sym} 380 1000 0 0 {name=l69 lab=gate}
+C {lab_pin.sym} 420 1030 0 0 {name=l70 lab=s}
+C {lab_pin.sym} 420 1000 0 0 {name=l71 lab=vss}
+T {Third of eight, same reason} 380 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 1000 0 0 {name=M1d l=0.13u w=20u ng=4 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 620 970 0 0 {name=l72 lab=mid}
+C {lab_pin.sym} 580 1000 0 0 {name=l73 lab=gate}
+C {lab_pin.sym} 620 1030 0 0 {name=l74 lab=s}
+C {lab_pin.sym} 620 1000 0 0 {name=l75 lab=vss}
+T {Fourth of eight, same reason} 580 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 800 1000 0 0 {name=M1e l=0.13u w=20u ng=4 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=l76 lab=mid}
+C {lab_pin.sym} 780 1000 0 0 {name=l77 lab=gate}
+C {lab_pin.sym} 820 1030 0 0 {name=l78 lab=s}
+C {lab_pin.sym} 820 1000 0 0 {name=l79 lab=vss}
+T {Fifth of eight, same reason} 780 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 1000 0 0 {name=M1f l=0.13u w=20u ng=4 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 0 {name=l80 lab=mid}
+C {lab_pin.sym} 980 1000 0 0 {name=l81 lab=gate}
+C {lab_pin.sym} 1020 1030 0 0 {name=l82 lab=s}
+C {lab_pin.sym} 1020 1000 0 0 {name=l83 lab=vss}
+T {Sixth of eight, same reason} 980 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 1000 0 0 {name=M1g l=0.13u w=20u ng=4 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=l84 lab=mid}
+C {lab_pin.sym} 1180 1000 0 0 {name=l85 lab=gate}
+C {lab_pin.sym} 1220 1030 0 0 {name=l86 lab=s}
+C {lab_pin.sym} 1220 1000 0 0 {name=l87 lab=vss}
+T {Seventh of eight, same reason} 1180 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1400 1000 0 0 {name=M1h l=0.13u w=20u ng=4 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 1420 970 0 0 {name=l88 lab=mid}
+C {lab_pin.sym} 1380 1000 0 0 {name=l89 lab=gate}
+C {lab_pin.sym} 1420 1030 0 0 {name=l90 lab=s}
+C {lab_pin.sym} 1420 1000 0 0 {name=l91 lab=vss}
+T {Eighth of eight, same reason} 1380 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1300 0 0 {name=M2a l=0.13u w=40u ng=8 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 0 {name=l100 lab=d}
+C {lab_pin.sym} -20 1300 0 0 {name=l101 lab=casc}
+C {lab_pin.sym} 20 1330 0 0 {name=l102 lab=mid}
+C {lab_pin.sym} 20 1300 0 0 {name=l103 lab=vss}
+T {M2, 32 x 5 um like M1, so one finger pitch serves both, as four instances of 8 fingers. Its gate then sees 10 ohm of rgo where one instance has 41.5 ohm, which lowers NF by 0.03 dB and S11 by 0.9 dB on the extracted core at typ} -20 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 1300 0 0 {name=M2b l=0.13u w=40u ng=8 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 220 1270 0 0 {name=l104 lab=d}
+C {lab_pin.sym} 180 1300 0 0 {name=l105 lab=casc}
+C {lab_pin.sym} 220 1330 0 0 {name=l106 lab=mid}
+C {lab_pin.sym} 220 1300 0 0 {name=l107 lab=vss}
+T {Second of four, separate for its own rgo and mismatch draw} 180 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 1300 0 0 {name=M2c l=0.13u w=40u ng=8 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 0 {name=l108 lab=d}
+C {lab_pin.sym} 380 1300 0 0 {name=l109 lab=casc}
+C {lab_pin.sym} 420 1330 0 0 {name=l110 lab=mid}
+C {lab_pin.sym} 420 1300 0 0 {name=l111 lab=vss}
+T {Third of four, same reason} 380 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 1300 0 0 {name=M2d l=0.13u w=40u ng=8 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 0 {name=l112 lab=d}
+C {lab_pin.sym} 580 1300 0 0 {name=l113 lab=casc}
+C {lab_pin.sym} 620 1330 0 0 {name=l114 lab=mid}
+C {lab_pin.sym} 620 1300 0 0 {name=l115 lab=vss}
+T {Fourth of four, same reason} 580 1350 0 0 0.2 0.2 {}

@@ -11,14 +11,18 @@ and every row of the specification is simulated on their extracted netlists. The
 as a user guide, is `doc/datasheet.rst`.
 
 The input device is sized by finger-regulated simultaneous noise and input matching (FRSNIM): the
-finger count, the width per finger and the added capacitor are swept together, and the source
-impedance is placed between the noise optimum and the conjugate input impedance. `make frsnim` runs the
-sweep, and `results/frsnim.md` keeps its result. The sweep (schematic) chose 32 fingers of 5 um and an
-added 0.5 pF, with an Lg of 5.9 nH into a resistive 50 ohm load. The drawn core carries about 0.1 pF
-more on the M1 gate (98 fF in the extracted layout from `make extracted`), most of it the bottom
-plates of Cin, so on the extracted core the match was
-re-centred to 0.4 pF and an Lg of 5.25 nH, the best worst-corner S11 of a sweep of both at the four
-corners (see the design failures).
+finger count, the width per finger, the number of parallel instances that the fingers are split into
+and the added capacitor are swept together, and the source impedance is placed between the noise
+optimum and the conjugate input impedance. `make frsnim` runs the sweep, and `results/frsnim.md` keeps
+its result. The kit's RF card adds a fixed gate resistance (rgo, 40 ohm) to every instance of
+sg13_lv_nmos whatever its finger count, so M1 is drawn as eight instances of four fingers (M1a to
+M1h) and M2 as four of eight (M2a to M2d). The sweep (schematic), with M1's source on a pad and two
+bond wires of its own, chose 32 fingers of 5 um as eight instances and an added 0.5 pF, with an Lg of
+5.15 nH. The drawn core carries about 0.1 pF more on the M1 gate than the schematic, most of it the
+bottom plates of Cin, so on the extracted core with M1 as one instance the match was re-centred to
+0.4 pF and an Lg of 5.25 nH, the best worst-corner S11 of a sweep of both at the four corners (see the
+design failures). Cext and Lg keep those values until the match is re-centred for the split devices
+and the new source return.
 
 ## Block diagram
 
@@ -122,13 +126,16 @@ one row on the cell alone. Every net that a bench probes (gate, mid, casc, tap a
 labelled on metal in the top cell.
 
 signoff's extraction writes M1 and M2 finger by finger, as 32 one-finger devices each. The kit's RF
-card is written for one multi-finger device, and 32 one-finger devices in parallel read far less gate
-resistance and more gate capacitance (second table above), so NF on that netlist reads about 1 dB
-lower than on the same layout with one 32-finger device. The difference comes from the netlist form,
-not from the drawing. `make extracted` therefore merges the fingers of each RF device in Magic's
-netlist back into one device (`hasp_lna/fingers.py`), and the cell's `extracted` key hands that netlist
-to signoff, which checks it against the schematic and against Magic's capacitance. The finding stands
-open in `signoff/pending` as a tool row.
+card gives every instance its own fixed gate resistance, so 32 one-finger devices in parallel read
+less gate resistance and more gate capacitance than the instances drawn (second table above). The
+instances of one device share every net, so Magic's netlist alone cannot tell how the fingers were
+grouped. `make extracted` therefore merges each group of fingers into the instances that the
+schematic (`build/xschem/lna_core.spice`) has on the same gate, channel and bulk nets and length,
+eight of four fingers for M1 and four of eight for M2 (`hasp_lna/fingers.py`). It stops with an error
+when a group's finger count does not divide into the schematic's instances or when a group has no
+schematic device. The cell's `extracted` key hands that netlist to signoff, which checks it against
+the schematic and against Magic's capacitance. The finding stands open in `signoff/pending` as a tool
+row.
 
 The detector's conversion curve (`make curve`) is taken through `signoff sim` on the same extracted
 cells, and its digest covers the cells file that signoff writes into each run folder, so a change in a
