@@ -10,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from hasp_lna import RUN_LOGS  # noqa: E402
-from hasp_lna.frsnim import HEADER, SPICEINIT  # noqa: E402
+from hasp_lna.fingers import parse_value  # noqa: E402
+from hasp_lna.frsnim import SPICEINIT, header  # noqa: E402
 
 CONFIG = "signoff/hasp-lna.toml"
 BENCHES = ["sp", "noise", "startup", "power", "function", "testmode", "model"]
@@ -105,66 +106,81 @@ def simulate_fingers():
     return out
 
 
-# One 32-finger RF device against 32 one-finger devices at the core's bias, drain and source AC grounded
-GATE_DECK = """M1 as one device and as its fingers, series gate impedance at 2.4 GHz
+# M1 in each form a netlist writes it, at the core's bias, drain and source AC grounded
+GATE_DECK = """M1 as each netlist writes it, series gate impedance at 2.4 GHz
 {header}
-vd d 0 1.2
-vg g 0 dc {gate_v} ac 1
-xwhole d g 0 0 sg13_lv_nmos w=160u l=0.13u ng=32 rfmode=1
-vd2 d2 0 1.2
-vg2 g2 0 dc {gate_v} ac 1
-{fingers}
+{forms}
 .control
 ac lin 1 2.4e9 2.4e9
-let zwhole = -1/i(vg)
-let zfingers = -1/i(vg2)
-let rwhole = real(zwhole)
-let cwhole = -1e15/(2*pi*2.4e9*imag(zwhole))
-let rfingers = real(zfingers)
-let cfingers = -1e15/(2*pi*2.4e9*imag(zfingers))
-echo "rwhole = $&rwhole"
-echo "cwhole = $&cwhole"
-echo "rfingers = $&rfingers"
-echo "cfingers = $&cfingers"
+{measures}
 .endc
 .end
 """
 
+# Netlists of lna_core whose RF devices the table compares
+NETLISTS = {
+    "schematic": "build/xschem/lna_core.spice",
+    "fingers": "build/magic/lna_core.spice",
+    "merged": "build/extracted_rf/lna_core.spice",
+}
 
-def gate_network(gate_v):
-    """Series gate resistance and capacitance of M1 as the schematic and as signoff's extraction write it"""
+
+def gate_network(gate_v, forms):
+    """Series gate resistance and capacitance of M1 in each form (instances, fingers, finger width)"""
     folder = ROOT / OUT / "gate"
     folder.mkdir(parents=True, exist_ok=True)
-    fingers = "\n".join(f"xfinger{k} d2 g2 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1" for k in range(32))
-    (folder / "gate.sp").write_text(GATE_DECK.format(header=HEADER, gate_v=gate_v, fingers=fingers))
+    blocks, measures = [], []
+    for index, (instances, fingers, finger_width) in enumerate(forms):
+        blocks.append(f"vd{index} d{index} 0 1.2\nvg{index} g{index} 0 dc {gate_v} ac 1")
+        blocks += [f"xm{index}_{k} d{index} g{index} 0 0 sg13_lv_nmos w={fingers * finger_width:g}u "
+                   f"l=0.13u ng={fingers} rfmode=1" for k in range(instances)]
+        measures += [f"let z{index} = -1/i(vg{index})",
+                     f"let r{index} = real(z{index})",
+                     f"let c{index} = -1e15/(2*pi*2.4e9*imag(z{index}))",
+                     f'echo "r{index} = $&r{index}"',
+                     f'echo "c{index} = $&c{index}"']
+    (folder / "gate.sp").write_text(GATE_DECK.format(header=header("typ"), forms="\n".join(blocks),
+                                                     measures="\n".join(measures)))
     (folder / ".spiceinit").write_text(SPICEINIT)
     print(f"results: ngspice -b gate.sp in {folder.relative_to(ROOT)}", flush=True)
     result = subprocess.run(["ngspice", "-b", "gate.sp"], cwd=folder, capture_output=True, text=True)
     figures = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, result.stdout.splitlines()) if m}
-    if result.returncode != 0 or len(figures) != 4:
+    if result.returncode != 0 or len(figures) != 2 * len(forms):
         sys.stdout.write(result.stdout + result.stderr)
         raise SystemExit("results: the gate deck gave no figures")
-    return figures
+    return {form: (figures[f"r{index}"], figures[f"c{index}"]) for index, form in enumerate(forms)}
 
 
-def extracted_devices():
-    """Lines of M1 and M2 in signoff's own extraction, by gate net"""
-    netlist = ROOT / "build/magic/lna_core.spice"
-    if not netlist.is_file():
-        raise SystemExit(f"results: {netlist} is missing, run make extracted")
+def rf_devices(netlist):
+    """Lines of M1 and M2 in a netlist of lna_core, by gate net"""
+    path = ROOT / netlist
+    if not path.is_file():
+        raise SystemExit(f"results: {path} is missing, run make netlists extracted")
     devices = {}
-    for line in netlist.read_text().splitlines():
+    for line in path.read_text().splitlines():
         fields = line.split()
         if len(fields) > 5 and fields[5] == "sg13_lv_nmos" and fields[2] in ("gate", "casc"):
             parameters = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-            entry = devices.setdefault(fields[2], {"lines": 0, "w": set(), "ng": set(), "rfmode": set()})
+            if "w" not in parameters:
+                raise SystemExit(f"results: {path} has an M1 or M2 line without w")
+            entry = devices.setdefault(fields[2], {"lines": 0, "w": set(), "ng": set(), "rfmode": set(),
+                                                   "fingers": 0, "width": 0.0})
             entry["lines"] += 1
-            entry["w"].add(parameters.get("w", "none"))
+            entry["w"].add(parameters["w"])
             entry["ng"].add(parameters.get("ng", "not given"))
             entry["rfmode"].add(parameters.get("rfmode", "not given"))
+            entry["fingers"] += int(parameters.get("ng", "1"))
+            entry["width"] += parse_value(parameters["w"], str(path)) * 1e6
     if set(devices) != {"gate", "casc"}:
-        raise SystemExit(f"results: {netlist} has no M1 or M2 lines")
+        raise SystemExit(f"results: {path} has no M1 or M2 lines")
     return devices
+
+
+def form(entry):
+    """Instances, fingers per instance and finger width (um) of a device whose lines are all alike"""
+    if len(entry["ng"]) != 1 or len(entry["w"]) != 1:
+        raise SystemExit("results: the lines of one device differ in size")
+    return entry["lines"], entry["fingers"] // entry["lines"], entry["width"] / entry["fingers"]
 
 
 def worst(values, sense):
@@ -230,6 +246,13 @@ def number(value):
     return f"{value:.2f}" if abs(value) < 1000 else f"{value:.0f}"
 
 
+def device_text(entry):
+    ng = "/".join(sorted(entry["ng"]))
+    return (f"{entry['lines']} line{'s' if entry['lines'] > 1 else ''}, "
+            + (f"ng={ng}" if ng != "not given" else "ng not given")
+            + f", w={'/'.join(sorted(entry['w']))}, rfmode={'/'.join(sorted(entry['rfmode']))}")
+
+
 def rf_table(outs, fingers_out, devices, gate):
     """NF and S11 at typ on the three netlists of lna_core, and how its RF devices are written"""
     figures = [("noise", "nf_db", "NF at 2.4 GHz (dB)", "greatest"),
@@ -241,21 +264,20 @@ def rf_table(outs, fingers_out, devices, gate):
         values = [corner_figure(out, bench, name, "typ", sense)
                   for out in (outs["schematic"], fingers_out, outs["extracted"])]
         lines.append(f"| {label} | " + " | ".join(number(value) for value in values) + " |")
-    m1, m2 = devices["gate"], devices["casc"]
-    lines += ["", "| device | schematic | signoff's extraction |", "|---|---|---|"]
-    for name, entry in (("M1", m1), ("M2", m2)):
-        lines.append(f"| {name} | one line, ng=32, w=160u, rfmode=1 | {entry['lines']} lines, "
-                     f"w={'/'.join(sorted(entry['w']))}, ng {'/'.join(sorted(entry['ng']))}, "
-                     f"rfmode={'/'.join(sorted(entry['rfmode']))} |")
+    lines += ["", "| device | schematic | signoff's extraction, finger by finger | extraction with the fingers merged |",
+              "|---|---|---|---|"]
+    for name, net in (("M1", "gate"), ("M2", "casc")):
+        lines.append(f"| {name} | " + " | ".join(device_text(devices[netlist][net]) for netlist in NETLISTS) + " |")
+    m1 = [gate[form(devices[netlist]["gate"])] for netlist in NETLISTS]
     lines += [
-        f"| M1 series gate resistance at 2.4 GHz | {gate['rwhole']:.1f} ohm | {gate['rfingers']:.1f} ohm |",
-        f"| M1 gate capacitance at 2.4 GHz | {gate['cwhole']:.0f} fF | {gate['cfingers']:.0f} fF |",
+        "| M1 series gate resistance at 2.4 GHz | " + " | ".join(f"{r:.1f} ohm" for r, _ in m1) + " |",
+        "| M1 gate capacitance at 2.4 GHz | " + " | ".join(f"{c:.0f} fF" for _, c in m1) + " |",
         "",
         "The first table comes from the same runs as the results above, and from `signoff sim "
         f"{CONFIG} sp noise --corner typ --samples 0 -D merged=` for signoff's own extraction. The "
-        "device lines are read from `build/magic/lna_core.spice`, and the gate figures from a deck "
-        "(`build/results/gate/gate.sp`) that biases one 32-finger device and 32 one-finger devices "
-        "at the core's gate voltage with drain and source AC grounded.",
+        "device lines are read from `" + "`, `".join(NETLISTS.values()) + "`, and the gate figures from a "
+        "deck (`build/results/gate/gate.sp`) that biases M1 in each of these forms at the core's gate voltage, "
+        "with drain and source AC grounded.",
     ]
     return lines
 
@@ -331,11 +353,11 @@ def main():
     for netlist in ("schematic", "extracted"):
         outs[netlist], cpu[netlist] = simulate(netlist)
     fingers_out = simulate_fingers()
-    devices = extracted_devices()
+    devices = {netlist: rf_devices(path) for netlist, path in NETLISTS.items()}
     gate_v = read_figures(ROOT / outs["schematic"] / "spec" / "sp" / "typ").get("gate_v")
     if gate_v is None:
         raise SystemExit("results: the sp bench printed no gate_v at typ")
-    gate = gate_network(float(gate_v))
+    gate = gate_network(float(gate_v), sorted({form(entry["gate"]) for entry in devices.values()}))
     cells = drawn_cells()
     whole = signoff_run(CONFIG)
     text = table(outs, cpu, cells, whole, fingers_out, devices, gate)
