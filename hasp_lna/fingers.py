@@ -181,7 +181,11 @@ def match_groups(extracted_keys, schematic_keys, extracted_nets, schematic_nets)
         raise ReadoutError("the extracted RF groups cannot all be matched to schematic devices at once")
     if len(solutions) > 1:
         raise ReadoutError("the extracted RF groups match the schematic devices in more than one way")
-    return solutions[0]
+    chosen, mapping = solutions[0]
+    left = [key for key in schematic_keys if key not in chosen.values()]
+    if left:
+        raise ReadoutError(f"no extracted RF fingers for the schematic's devices on {describe(left[0])}")
+    return chosen, mapping
 
 
 def merge_fingers(text, schematic_text, where="netlist", schematic_where="schematic"):

@@ -138,6 +138,14 @@ def test_group_without_schematic_match_fails(cases):
         merge_fingers(stray, schematic)
 
 
+def test_schematic_device_without_fingers_fails(cases):
+    """A schematic device that the extraction does not have is refused, not left out."""
+    extracted, schematic = split_case(cases)
+    missing = "\n".join(line for line in extracted.splitlines() if not line.startswith("X64 "))
+    with pytest.raises(ReadoutError, match="no extracted RF fingers for the schematic's devices on gate ibias"):
+        merge_fingers(missing, schematic)
+
+
 def test_schematic_copies_by_m_fail(cases):
     extracted, schematic = split_case(cases)
     with pytest.raises(ReadoutError, match="m=2"):
