@@ -36,7 +36,7 @@ WIDE_RULES = {  # layer: [(wider than, run above, space)]
 }
 
 # Device sizes from the schematic
-CIN_UM, CDEC_UM, CEXT_UM = 57.28, 57.5, 16.33
+CIN_UM, CDEC_UM, CEXT_UM = 57.28, 57.5, 15.0
 CCASC_UM, CB_UM, CTAP1_UM, CTAP2_UM = 36.0, 36.0, 22.0, 25.0
 MIM_MARGIN = 0.6          # Metal5 around a MIM, as the PCell draws it
 MIM_PLATE_INSET = 0.29    # TopMetal1 plate inside a MIM, as the PCell draws it

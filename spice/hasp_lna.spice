@@ -2,11 +2,12 @@
 
 .subckt hasp_lna rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd vss vss_src
 
-* Coils, trimmed from the FRSNIM pick with the whole package and the extracted core in place. The
-* source coil returns through a pad and two bond wires of its own, because the paddle's down-bonds
-* also carry the tap's return and held S12 near -22 dB. Ls went from 0.5 to 0.25 nH with that move.
-xlg rf_in g coil l=5.25n q=8
-xls s vss_src coil l=0.25n q=5
+* Coils, re-centred with Cext on the extracted core and the whole package at the four corners (make
+* recentre). The source coil returns through a pad and two bond wires of its own, because the paddle's
+* down-bonds also carry the tap's return and held S12 near -22 dB. The two coupled source bonds give
+* most of the degeneration, so Ls itself is short.
+xlg rf_in g coil l=6.5n q=8
+xls s vss_src coil l=0.15n q=5
 xld vdd d coil l=6n q=6
 xcore g s d rf_out ibias vdd vss lna_core
 

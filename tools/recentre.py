@@ -27,9 +27,9 @@ TABLE = ROOT / "results/recentre.csv"
 CORNERS = ["typ", "slow_hot", "fast_cold", "slow_cold"]
 
 # Grid of the sweep: Lg and Ls in nH, Cext as the side of its square cmim in um
-LG_NH = [6.5, 7.0, 7.5, 8.0]
-LS_NH = [0.05, 0.1, 0.15, 0.25]
-CEXT_UM = [11.0, 12.0, 13.0, 14.0, 15.0]
+LG_NH = [6.0, 6.5, 7.0, 7.5]
+LS_NH = [0.1, 0.15, 0.2, 0.25]
+CEXT_UM = [13.0, 14.0, 15.0, 16.0]
 
 # Targets of the second release, on the extracted core
 S21_MIN_DB = 12.5
@@ -37,6 +37,9 @@ S11_MAX_DB = -12.0
 NF_TYP_MAX_DB = 2.0
 NF_MAX_DB = 2.7
 S12_MAX_DB = -30.0
+
+# Guard band on S11 and S21 for mismatch and for Cext's plates, which the sweep does not redraw
+GUARD_DB = 1.0
 
 COIL_LG = re.compile(r"^(xlg rf_in g coil l=)\S+", re.MULTILINE)
 COIL_LS = re.compile(r"^(xls s \S+ coil l=)\S+", re.MULTILINE)
@@ -129,6 +132,11 @@ def meets(point):
     return margin(point) >= 0
 
 
+def guarded(point):
+    return (meets(point) and point["s21_db"] >= S21_MIN_DB + GUARD_DB
+            and point["s11_db"] <= S11_MAX_DB - GUARD_DB)
+
+
 def write_record(rows, summary, chosen):
     with TABLE.open("w", newline="") as handle:
         handle.write("# written by tools/recentre.py (make recentre)\n")
@@ -139,7 +147,7 @@ def write_record(rows, summary, chosen):
             writer.writerow({key: (f"{value:.4f}" if isinstance(value, float) else value)
                              for key, value in row.items()})
 
-    ranked = sorted(summary, key=margin, reverse=True)
+    ranked = sorted(summary, key=lambda point: (not guarded(point), point["nf_typ_db"]))
     lines = [
         "<!-- written by tools/recentre.py (make recentre) -->",
         "",
@@ -148,10 +156,12 @@ def write_record(rows, summary, chosen):
         f"The sweep runs the sp and noise benches on the extracted lna_core, with its fingers merged, at "
         f"{', '.join(CORNERS)} for each Lg, Ls and Cext of the grid ({len(summary)} points, "
         f"{len(rows) * 2} ngspice runs). Lg and Ls are the lumped coils of the analog top, and Cext is "
-        "the square cmim from the M1 gate to its source, given by its side. A point meets the targets "
+        "the square cmim from the M1 gate to its source, given by its side. Cext is changed on its device "
+        "line of the extracted netlist only, so its plates' wiring stays as drawn. A point meets the targets "
         f"when its worst S21 is at least {S21_MIN_DB} dB, its NF is at most {NF_TYP_MAX_DB} dB at typ and "
-        f"{NF_MAX_DB} dB at every corner, and its worst S11 in band is at most {S11_MAX_DB} dB. The point "
-        "whose least margin to the four targets is largest is chosen.",
+        f"{NF_MAX_DB} dB at every corner, and its worst S11 in band is at most {S11_MAX_DB} dB. Of the "
+        f"points that also keep {GUARD_DB:g} dB in hand on S11 and S21, the one with the lowest NF at typ "
+        "is chosen.",
         "",
     ]
     if chosen is None:
@@ -161,13 +171,13 @@ def write_record(rows, summary, chosen):
                   f"{chosen['cext_um']:g} um square.", ""]
     lines += ["Worst over the four corners, best points first:", "",
               "| Lg (nH) | Ls (nH) | Cext (um) | S11 (dB) | S21 (dB) | S12 (dB) | NF typ (dB) | NF (dB) | "
-              "least mu | least margin (dB) |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "least mu | least margin (dB) | guarded |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for point in ranked[:15]:
         lines.append(f"| {point['lg_nh']:g} | {point['ls_nh']:g} | {point['cext_um']:g} | "
                      f"{point['s11_db']:.2f} | {point['s21_db']:.2f} | {point['s12_db']:.2f} | "
                      f"{point['nf_typ_db']:.2f} | {point['nf_db']:.2f} | {point['mu_min']:.3f} | "
-                     f"{margin(point):.2f} |")
+                     f"{margin(point):.2f} | {'yes' if guarded(point) else 'no'} |")
     RESULTS.write_text("\n".join(lines) + "\n")
 
 
@@ -194,8 +204,8 @@ def main():
 
         # Pick and write the record
         summary = worst(rows)
-        best = max(summary, key=margin)
-        chosen = best if meets(best) else None
+        candidates = [point for point in summary if guarded(point)]
+        chosen = min(candidates, key=lambda point: point["nf_typ_db"]) if candidates else None
         write_record(rows, summary, chosen)
     except (ReadoutError, OSError) as error:
         print(f"recentre: error: {error}", file=sys.stderr)

@@ -19,10 +19,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=Cin2 model=cap_cmim w=57.28u l=57.28
 C {lab_pin.sym} 0 -180 0 0 {name=l43 lab=g}
 C {lab_pin.sym} 0 -120 0 0 {name=l44 lab=gate}
 T {DC block, 2 x 4.9 pF, -6.8j ohm at 2.4 GHz taken up by Lg. Two units, because one MIM may not pass 5625 um2. Top plate on g, so the bottom plates' substrate capacitance, about 80 fF, loads the gate, where Cext and Lg take it into the match} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cext model=cap_cmim w=16.33u l=16.33u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cext model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=s}
-T {0.4 pF, down from the FRSNIM pick of 0.5 pF because the extracted gate carries about 0.1 pF more, Re(Zin) near 50 ohm with Ls. Top plate on gate, so the bottom plate's substrate capacitance lands on s, across Ls, and not on the gate} 180 50 0 0 0.2 0.2 {}
+T {About 0.35 pF, re-centred with Lg and Ls on the extracted core at the four corners (make recentre), below the FRSNIM pick of 0.5 pF because the extracted gate carries about 0.1 pF more. Top plate on gate, so the bottom plate's substrate capacitance lands on s, across Ls, and not on the gate} 180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rcasc w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=casc}
