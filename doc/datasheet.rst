@@ -9,7 +9,7 @@ switch from the output to an on-chip square-law detector, so that a production t
 gain of each part with a CW tone and a DC voltmeter.
 
 You place ``hasp_lna_top``, which holds the analog top ``hasp_lna`` and its control logic
-``lna_ctrl``. The gate, source and drain coils (5.25 nH, 0.25 nH and 6 nH, with Q of 8, 5 and 6) are
+``lna_ctrl``. The gate, source and drain coils (6.5 nH, 0.15 nH and 6 nH, with Q of 8, 5 and 6) are
 off the drawn core and are part of the IP's netlist. The figures below assume a package with 1 nH
 bond wires on every pad, adjacent wires coupled with k = 0.5, an exposed paddle with four down-bonds
 and a source pad with two bond wires of its own beside rf_in (``spice/package_top.spice``, which
@@ -321,9 +321,10 @@ Open items and limits of this data
 ----------------------------------
 
 - The rows are simulated on lna_core's extraction with the fingers of each RF device merged back
-  into one device, because the kit's RF model reads 32 one-finger devices with far less gate
-  resistance, and NF on signoff's own finger-by-finger netlist reads about 1 dB lower (the README
-  compares the netlists). This stands open in ``signoff/pending`` as a tool row.
+  into the instances that the schematic draws, because the kit's RF model gives every line its own
+  gate resistance and reads 32 one-finger lines with less gate resistance and more gate capacitance
+  than the eight instances of M1 (the README compares the netlists). This stands open in
+  ``signoff/pending`` as a tool row.
 - The detector's error is outside 1.5 dB at 125 C in the model. The gain test is specified at 27 C.
 - The transistor IIP3 and compression were run at typ and fast_cold only. The other corners have
   the model's figures.

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work began, and again from a
-second reading of the plan. Each row gives a failing case found in the plan, its severity, the
-fix that the design carries, and the test or run that shows it fixed.
+second reading of the plan. Rows F9 to F12 were measured on the first release's Touchstone views,
+netlists and CI script, and rows G1 and G3 come from a reading of the plan for the quieter core.
+Each row gives a failing case, its severity, the fix that the design carries, and the test or run
+that shows it fixed.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +38,9 @@ fix that the design carries, and the test or run that shows it fixed.
      - serious
      - M1, M2 and Mb use the RF card (``rfmode=1``) in the sweep, the schematic and the extracted
        netlist. signoff's extraction keeps the flag but writes each device finger by finger, which the
-       RF card reads with far less gate resistance, so the fingers are merged back into one device
-       (``hasp_lna.fingers``) and the finding stands in ``signoff/pending`` as a tool row.
+       RF card reads with far less gate resistance, so the fingers are merged back into the instances
+       that the schematic gives (``hasp_lna.fingers``) and the finding stands in ``signoff/pending``
+       as a tool row.
      - ``results/frsnim.md``, whose table shows NFmin moving with the finger count at fixed total
        widths, and the README's comparison of M1 and M2 in the schematic and in the extraction.
    * - R5. Mode bits synchronised apart can decode as off between two powered modes.
@@ -149,3 +152,49 @@ fix that the design carries, and the test or run that shows it fixed.
        SPICE levels above. The testmode readout compares that digest in its own run folder.
      - ``tests/test_digest.py``, in which an extracted capacitor changed in a run's cells changes
        the digest, and the testmode bench at every corner and sample.
+   * - F9. Reverse isolation was set by the shared paddle: S12 was -22 dB at 2.4 GHz at every corner
+       and the least mu above 1 GHz 1.06, because the paddle's down-bonds lay in M1's source loop
+       and also carried the tap's and the decoupler's return.
+     - serious
+     - M1's source coil returns through a pad (``vss_src``) and two bond wires of its own, placed
+       beside rf_in with quiet pins on either side, and the package couples neighbouring bonds
+       (k = 0.5). The 10 ohm in the tap's return stays, because without it the least mu fell to
+       1.01 at 20 GHz. The match was re-centred with the new ground (``make recentre``).
+     - Row s12 (at most -30 dB at every corner) of the sp bench on the extracted core, which reads
+       -36.8 to -38.5 dB, and the least mu above 1 GHz of 1.10 to 1.12 in the README's results.
+   * - F10. M1's gate resistance is a per-instance constant of the RF card (``rgo``, 40 ohm), so M1
+       as one 32-finger instance read 41.5 ohm at its gate and NF 2.54 dB at typ.
+     - serious
+     - The FRSNIM sweep takes the fingers per instance as its third axis. M1 is eight instances of
+       four fingers and M2 four of eight, drawn as that many rfnmos cells, and M1 reads 6.2 ohm.
+     - ``results/frsnim.md`` (NFmin against fingers per instance) and rows nf_quiet and
+       nf_quiet_typ of the noise bench on the extracted core.
+   * - F11. The mismatch record's statistics table was empty, because ``hasp_lna.mismatch`` reused
+       the name of the list of statistics for the set of digests.
+     - serious
+     - Separate names, and the report refuses a table with missing statistics.
+     - ``tests/test_mismatch.py``, which runs the readout on four known samples and checks every
+       line of the written table, and ``results/mismatch.md`` from ``make mismatch``.
+   * - F12. ``.ci/run`` stopped at ``pip install`` with 'externally-managed-environment' where
+       ``python3`` is the distribution's own.
+     - serious
+     - The Makefile installs the Python packages into ``build/venv`` and puts it first on PATH.
+       ``.ci/run`` installs ``python3-venv`` with apt.
+     - ``.ci/run`` on a fresh clone with an empty HOME, with the usual PATH and with only the
+       system's directories on it.
+   * - G1. A merge of Magic's one-finger devices by nets alone writes M1's eight instances back as
+       one 32-finger device with one ``rgo``.
+     - serious
+     - ``hasp_lna.fingers`` reads the schematic's netlist and writes each group as the schematic's
+       instance count and fingers per instance, and fails when the count does not divide or a group
+       has no schematic device.
+     - ``tests/test_fingers.py``: 32 one-finger lines become four of eight, a count that does not
+       divide fails, and two groups on different nets stay apart. ``make extracted`` prints the
+       instances that it writes.
+   * - G3. The model kept M1's source on the shared paddle.
+     - serious
+     - The model's source coil returns through its own bonds, read from ``spice/package.spice``
+       with their coupling, and each bond is a branch of its own.
+     - Rows iip3 and model_s21 of the model bench at every corner, and ``tests/test_model.py``,
+       which checks two coupled source bonds against (1 + k) / 2 of one wire and refuses a package
+       that it cannot read.

@@ -226,3 +226,48 @@ With only the system's directories on PATH, ``python3`` is the distribution's ow
 stopped at ``pip install`` with 'externally-managed-environment' (PEP 668). The Makefile now makes a
 virtual environment under ``build/venv`` from ``requirements.txt`` and puts it first on PATH, so the
 benches' ``python3`` is the same interpreter, and ``.ci/run`` installs ``python3-venv`` with apt.
+
+M1's gate resistance came from the kit's per-instance rgo
+---------------------------------------------------------
+
+The RF card of sg13_lv_nmos adds a fixed gate resistance, ``rgo`` (40 ohm in
+``sg13g2_moslv_parm.lib``), to every instance whatever its finger count, so M1 as one 32-finger
+instance read 41.5 ohm at its gate, and NF on the extracted core was 2.54 dB at typ and 3.29 dB at
+slow_hot. The FRSNIM sweep now takes the fingers per instance as a third axis. M1 is drawn as eight
+instances of four fingers, which read 6.2 ohm, and M2 as four of eight, because a trial on the
+extracted core gave 0.03 to 0.05 dB less NF and about 0.8 dB better S11 than M2 as one instance.
+
+Reverse isolation set by the shared paddle
+------------------------------------------
+
+S12 was -22 dB at 2.4 GHz at every corner. M1's source coil returned to the die's ground, so the
+paddle's down-bonds sat in the source loop and also carried the tap's, the decoupler's and the rest of
+the die's return, and the output current fed back into the degeneration. The source coil now returns
+through a pad and two bond wires of its own beside rf_in, and S12 on the re-centred extracted core is
+-36.8 to -38.5 dB at the four corners (sp bench).
+
+Paddle bonds beside the input cost gain and match
+-------------------------------------------------
+
+With the package's neighbouring bonds coupled (k = 0.5), a pad order with paddle down-bonds on both
+sides of rf_in and the source pad gave S12 of -44 dB, but S21 was 1.5 dB lower and S22 -13 dB against
+-24 dB in the chosen order (sp bench at typ, before the match was re-centred), because the output's
+return then couples into the input loop. In the chosen order quiet
+control pins flank the input group and the paddle's bonds flank vdd and rf_out.
+
+Model S21 read 0.74 dB low with the package coupled
+---------------------------------------------------
+
+The first model of the coupled package held only the coupling of the two source bonds and took the
+paddle as four wires in parallel. Its S21 was 0.74 dB below the transistors' at typ, because the
+coupling of the paddle's bonds to the vdd and rf_out bonds moves S21 by about 0.8 dB. The model now
+holds each bond as a branch of its own with the neighbours' couplings read from the package, and
+agrees within 0.12 dB at the four corners.
+
+Source-coil fault within the specification's S11 after re-centring
+-------------------------------------------------------------------
+
+The planted decimal slip of the source coil (0.15 nH typed as 1.5 nH) took the worst S11 only to
+-8.29 dB, inside the specification's -8 dB, because the two coupled source bonds now give most of the
+degeneration. The fault is aimed at the re-centred match's own row (s11_quiet, at most -12 dB), which
+it fails at three of the four corners.

@@ -19,21 +19,21 @@ sg13_lv_nmos whatever its finger count, so M1 is drawn as eight instances of fou
 M1h) and M2 as four of eight (M2a to M2d). The sweep (schematic), with M1's source on a pad and two
 bond wires of its own, chose 32 fingers of 5 um as eight instances and an added 0.5 pF, with an Lg of
 5.15 nH. The drawn core carries about 0.1 pF more on the M1 gate than the schematic, most of it the
-bottom plates of Cin, so on the extracted core with M1 as one instance the match was re-centred to
-0.4 pF and an Lg of 5.25 nH, the best worst-corner S11 of a sweep of both at the four corners (see the
-design failures). Cext and Lg keep those values until the match is re-centred for the split devices
-and the new source return.
+bottom plates of Cin, and the package's coupled bonds add to the source return, so the match was
+re-centred on the extracted core with the whole package at the four corners (`make recentre`,
+`results/recentre.md`). It chose an Lg of 6.5 nH, an Ls of 0.15 nH and Cext as a 15 um square
+(about 0.35 pF), the lowest NF at typ among the points that keep 1 dB in hand on S11 and S21.
 
 ## Block diagram
 
 ```
- rf_in pin --Lbond 1n-- pad --Lg 5.25n (Q 8)-+            +--Ld 6n (Q 6)-- vdd
+ rf_in pin --Lbond 1n-- pad --Lg 6.5n (Q 8)--+            +--Ld 6n (Q 6)-- vdd
                                              g            d
                                   +-------- lna_core ---------+
                   bias_cgm --ibias--> Cin, M1, M2, Cext, tap, |-- out -- pad --Lbond 1n-- rf_out pin
                     |  |  |           mirror, Rb, decoupler   |             (50 ohm load)
                     |  |  |         s                         |
-                    |  |  |         +--Ls 0.25n (Q 5)-- vss_src|
+                    |  |  |         +--Ls 0.15n (Q 5)-------------+-- vss_src pad --2 Lbond 1n (k 0.5)-- vss pin
                     |  |  +--idet--> rf_detector <-- test_switch <-- out
                     |  |               det_p, det_n (DC)
                     |  +-- bias_ok ----------------------+
