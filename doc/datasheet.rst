@@ -137,14 +137,14 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - Bench
    * - S21 at 2.4 GHz (dB)
      - at least 9
-     - 14.85
-     - 12.75
+     - 16.09
+     - 14.18
      - slow_cold
      - sp
    * - S11, worst from 2.4 to 2.4835 GHz (dB)
      - at most -8 (-10 stretch)
-     - -12.39
-     - -11.38
+     - -14.73
+     - -13.18
      - slow_cold
      - sp
    * - least mu, 10 MHz to 20 GHz
@@ -155,8 +155,8 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - sp
    * - NF at 2.4 GHz (dB)
      - at most 4.5 (3 stretch at typ)
-     - 2.54
-     - 3.29
+     - 1.74
+     - 2.33
      - slow_hot
      - noise
    * - reference current after start-up (uA)
@@ -167,14 +167,14 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - startup
    * - supply power, receive mode (mW)
      - at most 12 at typ
-     - 6.76
-     - 6.76
+     - 7.07
+     - 7.07
      - typ
      - power
    * - gain of a -30 dBm tone from power-up with lna_ctrl (dB)
      - at least 9
-     - 14.81
-     - 12.71
+     - 16.05
+     - 14.14
      - slow_cold
      - function
    * - bias_ok rises, rst_n released at 1.1 us (us)
@@ -191,27 +191,27 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - function
    * - core current when ready rises, less its settled value (%)
      - within 1, or the gain is refused
-     - -0.001
-     - 0.002
-     - slow_cold
+     - -0.002
+     - -0.002
+     - fast_cold
      - function
    * - detector S21 less .sp S21 at 27 C (dB)
      - within 1.5
-     - -0.18
-     - -0.37
+     - -0.35
+     - -0.39
      - fast_cold, temp 27, vdd 1.08
      - testmode
    * - IIP3, model (dBm)
      - at least -12
-     - -0.97
-     - -3.30
+     - -1.54
+     - -4.29
      - slow_hot
      - model
    * - model S21 less transistor S21 (dB)
      - within 0.5
-     - 0.02
-     - 0.08
-     - fast_cold
+     - 0.01
+     - -0.12
+     - slow_cold
      - model
 
 Written by ``tools/datasheet.py`` (``make datasheet``) from ``signoff sim signoff/hasp-lna.toml sp noise startup power function testmode model --samples 0 -j 4 --out build/datasheet/results``, on the extracted lna_core and rf_detector with bias_cgm and test_switch as schematics. The typ column gives the worst over the supplies that a row sweeps at typ.
@@ -226,9 +226,9 @@ The transistors' IIP3 and input 1 dB compression point stand beside the model's 
 
 .. figure:: plot_sparams.png
 
-   S21, S11, S22 and S12 at the four corners (extracted). The match is centred for the worst corner,
-   so S11 is deepest near 2.6 GHz at typ, above the band. S12 is about -22 dB across the band at
-   every corner.
+   S21, S11, S22 and S12 at the four corners (extracted, ``make datasheet``). The match is
+   re-centred for the four corners, so S11 is deepest near 2.5 GHz, just above the band. S12 is
+   -36.8 to -38.5 dB at 2.4 GHz, because M1's source returns through its own pad and bond wires.
 
 .. figure:: plot_nf.png
 

@@ -167,6 +167,7 @@ def main(argv=None):
         csv = ["# generator: tools/iip3.py (make iip3), benches/iip3_tones.sp through signoff sim",
                "corner,run,tone_dbm,gain_db,fundamental_dbm,im3_dbm,iip3_dbm,kept"]
         summary = []
+        unread = []
         for corner in corners:
             name = corner["name"]
 
@@ -186,13 +187,19 @@ def main(argv=None):
             for run in one:
                 csv.append(f"{name},one-tone,{run['tone_dbm']:g},{run['gain_db']:.3f},{run['fund1_dbm']:.3f},,,")
             kept = [row["iip3_dbm"] for row in rows if row["kept"]]
-            if not kept:
-                raise ReadoutError(f"no two-tone level at {name} has an IM3 slope of 3 within 0.3")
-            iip3 = sum(kept) / len(kept)
             p1db, small_signal = compression_point(one)
-            summary.append((corner, iip3, len(kept), p1db, small_signal, one[-1]))
-            print(f"iip3: {name} IIP3 {iip3:.2f} dBm from {len(kept)} levels, input P1dB "
-                  f"{'beyond the sweep' if p1db is None else f'{p1db:.2f} dBm'}", flush=True)
+
+            # Keep a corner without a slope-3 level in the record as unread, and fail at the end
+            if kept:
+                iip3 = sum(kept) / len(kept)
+            else:
+                iip3 = None
+                slopes = [slope for row in rows for slope in row["slopes"]]
+                unread.append(f"no two-tone level at {name} has an IM3 slope of 3 within 0.3 "
+                              f"(slopes {min(slopes):.2f} to {max(slopes):.2f})")
+            summary.append((corner, iip3, len(kept), p1db, small_signal, one[-1], rows))
+            print(f"iip3: {name} IIP3 {'not read' if iip3 is None else f'{iip3:.2f} dBm'} from {len(kept)} "
+                  f"levels, input P1dB {'beyond the sweep' if p1db is None else f'{p1db:.2f} dBm'}", flush=True)
 
         # Run the model at the same corners
         models = {corner["name"]: model_figures(corner["name"]) for corner in corners}
@@ -218,15 +225,24 @@ def main(argv=None):
              "| corner | transistor IIP3 (dBm) | levels kept | model IIP3 (dBm) | model less transistors (dB) "
              "| transistor input P1dB (dBm) | model input P1dB (dBm) | small-signal gain (dB) |",
              "|---|---|---|---|---|---|---|---|"]
-    for corner, iip3, count, p1db, small_signal, last in summary:
+    for corner, iip3, count, p1db, small_signal, last, rows in summary:
         model = models[corner["name"]]
         p1db_text = f"{p1db:.2f}" if p1db is not None else f"above {last['tone_dbm']:g}"
-        lines.append(f"| {corner_words(corner)} | {iip3:.2f} | {count} of {len(TWO_TONE_DBM)} | "
-                     f"{model['iip3_dbm']:.2f} | {model['iip3_dbm'] - iip3:+.2f} | {p1db_text} | "
+        iip3_text = "not read" if iip3 is None else f"{iip3:.2f}"
+        error_text = "not read" if iip3 is None else f"{model['iip3_dbm'] - iip3:+.2f}"
+        lines.append(f"| {corner_words(corner)} | {iip3_text} | {count} of {len(TWO_TONE_DBM)} | "
+                     f"{model['iip3_dbm']:.2f} | {error_text} | {p1db_text} | "
                      f"{model['p1db_dbm']:.2f} | {small_signal:.2f} |")
     lines += ["", "Each level's figures are in ``results/iip3.csv``.", ""]
+    if unread:
+        lines += ["The transistor IIP3 was not read where no level kept an IM3 slope of 3 within 0.3: "
+                  + "; ".join(unread) + ". The intercept of each level is in the table file.", ""]
     (ROOT / RESULTS).write_text("\n".join(lines), encoding="utf-8")
     print(f"iip3: wrote {RESULTS} and {TABLE}")
+    if unread:
+        for message in unread:
+            print(f"iip3: error: {message}", file=sys.stderr)
+        return 1
     return 0
 
 
