@@ -300,7 +300,7 @@ def test_package_bonds_of_the_project():
     assert values["paddle_bonds"] == 4
     assert (values["vdd_paddle_bonds"], values["vdd_paddle_k"]) == (2, 0.5)
     assert (values["output_paddle_bonds"], values["output_paddle_k"]) == (2, 0.5)
-    assert values["ls_h"] == pytest.approx(0.25e-9)
+    assert values["ls_h"] == pytest.approx(0.15e-9)
 
 
 def third_source_bond(text):
