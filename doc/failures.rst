@@ -275,10 +275,10 @@ it fails at three of the four corners.
 Transistor IIP3 not read at typ after re-centring
 -------------------------------------------------
 
-On the re-centred core ``make iip3`` found no two-tone level at typ whose IM3 slope to its neighbours
-was 3 within 0.3. Below -39 dBm a tone the products sink into the transient's floor near -104 dBm, and
-from -39 to -28 dBm the slope rises from 3.32 to 3.97, so a fifth-order term is already visible while
-the gain has dropped by less than 0.1 dB. Starting the tones 100 ns before the window instead of 20 ns
+On the re-centred core ``make iip3`` found no two-tone level at typ or fast_cold whose IM3 slope to
+its neighbours was 3 within 0.3. Below -39 dBm a tone the products sink into the transient's floor near
+-100 dBm, and from -39 to -28 dBm the slope rises from 3.32 to 3.97 at typ and from 3.42 to 4.90 at
+fast_cold, so a fifth-order term is already visible while the gain has dropped by less than 0.1 dB. Starting the tones 100 ns before the window instead of 20 ns
 gave the same products within 0.2 dB, so the slope is the circuit's and not the bias settling. The
-intercepts of those levels, -1.7 to -4.4 dBm, are kept in ``results/iip3.csv``, the record states the
+intercepts of those levels, -1.7 to -4.4 dBm at typ, are kept in ``results/iip3.csv``, the record states the
 corner as not read, and the model's IIP3 row is judged as before.

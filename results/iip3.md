@@ -5,7 +5,9 @@ Written by ``tools/iip3.py`` (``make iip3``), which runs ``benches/iip3_tones.sp
 
 | corner | transistor IIP3 (dBm) | levels kept | model IIP3 (dBm) | model less transistors (dB) | transistor input P1dB (dBm) | model input P1dB (dBm) | small-signal gain (dB) |
 |---|---|---|---|---|---|---|---|
-| typ, tt, 1.2 V, 27 C, passives typical | -0.65 | 5 of 7 | -0.97 | -0.33 | -14.62 | -15.36 | 14.77 |
-| fast_cold, ff, 1.32 V, -40 C, res bcs, cap bcs | -0.65 | 4 of 7 | -1.54 | -0.89 | -15.23 | -15.96 | 15.66 |
+| typ, tt, 1.2 V, 27 C, passives typical | not read | 0 of 7 | -1.54 | not read | -16.48 | -17.02 | 16.01 |
+| fast_cold, ff, 1.32 V, -40 C, res bcs, cap bcs | not read | 0 of 7 | -1.54 | not read | -17.17 | -17.52 | 16.74 |
 
 Each level's figures are in ``results/iip3.csv``.
+
+The transistor IIP3 was not read where no level kept an IM3 slope of 3 within 0.3: no two-tone level at typ has an IM3 slope of 3 within 0.3 (slopes -0.69 to 3.97); no two-tone level at fast_cold has an IM3 slope of 3 within 0.3 (slopes 0.83 to 4.90). The intercept of each level is in the table file.
