@@ -282,3 +282,13 @@ fast_cold, so a fifth-order term is already visible while the gain has dropped b
 gave the same products within 0.2 dB, so the slope is the circuit's and not the bias settling. The
 intercepts of those levels, -1.7 to -4.4 dBm at typ, are kept in ``results/iip3.csv``, the record states the
 corner as not read, and the model's IIP3 row is judged as before.
+
+Model bench refused the mirror-length fault after re-centring
+-------------------------------------------------------------
+
+With the planted mirror-length slip, the model bench stopped at typ and fast_cold because core.sp held
+M1's gate-source voltage 2.3 mV away from the whole circuit's. The gm sweep that sets core.sp's bias
+returned the source coil straight to ground, while the whole circuit returns it through the source
+pad's two bond wires, and at the fault's drain current their 0.1 ohm moved the source by that much.
+The gm sweep now returns the source through the bonds' resistance read from the package, and refuses a
+whole-circuit bias outside its range. It runs to 6 mA of reference current.

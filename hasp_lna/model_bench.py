@@ -330,7 +330,8 @@ def write_inputs(work, header, netlist, root, passives):
                                ("lg_h", "lg_q", "ls_h", "ls_q", "ld_h", "ld_q"))
     lines = ["* Inputs of the model's decks, written by hasp_lna.model_bench",
              f".include {Path(header).resolve()}", f".include {(work / CELLS).resolve()}",
-             f".param {coil_parameters}"]
+             f".param {coil_parameters}",
+             f".param source_return_ohm={passives['bond_ohm'] / passives['source_bonds']:.6g}"]
     (work / INPUTS).write_text("\n".join(lines) + "\n", encoding="utf-8")
 
 
@@ -553,6 +554,9 @@ def measure(work, root, settings):
     gate_source, current = columns[:, 0], columns[:, 1]
     if np.any(np.diff(gate_source) <= 0):
         raise ReadoutError("gm_sweep.txt: the gate-source voltage does not rise with the bias current")
+    if not gate_source[0] <= gate_source_op <= gate_source[-1]:
+        raise ReadoutError(f"gm_sweep.txt: the whole circuit's gate-source voltage {gate_source_op:.4f} V lies "
+                           f"outside the sweep's {gate_source[0]:.4f} to {gate_source[-1]:.4f} V")
     coefficients = fit_transfer(gate_source, current, gate_source_op)
     ibias_op = float(np.interp(gate_source_op, gate_source, bias))
     parameters.update(gate_source_v=gate_source_op, gm_s=coefficients[1], gm2_a_v2=coefficients[2],
