@@ -5,8 +5,8 @@ Written by ``tools/iip3.py`` (``make iip3``), which runs ``benches/iip3_tones.sp
 
 | corner | transistor IIP3 (dBm) | levels kept | model IIP3 (dBm) | model less transistors (dB) | transistor input P1dB (dBm) | model input P1dB (dBm) | small-signal gain (dB) |
 |---|---|---|---|---|---|---|---|
-| typ, tt, 1.2 V, 27 C, passives typical | not read | 0 of 7 | -1.54 | not read | -16.48 | -17.02 | 16.01 |
-| fast_cold, ff, 1.32 V, -40 C, res bcs, cap bcs | not read | 0 of 7 | -1.54 | not read | -17.17 | -17.52 | 16.74 |
+| typ, tt, 1.2 V, 27 C, passives typical | not read | 0 of 7 | -1.57 | not read | -16.48 | -17.03 | 16.01 |
+| fast_cold, ff, 1.32 V, -40 C, res bcs, cap bcs | not read | 0 of 7 | -1.57 | not read | -17.17 | -17.53 | 16.74 |
 
 Each level's figures are in ``results/iip3.csv``.
 
