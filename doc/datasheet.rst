@@ -203,14 +203,14 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - testmode
    * - IIP3, model (dBm)
      - at least -12
-     - -1.54
-     - -4.29
+     - -1.57
+     - -4.32
      - slow_hot
      - model
    * - model S21 less transistor S21 (dB)
      - within 0.5
-     - 0.01
-     - -0.12
+     - 0.03
+     - -0.10
      - slow_cold
      - model
 
