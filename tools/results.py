@@ -24,11 +24,13 @@ OUT = Path("build/results")
 
 # Figures of the table, in the order shown, with the specification's limit and the sense of worst
 FIGURES = [
-    ("sp", "s21_db", "S21 at 2.4 GHz", "dB", "at least 9", "least"),
-    ("sp", "s11_db", "S11, worst from 2.4 to 2.4835 GHz", "dB", "at most -8 (-10 stretch)", "greatest"),
+    ("sp", "s21_db", "S21 at 2.4 GHz", "dB", "at least 9 (12.5 own)", "least"),
+    ("sp", "s11_db", "S11, worst from 2.4 to 2.4835 GHz", "dB", "at most -8 (-10 stretch, -12 own)", "greatest"),
+    ("sp", "s12_db", "S12 at 2.4 GHz", "dB", "at most -30 (own)", "greatest"),
     ("sp", "mu_min", "least mu, 10 MHz to 20 GHz", "", "above 1", "least"),
     ("sp", "mu_rf_min", "least mu, 1 to 20 GHz", "", "no row, the RF margin", "least"),
-    ("noise", "nf_db", "NF at 2.4 GHz", "dB", "at most 4.5 (3 stretch at typ)", "greatest"),
+    ("noise", "nf_db", "NF at 2.4 GHz", "dB", "at most 4.5 (3 stretch at typ, 2.7 own, 2.0 own at typ)",
+     "greatest"),
     ("startup", "iref_ua", "reference current after start-up, least", "uA", "at least 10", "least"),
     ("power", "supply_mw", "supply power, normal mode", "mW", "at most 12 at typ", "greatest"),
     ("function", "gain_db", "whole-circuit gain of a -30 dBm tone", "dB", "at least 9", "least"),
@@ -286,7 +288,9 @@ def table(outs, cpu, cells, whole, fingers_out, devices, gate):
     lines = [
         BEGIN,
         "",
-        "Each cell gives the schematic figure, then the figure with lna_core and rf_detector extracted.",
+        "Each cell gives the schematic figure, then the figure with lna_core and rf_detector extracted. "
+        "A limit marked own is a row of the project's own in `signoff/hasp-lna.toml`, a target of the "
+        "quieter core beyond the specification, judged on the extracted cells like the locked rows.",
         "",
         "| figure | unit | limit | " + " | ".join(CORNERS) + " |",
         "|---|---|---|" + "---|" * len(CORNERS),

@@ -57,45 +57,45 @@ Each cell gives the schematic figure, then the figure with lna_core and rf_detec
 
 | figure | unit | limit | typ | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|---|
-| S21 at 2.4 GHz | dB | at least 9 | 14.26 / 14.85 | 13.08 / 13.57 | 15.00 / 15.70 | 12.24 / 12.75 |
-| S11, worst from 2.4 to 2.4835 GHz | dB | at most -8 (-10 stretch) | -14.58 / -12.39 | -14.81 / -12.25 | -13.63 / -11.58 | -14.06 / -11.38 |
+| S21 at 2.4 GHz | dB | at least 9 | 15.50 / 16.09 | 14.42 / 14.87 | 16.06 / 16.76 | 13.75 / 14.18 |
+| S11, worst from 2.4 to 2.4835 GHz | dB | at most -8 (-10 stretch) | -18.34 / -14.73 | -21.07 / -14.55 | -15.95 / -13.61 | -20.21 / -13.18 |
 | least mu, 10 MHz to 20 GHz |  | above 1 | 1.05 / 1.05 | 1.04 / 1.04 | 1.05 / 1.05 | 1.04 / 1.04 |
-| least mu, 1 to 20 GHz |  | no row, the RF margin | 1.06 / 1.06 | 1.06 / 1.06 | 1.06 / 1.06 | 1.07 / 1.06 |
-| NF at 2.4 GHz | dB | at most 4.5 (3 stretch at typ) | 2.63 / 2.54 | 3.33 / 3.29 | 2.18 / 2.05 | 2.25 / 2.21 |
+| least mu, 1 to 20 GHz |  | no row, the RF margin | 1.11 / 1.11 | 1.12 / 1.12 | 1.10 / 1.10 | 1.12 / 1.12 |
+| NF at 2.4 GHz | dB | at most 4.5 (3 stretch at typ) | 1.75 / 1.74 | 2.30 / 2.33 | 1.40 / 1.37 | 1.53 / 1.55 |
 | reference current after start-up, least | uA | at least 10 | 49.34 / 49.34 | 59.23 / 59.23 | 45.45 / 45.45 | 30.05 / 30.05 |
-| supply power, normal mode | mW | at most 12 at typ | 6.76 / 6.76 | not held here | not held here | not held here |
-| whole-circuit gain of a -30 dBm tone | dB | at least 9 | 14.22 / 14.81 | 13.03 / 13.52 | 14.96 / 15.66 | 12.20 / 12.71 |
-| core current when ready rises, less its settled value | % | no row, within 1 or the gain is refused | -0.001 / -0.001 | -0.001 / -0.001 | -0.002 / -0.002 | 0.002 / 0.002 |
-| detector S21 less .sp S21, worst of 1.08, 1.2, 1.32 V at 27 C | dB | within 1.5 | extracted only / -0.18 | extracted only / 0.18 | extracted only / -0.37 | not held here |
-| IIP3 from the model | dBm | at least -12 | -0.72 / -0.97 | -3.06 / -3.30 | -1.24 / -1.54 | -0.38 / -0.64 |
-| model S21 less transistor S21 at 2.4 GHz | dB | within 0.5 | 0.01 / 0.02 | -0.01 / -0.003 | 0.06 / 0.08 | -0.06 / -0.05 |
+| supply power, normal mode | mW | at most 12 at typ | 7.07 / 7.07 | not held here | not held here | not held here |
+| whole-circuit gain of a -30 dBm tone | dB | at least 9 | 15.47 / 16.05 | 14.37 / 14.82 | 16.03 / 16.73 | 13.71 / 14.14 |
+| core current when ready rises, less its settled value | % | no row, within 1 or the gain is refused | -0.002 / -0.002 | -0.001 / -0.001 | -0.002 / -0.002 | -0.001 / 0.000 |
+| detector S21 less .sp S21, worst of 1.08, 1.2, 1.32 V at 27 C | dB | within 1.5 | extracted only / -0.35 | extracted only / -0.30 | extracted only / -0.39 | not held here |
+| IIP3 from the model | dBm | at least -12 | -1.25 / -1.57 | -4.08 / -4.32 | -1.23 / -1.57 | 1.48 / 1.32 |
+| model S21 less transistor S21 at 2.4 GHz | dB | within 0.5 | 0.03 / 0.03 | -0.02 / -0.01 | 0.09 / 0.08 | -0.10 / -0.10 |
 
-The figures come from `signoff sim signoff/hasp-lna.toml sp noise startup power function testmode model --samples 0`, once with `--schematic` and once on the extracted cells (capacitance only), written by `make results` (`tools/results.py`). Each bench runs at the corners of its rows, so supply power stands at typ alone and the detector at 27 C. The detector's conversion curve is taken on the extracted cells, so its readout refuses the schematic and the detector row has no schematic figure. The runs took 327 s of CPU on the schematic and 1410 s on the extracted cells. The longest run of each bench on the extracted cells took 1 s (sp), 1 s (noise), 1 s (startup), 4 s (power), 211 s (function), 96 s (testmode), 10 s (model) of wall time, with eight runs at once.
+The figures come from `signoff sim signoff/hasp-lna.toml sp noise startup power function testmode model --samples 0`, once with `--schematic` and once on the extracted cells (capacitance only), written by `make results` (`tools/results.py`). Each bench runs at the corners of its rows, so supply power stands at typ alone and the detector at 27 C. The detector's conversion curve is taken on the extracted cells, so its readout refuses the schematic and the detector row has no schematic figure. The runs took 454 s of CPU on the schematic and 1321 s on the extracted cells. The longest run of each bench on the extracted cells took 1 s (sp), 1 s (noise), 1 s (startup), 4 s (power), 174 s (function), 82 s (testmode), 16 s (model) of wall time, with eight runs at once.
 
 | at typ | schematic | signoff's extraction, finger by finger | extraction with the fingers merged |
 |---|---|---|---|
-| NF at 2.4 GHz (dB) | 2.63 | 1.57 | 2.54 |
-| S11, worst in band (dB) | -14.58 | -13.55 | -12.39 |
-| S21 at 2.4 GHz (dB) | 14.26 | 14.80 | 14.85 |
+| NF at 2.4 GHz (dB) | 1.75 | 1.69 | 1.74 |
+| S11, worst in band (dB) | -18.34 | -15.45 | -14.73 |
+| S21 at 2.4 GHz (dB) | 15.50 | 15.63 | 16.09 |
 
-| device | schematic | signoff's extraction |
-|---|---|---|
-| M1 | one line, ng=32, w=160u, rfmode=1 | 32 lines, w=5u, ng not given, rfmode=1 |
-| M2 | one line, ng=32, w=160u, rfmode=1 | 32 lines, w=5u, ng not given, rfmode=1 |
-| M1 series gate resistance at 2.4 GHz | 41.5 ohm | 2.7 ohm |
-| M1 gate capacitance at 2.4 GHz | 194 fF | 257 fF |
+| device | schematic | signoff's extraction, finger by finger | extraction with the fingers merged |
+|---|---|---|---|
+| M1 | 8 lines, ng=4, w=20u, rfmode=1 | 32 lines, ng not given, w=5u, rfmode=1 | 8 lines, ng=4, w=2e-05, rfmode=1 |
+| M2 | 4 lines, ng=8, w=40u, rfmode=1 | 32 lines, ng not given, w=5u, rfmode=1 | 4 lines, ng=8, w=4e-05, rfmode=1 |
+| M1 series gate resistance at 2.4 GHz | 6.2 ohm | 2.7 ohm | 6.2 ohm |
+| M1 gate capacitance at 2.4 GHz | 197 fF | 257 fF | 197 fF |
 
-The first table comes from the same runs as the results above, and from `signoff sim signoff/hasp-lna.toml sp noise --corner typ --samples 0 -D merged=` for signoff's own extraction. The device lines are read from `build/magic/lna_core.spice`, and the gate figures from a deck (`build/results/gate/gate.sp`) that biases one 32-finger device and 32 one-finger devices at the core's gate voltage with drain and source AC grounded.
+The first table comes from the same runs as the results above, and from `signoff sim signoff/hasp-lna.toml sp noise --corner typ --samples 0 -D merged=` for signoff's own extraction. The device lines are read from `build/xschem/lna_core.spice`, `build/magic/lna_core.spice`, `build/extracted_rf/lna_core.spice`, and the gate figures from a deck (`build/results/gate/gate.sp`) that biases M1 in each of these forms at the core's gate voltage, with drain and source AC grounded.
 
 | drawn cell | area (um2) | own sign-off | CPU time (s) |
 |---|---|---|---|
-| lna_core | 29467 | SIGNOFF PASS (`signoff run signoff/lna_core.toml`) | 24 |
-| rf_detector | 5263 | SIGNOFF PASS (`signoff run signoff/rf_detector.toml`) | 37 |
+| lna_core | 29308 | SIGNOFF PASS (`signoff run signoff/lna_core.toml`) | 21 |
+| rf_detector | 5263 | SIGNOFF PASS (`signoff run signoff/rf_detector.toml`) | 36 |
 
 | row of the whole run | unit | limit | figure |
 |---|---|---|---|
-| mismatch samples, least S21 | dB | at least 9 | 14.52 |
-| mismatch samples, farthest detector error | dB | within 1.5 | -0.17 |
+| mismatch samples, least S21 | dB | at least 9 | 15.95 |
+| mismatch samples, farthest detector error | dB | within 1.5 | -0.41 |
 | failed checks of the logic bench |  | 0 | 0.00 |
 | unknown outputs after reset |  | 0 | 0.00 |
 | worst setup slack, slow and fast, 5% derate | ns | at least 0 | 9.63 |
@@ -104,7 +104,7 @@ The first table comes from the same runs as the results above, and from `signoff
 
 These figures come from the whole run below: the mismatch rows from ten fixed-seed samples at typ on the extracted cells, the logic rows from the RTL in Icarus, and the flow rows from the routed lna_ctrl.
 
-The whole `signoff run signoff/hasp-lna.toml`, with its mismatch samples and faults, took 2262 s of CPU and ended in `SIGNOFF PASS hasp-lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
+The whole `signoff run signoff/hasp-lna.toml`, with its mismatch samples and faults, took 2139 s of CPU and ended in `SIGNOFF PASS hasp-lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
 
 <!-- end of results -->
 
