@@ -53,15 +53,16 @@ written in `spice/package.spice`.
 
 <!-- results: written by tools/results.py -->
 
-Each cell gives the schematic figure, then the figure with lna_core and rf_detector extracted.
+Each cell gives the schematic figure, then the figure with lna_core and rf_detector extracted. A limit marked own is a row of the project's own in `signoff/hasp-lna.toml`, a target of the quieter core beyond the specification, judged on the extracted cells like the locked rows.
 
 | figure | unit | limit | typ | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|---|
-| S21 at 2.4 GHz | dB | at least 9 | 15.50 / 16.09 | 14.42 / 14.87 | 16.06 / 16.76 | 13.75 / 14.18 |
-| S11, worst from 2.4 to 2.4835 GHz | dB | at most -8 (-10 stretch) | -18.34 / -14.73 | -21.07 / -14.55 | -15.95 / -13.61 | -20.21 / -13.18 |
+| S21 at 2.4 GHz | dB | at least 9 (12.5 own) | 15.50 / 16.09 | 14.42 / 14.87 | 16.06 / 16.76 | 13.75 / 14.18 |
+| S11, worst from 2.4 to 2.4835 GHz | dB | at most -8 (-10 stretch, -12 own) | -18.34 / -14.73 | -21.07 / -14.55 | -15.95 / -13.61 | -20.21 / -13.18 |
+| S12 at 2.4 GHz | dB | at most -30 (own) | -36.38 / -37.01 | -36.50 / -37.16 | -36.11 / -36.83 | -38.34 / -38.50 |
 | least mu, 10 MHz to 20 GHz |  | above 1 | 1.05 / 1.05 | 1.04 / 1.04 | 1.05 / 1.05 | 1.04 / 1.04 |
 | least mu, 1 to 20 GHz |  | no row, the RF margin | 1.11 / 1.11 | 1.12 / 1.12 | 1.10 / 1.10 | 1.12 / 1.12 |
-| NF at 2.4 GHz | dB | at most 4.5 (3 stretch at typ) | 1.75 / 1.74 | 2.30 / 2.33 | 1.40 / 1.37 | 1.53 / 1.55 |
+| NF at 2.4 GHz | dB | at most 4.5 (3 stretch at typ, 2.7 own, 2.0 own at typ) | 1.75 / 1.74 | 2.30 / 2.33 | 1.40 / 1.37 | 1.53 / 1.55 |
 | reference current after start-up, least | uA | at least 10 | 49.34 / 49.34 | 59.23 / 59.23 | 45.45 / 45.45 | 30.05 / 30.05 |
 | supply power, normal mode | mW | at most 12 at typ | 7.07 / 7.07 | not held here | not held here | not held here |
 | whole-circuit gain of a -30 dBm tone | dB | at least 9 | 15.47 / 16.05 | 14.37 / 14.82 | 16.03 / 16.73 | 13.71 / 14.14 |
@@ -70,7 +71,7 @@ Each cell gives the schematic figure, then the figure with lna_core and rf_detec
 | IIP3 from the model | dBm | at least -12 | -1.25 / -1.57 | -4.08 / -4.32 | -1.23 / -1.57 | 1.48 / 1.32 |
 | model S21 less transistor S21 at 2.4 GHz | dB | within 0.5 | 0.03 / 0.03 | -0.02 / -0.01 | 0.09 / 0.08 | -0.10 / -0.10 |
 
-The figures come from `signoff sim signoff/hasp-lna.toml sp noise startup power function testmode model --samples 0`, once with `--schematic` and once on the extracted cells (capacitance only), written by `make results` (`tools/results.py`). Each bench runs at the corners of its rows, so supply power stands at typ alone and the detector at 27 C. The detector's conversion curve is taken on the extracted cells, so its readout refuses the schematic and the detector row has no schematic figure. The runs took 454 s of CPU on the schematic and 1321 s on the extracted cells. The longest run of each bench on the extracted cells took 1 s (sp), 1 s (noise), 1 s (startup), 4 s (power), 174 s (function), 82 s (testmode), 16 s (model) of wall time, with eight runs at once.
+The figures come from `signoff sim signoff/hasp-lna.toml sp noise startup power function testmode model --samples 0`, once with `--schematic` and once on the extracted cells (capacitance only), written by `make results` (`tools/results.py`). Each bench runs at the corners of its rows, so supply power stands at typ alone and the detector at 27 C. The detector's conversion curve is taken on the extracted cells, so its readout refuses the schematic and the detector row has no schematic figure. The runs took 394 s of CPU on the schematic and 1273 s on the extracted cells. The longest run of each bench on the extracted cells took 1 s (sp), 1 s (noise), 1 s (startup), 4 s (power), 168 s (function), 82 s (testmode), 16 s (model) of wall time, with eight runs at once.
 
 | at typ | schematic | signoff's extraction, finger by finger | extraction with the fingers merged |
 |---|---|---|---|
@@ -90,7 +91,7 @@ The first table comes from the same runs as the results above, and from `signoff
 | drawn cell | area (um2) | own sign-off | CPU time (s) |
 |---|---|---|---|
 | lna_core | 29308 | SIGNOFF PASS (`signoff run signoff/lna_core.toml`) | 21 |
-| rf_detector | 5263 | SIGNOFF PASS (`signoff run signoff/rf_detector.toml`) | 36 |
+| rf_detector | 5263 | SIGNOFF PASS (`signoff run signoff/rf_detector.toml`) | 42 |
 
 | row of the whole run | unit | limit | figure |
 |---|---|---|---|
@@ -104,7 +105,7 @@ The first table comes from the same runs as the results above, and from `signoff
 
 These figures come from the whole run below: the mismatch rows from ten fixed-seed samples at typ on the extracted cells, the logic rows from the RTL in Icarus, and the flow rows from the routed lna_ctrl.
 
-The whole `signoff run signoff/hasp-lna.toml`, with its mismatch samples and faults, took 2139 s of CPU and ended in `SIGNOFF PASS hasp-lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
+The whole `signoff run signoff/hasp-lna.toml`, with its mismatch samples and faults, took 2215 s of CPU and ended in `SIGNOFF PASS hasp-lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
 
 <!-- end of results -->
 
@@ -146,8 +147,9 @@ layout makes the test-mode bench refuse a stale curve.
 
 Each bench's `minutes` in `signoff/hasp-lna.toml` is more than five times its longest run on the
 extracted cells, which the results above list. What is not met yet, and every row, cell and fault not
-built yet, is listed in `signoff/pending`, which CI prints. Its one row is the tool row on signoff's
-finger-by-finger extraction of the RF devices, described above.
+built yet, is listed in `signoff/pending`, which CI prints. It holds the tool row on signoff's
+finger-by-finger extraction of the RF devices, described above, and the parts of the second release
+not built yet: the switched gain step, the layouts of bias_cgm and test_switch, and the die level.
 
 ## The model, the logic and the whole circuit
 
@@ -194,6 +196,8 @@ Further targets:
 | `make model` | the model over 1.08, 1.2, 1.32 V and -40, 27, 125 C at tt, kept in `results/model.csv` |
 | `make iip3` | two-tone IIP3 and one-tone compression of the whole circuit at typ and fast_cold beside the model's, kept in `results/iip3.md` and `results/iip3.csv` |
 | `make flow` | the OpenROAD flow on lna_ctrl, in `build/flow/` |
+| `make recentre` | Lg, Ls and Cext swept on the extracted core at the four corners, kept in `results/recentre.md` and `results/recentre.csv` |
+| `make settling` | the detector's reading held for 2 us after the tone starts at the four corners, kept in `results/settling.md` and `results/settling.csv` |
 | `make datasheet` | every bench at its rows' corners and a noise sweep from 2.0 to 2.9 GHz on the extracted cells, the datasheet's results table in `doc/datasheet.rst` and its plots `doc/plot_*.png` |
 | `make views` | the xschem symbols in `xschem/*.sym`, checked by netlisting a testbench that places them, and each corner's Touchstone file `build/views/hasp_lna_CORNER.s2p` |
 
@@ -201,8 +205,8 @@ You need ngspice 45 with its d_cosim library for Icarus, Icarus Verilog, yosys, 
 OpenROAD flow scripts under `$FLOW_HOME`, xschem, KLayout's Python module (in `$PYTHON_EXE`), Magic and
 Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's
 sign-off tool, which judges every row of the specification over the corners and mismatch. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the
-run ends in SIGNOFF OPEN. Python 3 needs numpy, scipy, scikit-rf, matplotlib and pytest
+line is the verdict, and only SIGNOFF PASS is signed off. A failing check whose row stands in
+`signoff/pending` makes the run end in SIGNOFF OPEN. Python 3 needs numpy, scipy, scikit-rf, matplotlib and pytest
 (`requirements.txt`). `.ci/run` installs the packages and runs `make check`.
 
 ## Ports
