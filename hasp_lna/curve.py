@@ -64,6 +64,25 @@ def cell_lines(config):
     return lines
 
 
+def one_bench_config(config, corner_names, reason, bench, spec):
+    """A configuration of the project's cells and options at some corners, with one bench and one row.
+
+    Returns its TOML text and the corners it holds, and refuses corner names that the project lacks.
+    """
+    corners = [corner for corner in config["corner"] if corner["name"] in corner_names]
+    missing = [name for name in corner_names if name not in [corner["name"] for corner in corners]]
+    if missing:
+        raise ReadoutError("the configuration lacks the corners " + ", ".join(missing))
+    lines = [f"kind = {toml_value(config['kind'])}", f"kit = {toml_value(config['kit'])}", ""]
+    lines += toml_table("models", {"no_liberty": reason}) + [""]
+    for corner in corners:
+        lines += toml_table("corner", corner, array=True) + [""]
+    lines += cell_lines(config)
+    lines += toml_table("bench", bench, array=True) + [""]
+    lines += toml_table("spec", spec, array=True)
+    return "\n".join(lines) + "\n", corners
+
+
 def netlist_words(config):
     """Which cells a configuration simulates as extracted from their layouts."""
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]

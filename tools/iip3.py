@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from hasp_lna import ReadoutError  # noqa: E402
-from hasp_lna.curve import cell_lines, corner_words, load_config, netlist_words, toml_table, toml_value  # noqa: E402
+from hasp_lna.curve import corner_words, load_config, netlist_words, one_bench_config  # noqa: E402
 
 WORK = Path("build/iip3")
 RESULTS = Path("results/iip3.md")
@@ -25,20 +25,9 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 def tones_config(config):
     """The project's cells and options at the two corners, with the tone deck as the only bench"""
-    corners = [corner for corner in config["corner"] if corner["name"] in CORNERS]
-    missing = [name for name in CORNERS if name not in [corner["name"] for corner in corners]]
-    if missing:
-        raise ReadoutError("the configuration lacks the corners " + ", ".join(missing))
-    lines = [f"kind = {toml_value(config['kind'])}", f"kit = {toml_value(config['kit'])}", ""]
-    lines += toml_table("models", {"no_liberty": "linearity runs outside CI"}) + [""]
-    for corner in corners:
-        lines += toml_table("corner", corner, array=True) + [""]
-    lines += cell_lines(config)
-    lines += toml_table("bench", {"name": "tones", "deck": "benches/iip3_tones.sp", "minutes": 30},
-                        array=True) + [""]
-    lines += toml_table("spec", {"name": "gain", "figure": "tones.gain_db", "min": 0, "unit": "dB"},
-                        array=True)
-    return "\n".join(lines) + "\n", corners
+    return one_bench_config(config, CORNERS, "linearity runs outside CI",
+                            {"name": "tones", "deck": "benches/iip3_tones.sp", "minutes": 30},
+                            {"name": "gain", "figure": "tones.gain_db", "min": 0, "unit": "dB"})
 
 
 def run_levels(config_path, out, corner, levels, second, cores, reuse=False):

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from hasp_lna import RUN_LOGS, ReadoutError  # noqa: E402
-from hasp_lna.curve import cell_lines, corner_words, load_config, toml_table, toml_value  # noqa: E402
+from hasp_lna.curve import corner_words, load_config, one_bench_config  # noqa: E402
 
 WORK = Path("build/settling")
 CONFIG = WORK / "settling.toml"
@@ -36,20 +36,10 @@ EXTRACTED = re.compile(rf"^\*\s*{DETECTOR}, extracted by\b", re.MULTILINE)
 
 def settling_config(config):
     """The project's cells and options at the four corners, with the settling deck as the only bench"""
-    corners = [corner for corner in config["corner"] if corner["name"] in CORNERS]
-    missing = [name for name in CORNERS if name not in [corner["name"] for corner in corners]]
-    if missing:
-        raise ReadoutError("the configuration lacks the corners " + ", ".join(missing))
-    lines = [f"kind = {toml_value(config['kind'])}", f"kit = {toml_value(config['kit'])}", ""]
-    lines += toml_table("models", {"no_liberty": "detector settling runs outside CI"}) + [""]
-    for corner in corners:
-        lines += toml_table("corner", corner, array=True) + [""]
-    lines += cell_lines(config)
-    lines += toml_table("bench", {"name": BENCH, "deck": DECK, "minutes": 30}, array=True) + [""]
-    lines += toml_table("spec", {"name": "settled_response", "figure": f"{BENCH}.det_diff_2us_mv", "min": 1,
-                                 "unit": "mV", "about": "detector difference 2 us into a 45 mV 2.4 GHz tone"},
-                        array=True)
-    return "\n".join(lines) + "\n", corners
+    return one_bench_config(config, CORNERS, "detector settling runs outside CI",
+                            {"name": BENCH, "deck": DECK, "minutes": 30},
+                            {"name": "settled_response", "figure": f"{BENCH}.det_diff_2us_mv", "min": 1,
+                             "unit": "mV", "about": "detector difference 2 us into a 45 mV 2.4 GHz tone"})
 
 
 def run_corners(corners, cores):
