@@ -16,6 +16,8 @@ vdet det_en_src 0 0
 rdet det_en_src det_en 1k
 vtsw tsw_en_src 0 0
 rtsw tsw_en_src tsw_en 1k
+vgs gs_en_src 0 0
+rgs gs_en_src gs_en 1k
 
 * Two sine sources in series behind 50 ohm from 2.98 us, 20 ns before the window
 vtone1 tone1 0 sin(0 {emf} 2.43g {start})
@@ -27,7 +29,7 @@ rdp det_p 0 10meg
 rdn det_n 0 10meg
 cok bias_ok 0 5f
 
-xdut rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd 0 hasp_lna_pkg
+xdut rf_in rf_out det_p det_n en det_en tsw_en gs_en bias_ok vdd 0 hasp_lna_pkg
 
 * Keep the truncation error well under the third-order products of the weakest tone
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9

@@ -16,7 +16,7 @@ xlg in g coil l=4.75n q=8
 xls s 0 coil l=0.5n q=5
 xld vdd d coil l=6n q=6
 
-xcore g s d out ibias vdd 0 lna_core
+xcore g s d out ibias vdd 0 vdd 0 lna_core
 
 .control
 * Report the bias through the labelled inner nets

@@ -10,6 +10,8 @@ vdet det_en_src 0 0
 rdet det_en_src det_en 1k
 vtsw tsw_en_src 0 0
 rtsw tsw_en_src tsw_en 1k
+vgs gs_en_src 0 0
+rgs gs_en_src gs_en 1k
 
 * Quiet 50 ohm source and load
 rsrc rf_in 0 50
@@ -19,7 +21,7 @@ rdp det_p 0 10meg
 rdn det_n 0 10meg
 cok bias_ok 0 5f
 
-xdut rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd 0 hasp_lna_pkg
+xdut rf_in rf_out det_p det_n en det_en tsw_en gs_en bias_ok vdd 0 hasp_lna_pkg
 
 .control
 save vdd vsup#branch bias_ok

@@ -11,6 +11,8 @@ vdet det_en_src 0 0
 rdet det_en_src det_en 1k
 vtsw tsw_en_src 0 0
 rtsw tsw_en_src tsw_en 1k
+vgs gs_en_src 0 0
+rgs gs_en_src gs_en 1k
 
 * Ports at the pins, 0 V DC, so the on-chip DC block holds the bias
 v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
@@ -21,7 +23,7 @@ rdp det_p 0 10meg
 rdn det_n 0 10meg
 cok bias_ok 0 5f
 
-xdut rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd 0 hasp_lna_pkg
+xdut rf_in rf_out det_p det_n en det_en tsw_en gs_en bias_ok vdd 0 hasp_lna_pkg
 
 .control
 * Check the core's operating point with the ports at 0 V

@@ -1,6 +1,6 @@
 * hasp-lna analog top
 
-.subckt hasp_lna rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd vss vss_src
+.subckt hasp_lna rf_in rf_out det_p det_n en det_en tsw_en gs_en bias_ok vdd vss vss_src
 
 * Coils, re-centred with Cext on the extracted core and the whole package at the four corners (make
 * recentre). The source coil returns through a pad and two bond wires of its own, because the paddle's
@@ -9,7 +9,7 @@
 xlg rf_in g coil l=6.5n q=8
 xls s vss_src coil l=0.15n q=5
 xld vdd d coil l=6n q=6
-xcore g s d rf_out ibias vdd vss lna_core
+xcore g s d rf_out ibias vdd vss gain_hi gain_lo lna_core
 
 * Bias
 xbias en_core ibias idet bias_ok vdd vss bias_cgm
@@ -22,4 +22,10 @@ xdetector det_rf det_p det_n idet det_on vdd vss rf_detector
 xbuf_en en_core en vdd vss sg13g2_buf_1
 xbuf_det det_on det_en vdd vss sg13g2_buf_1
 xbuf_tsw tsw_on tsw_en vdd vss sg13g2_buf_1
+xbuf_gs gs_on gs_en vdd vss sg13g2_buf_1
+
+* Cascode gate drives from the one gain control. Each swings between vss and vdd, the cascode's
+* bias, and lna_core filters it into its gate with its own rppd and cmim.
+xinv_hi gain_hi gs_on vdd vss sg13g2_inv_1
+xbuf_lo gain_lo gs_on vdd vss sg13g2_buf_1
 .ends hasp_lna

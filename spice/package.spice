@@ -4,17 +4,17 @@
 .include spice/hasp_lna.spice
 
 * Pins on the board side, pads on the chip side
-.subckt hasp_lna_pkg rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd vss
+.subckt hasp_lna_pkg rf_in rf_out det_p det_n en det_en tsw_en gs_en bias_ok vdd vss
 
 * Die
-xdie pad_rf_in pad_rf_out pad_det_p pad_det_n pad_en pad_det_en pad_tsw_en pad_bias_ok
+xdie pad_rf_in pad_rf_out pad_det_p pad_det_n pad_en pad_det_en pad_tsw_en pad_gs_en pad_bias_ok
 + pad_vdd vss_die pad_vss_src hasp_lna
 
 * Pad order around the die, one side at a time from the corner before it:
 *   west   en, rf_in, vss_src (two bonds), det_en
 *   south  paddle1, vdd, paddle2
 *   east   paddle3, rf_out, paddle4
-*   north  tsw_en, bias_ok, det_p, det_n
+*   north  gs_en, tsw_en, bias_ok, det_p, det_n
 * rf_in sits beside the source pad, which returns M1's source loop on its own two bonds. The
 * paddle's down-bonds carry the tap's, the decoupler's and the rest of the die's return, so they
 * flank vdd and rf_out, away from the input.
@@ -43,6 +43,8 @@ lb_rf_out rf_out b_rf_out 1n
 rb_rf_out b_rf_out pad_rf_out 0.2
 lb_paddle4 vss b_paddle4 1n
 rb_paddle4 b_paddle4 vss_die 0.2
+lb_gs_en gs_en b_gs_en 1n
+rb_gs_en b_gs_en pad_gs_en 0.2
 lb_tsw_en tsw_en b_tsw_en 1n
 rb_tsw_en b_tsw_en pad_tsw_en 0.2
 lb_bias_ok bias_ok b_bias_ok 1n
@@ -63,6 +65,7 @@ k_paddle1_vdd lb_paddle1 lb_vdd 0.5
 k_vdd_paddle2 lb_vdd lb_paddle2 0.5
 k_paddle3_rf_out lb_paddle3 lb_rf_out 0.5
 k_rf_out_paddle4 lb_rf_out lb_paddle4 0.5
+k_gs_en_tsw_en lb_gs_en lb_tsw_en 0.5
 k_tsw_en_bias_ok lb_tsw_en lb_bias_ok 0.5
 k_bias_ok_det_p lb_bias_ok lb_det_p 0.5
 k_det_p_det_n lb_det_p lb_det_n 0.5
@@ -77,6 +80,7 @@ cl_det_n det_n vss 0.1p
 cl_en en vss 0.1p
 cl_det_en det_en vss 0.1p
 cl_tsw_en tsw_en vss 0.1p
+cl_gs_en gs_en vss 0.1p
 cl_bias_ok bias_ok vss 0.1p
 
 * Pad capacitance, an estimate because the kit's bondpad model is empty
@@ -87,6 +91,7 @@ cp_det_n pad_det_n vss_die 100f
 cp_en pad_en vss_die 100f
 cp_det_en pad_det_en vss_die 100f
 cp_tsw_en pad_tsw_en vss_die 100f
+cp_gs_en pad_gs_en vss_die 100f
 cp_bias_ok pad_bias_ok vss_die 100f
 cp_vdd pad_vdd vss_die 100f
 cp_vss_src pad_vss_src vss_die 100f

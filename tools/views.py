@@ -281,6 +281,7 @@ ven n_en_src 0 1.2
 ren n_en_src n_en 1k
 rdet n_det_en 0 1k
 rtsw n_tsw_en 0 1k
+rgs n_gs_en 0 1k
 rin n_rf_in 0 50
 rout n_rf_out 0 50
 rdp n_det_p 0 10meg

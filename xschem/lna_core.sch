@@ -12,6 +12,8 @@ C {iopin.sym} -160 -140 0 0 {name=p4 lab=out}
 C {iopin.sym} -160 -120 0 0 {name=p5 lab=ibias}
 C {iopin.sym} -160 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -160 -80 0 0 {name=p7 lab=vss}
+C {iopin.sym} -160 -60 0 0 {name=p8 lab=gain_hi}
+C {iopin.sym} -160 -40 0 0 {name=p9 lab=gain_lo}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cin1 model=cap_cmim w=57.28u l=57.28u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=g}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate}
@@ -126,27 +128,105 @@ C {lab_pin.sym} 1380 1000 0 0 {name=l89 lab=gate}
 C {lab_pin.sym} 1420 1030 0 0 {name=l90 lab=s}
 C {lab_pin.sym} 1420 1000 0 0 {name=l91 lab=vss}
 T {Eighth of eight, same reason} 1380 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1300 0 0 {name=M2a l=0.13u w=40u ng=8 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 0 {name=l100 lab=d}
-C {lab_pin.sym} -20 1300 0 0 {name=l101 lab=casc}
-C {lab_pin.sym} 20 1330 0 0 {name=l102 lab=mid}
-C {lab_pin.sym} 20 1300 0 0 {name=l103 lab=vss}
-T {M2, 32 x 5 um like M1, so one finger pitch serves both, as four instances of 8 fingers. Its gate then sees 10 ohm of rgo where one instance has 41.5 ohm, which lowers NF by 0.03 dB and S11 by 0.9 dB on the extracted core at typ} -20 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 1300 0 0 {name=M2b l=0.13u w=40u ng=8 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 220 1270 0 0 {name=l104 lab=d}
-C {lab_pin.sym} 180 1300 0 0 {name=l105 lab=casc}
-C {lab_pin.sym} 220 1330 0 0 {name=l106 lab=mid}
-C {lab_pin.sym} 220 1300 0 0 {name=l107 lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1300 0 0 {name=M2aa l=0.13u w=10u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 0 {name=l200 lab=d}
+C {lab_pin.sym} -20 1300 0 0 {name=l201 lab=casc}
+C {lab_pin.sym} 20 1330 0 0 {name=l202 lab=mid}
+C {lab_pin.sym} 20 1300 0 0 {name=l203 lab=vss}
+T {M2a, always on into the tank, a quarter of the cascode: four instances of 2 x 5 um, so its gate sees 10 ohm of rgo, whose noise reaches the tank in low gain. Sets the low-gain step with M2b} -20 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 1300 0 0 {name=M2ab l=0.13u w=10u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 220 1270 0 0 {name=l204 lab=d}
+C {lab_pin.sym} 180 1300 0 0 {name=l205 lab=casc}
+C {lab_pin.sym} 220 1330 0 0 {name=l206 lab=mid}
+C {lab_pin.sym} 220 1300 0 0 {name=l207 lab=vss}
 T {Second of four, separate for its own rgo and mismatch draw} 180 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 1300 0 0 {name=M2c l=0.13u w=40u ng=8 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 0 {name=l108 lab=d}
-C {lab_pin.sym} 380 1300 0 0 {name=l109 lab=casc}
-C {lab_pin.sym} 420 1330 0 0 {name=l110 lab=mid}
-C {lab_pin.sym} 420 1300 0 0 {name=l111 lab=vss}
-T {Third of four, same reason} 380 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 1300 0 0 {name=M2d l=0.13u w=40u ng=8 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 620 1270 0 0 {name=l112 lab=d}
-C {lab_pin.sym} 580 1300 0 0 {name=l113 lab=casc}
-C {lab_pin.sym} 620 1330 0 0 {name=l114 lab=mid}
-C {lab_pin.sym} 620 1300 0 0 {name=l115 lab=vss}
-T {Fourth of four, same reason} 580 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 1300 0 0 {name=M2ac l=0.13u w=10u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 0 {name=l208 lab=d}
+C {lab_pin.sym} 380 1300 0 0 {name=l209 lab=casc}
+C {lab_pin.sym} 420 1330 0 0 {name=l210 lab=mid}
+C {lab_pin.sym} 420 1300 0 0 {name=l211 lab=vss}
+T {Same reason} 380 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 1300 0 0 {name=M2ad l=0.13u w=10u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 0 {name=l212 lab=d}
+C {lab_pin.sym} 580 1300 0 0 {name=l213 lab=casc}
+C {lab_pin.sym} 620 1330 0 0 {name=l214 lab=mid}
+C {lab_pin.sym} 620 1300 0 0 {name=l215 lab=vss}
+T {Same reason} 580 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M2ba l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l216 lab=d}
+C {lab_pin.sym} -20 1600 0 0 {name=l217 lab=casc_hi}
+C {lab_pin.sym} 20 1630 0 0 {name=l218 lab=mid}
+C {lab_pin.sym} 20 1600 0 0 {name=l219 lab=vss}
+T {M2b, on in high gain into the tank, three instances of 8 x 5 um, three times M2a for a step near 12 dB. Plain card (no rfmode), because an RF-card device held off with its gate below its source stalls the whole-circuit transients} -20 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=M2bb l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1570 0 0 {name=l220 lab=d}
+C {lab_pin.sym} 180 1600 0 0 {name=l221 lab=casc_hi}
+C {lab_pin.sym} 220 1630 0 0 {name=l222 lab=mid}
+C {lab_pin.sym} 220 1600 0 0 {name=l223 lab=vss}
+T {Same card and reason} 180 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=M2bc l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l224 lab=d}
+C {lab_pin.sym} 380 1600 0 0 {name=l225 lab=casc_hi}
+C {lab_pin.sym} 420 1630 0 0 {name=l226 lab=mid}
+C {lab_pin.sym} 420 1600 0 0 {name=l227 lab=vss}
+T {Same card and reason} 380 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=M2ca l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 0 {name=l228 lab=steer}
+C {lab_pin.sym} -20 1900 0 0 {name=l229 lab=casc_lo}
+C {lab_pin.sym} 20 1930 0 0 {name=l230 lab=mid}
+C {lab_pin.sym} 20 1900 0 0 {name=l231 lab=vss}
+T {M2c, on in low gain into its own supply node, as wide as M2b so the on-width at mid, M1's load and the match stay the same in both gains. Six instances of 4 x 5 um spread beside M2a. Plain card, off in high gain} -20 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1900 0 0 {name=M2cb l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1870 0 0 {name=l232 lab=steer}
+C {lab_pin.sym} 180 1900 0 0 {name=l233 lab=casc_lo}
+C {lab_pin.sym} 220 1930 0 0 {name=l234 lab=mid}
+C {lab_pin.sym} 220 1900 0 0 {name=l235 lab=vss}
+T {Same card and reason} 180 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=M2cc l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1870 0 0 {name=l236 lab=steer}
+C {lab_pin.sym} 380 1900 0 0 {name=l237 lab=casc_lo}
+C {lab_pin.sym} 420 1930 0 0 {name=l238 lab=mid}
+C {lab_pin.sym} 420 1900 0 0 {name=l239 lab=vss}
+T {Same card and reason} 380 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=M2cd l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1870 0 0 {name=l240 lab=steer}
+C {lab_pin.sym} 580 1900 0 0 {name=l241 lab=casc_lo}
+C {lab_pin.sym} 620 1930 0 0 {name=l242 lab=mid}
+C {lab_pin.sym} 620 1900 0 0 {name=l243 lab=vss}
+T {Same card and reason} 580 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=M2ce l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1870 0 0 {name=l244 lab=steer}
+C {lab_pin.sym} 780 1900 0 0 {name=l245 lab=casc_lo}
+C {lab_pin.sym} 820 1930 0 0 {name=l246 lab=mid}
+C {lab_pin.sym} 820 1900 0 0 {name=l247 lab=vss}
+T {Same card and reason} 780 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1900 0 0 {name=M2cf l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1870 0 0 {name=l248 lab=steer}
+C {lab_pin.sym} 980 1900 0 0 {name=l249 lab=casc_lo}
+C {lab_pin.sym} 1020 1930 0 0 {name=l250 lab=mid}
+C {lab_pin.sym} 1020 1900 0 0 {name=l251 lab=vss}
+T {Same card and reason} 980 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=Rhi w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2170 0 0 {name=l252 lab=gain_hi}
+C {lab_pin.sym} 0 2230 0 0 {name=l253 lab=casc_hi}
+T {5 kohm from the gate drive, as Rcasc, with Chi filters the buffer's supply noise} -20 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 2200 0 0 {name=Chi model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 2170 0 0 {name=l254 lab=casc_hi}
+C {lab_pin.sym} 200 2230 0 0 {name=l255 lab=vss}
+T {2 pF, holds M2b's gate at RF, like Ccasc} 180 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2200 0 0 {name=Rlo w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 2170 0 0 {name=l256 lab=gain_lo}
+C {lab_pin.sym} 400 2230 0 0 {name=l257 lab=casc_lo}
+T {5 kohm from the gate drive, same reason} 380 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2200 0 0 {name=Clo model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2170 0 0 {name=l258 lab=casc_lo}
+C {lab_pin.sym} 600 2230 0 0 {name=l259 lab=vss}
+T {2 pF, holds M2c's gate at RF} 580 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2200 0 0 {name=Rsteer w=10u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2170 0 0 {name=l260 lab=vdd}
+C {lab_pin.sym} 800 2230 0 0 {name=l261 lab=steer}
+T {About 15 ohm, drops about what Ld's loss drops, so M2c's drain sits near the tank's DC level and mid does not move between gains} 780 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 2200 0 0 {name=Csteer model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 2170 0 0 {name=l262 lab=steer}
+C {lab_pin.sym} 1000 2230 0 0 {name=l263 lab=vss}
+T {5 pF beside M2c, so the steered RF current closes on chip and not through the supply bond, the paddle and Ld} 980 2250 0 0 0.2 0.2 {}

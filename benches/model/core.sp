@@ -13,7 +13,7 @@ va_d a_coil a_d dc 0
 xa_ld vdd a_coil coil l={ld_h} q={ld_q}
 ra_out a_out 0 50
 ibias_a 0 a_ibias {ibias_op}
-xa a_g a_s a_d a_out a_ibias vdd 0 lna_core
+xa a_g a_s a_d a_out a_ibias vdd 0 vdd 0 lna_core
 
 * Source drive, otherwise the same
 vb_g b_g 0 dc 0
@@ -22,7 +22,7 @@ vb_d b_coil b_d dc 0
 xb_ld vdd b_coil coil l={ld_h} q={ld_q}
 rb_out b_out 0 50
 ibias_b 0 b_ibias {ibias_op}
-xb b_g b_s b_d b_out b_ibias vdd 0 lna_core
+xb b_g b_s b_d b_out b_ibias vdd 0 vdd 0 lna_core
 
 * Drain drive with the other terminals held
 vc_g c_g 0 dc 0
@@ -30,7 +30,7 @@ vc_s c_s 0 dc {source_op}
 vc_d c_d 0 dc {drain_op} ac 1
 vc_o c_out 0 dc 0
 ibias_c 0 c_ibias {ibias_op}
-xc c_g c_s c_d c_out c_ibias vdd 0 lna_core
+xc c_g c_s c_d c_out c_ibias vdd 0 vdd 0 lna_core
 
 * Output drive with the other terminals held
 vd_g d_g 0 dc 0
@@ -38,7 +38,7 @@ vd_s d_s 0 dc {source_op}
 vd_d d_d 0 dc {drain_op}
 vd_o d_out 0 dc 0 ac 1
 ibias_d 0 d_ibias {ibias_op}
-xd d_g d_s d_d d_out d_ibias vdd 0 lna_core
+xd d_g d_s d_d d_out d_ibias vdd 0 vdd 0 lna_core
 
 * Supply drive with the other terminals held
 ve_v e_vdd 0 dc {vdd} ac 1
@@ -47,7 +47,7 @@ ve_s e_s 0 dc {source_op}
 ve_d e_d 0 dc {drain_op}
 ve_o e_out 0 dc 0
 ibias_e 0 e_ibias {ibias_op}
-xe e_g e_s e_d e_out e_ibias e_vdd 0 lna_core
+xe e_g e_s e_d e_out e_ibias e_vdd 0 e_vdd 0 lna_core
 
 * Drain noise into a noiseless sense resistor, gate and source held
 vf_g f_g 0 dc 0 ac 1
@@ -56,7 +56,7 @@ vf_d f_supply 0 dc {drain_op}
 rf_sense f_supply f_d 1 noisy=0
 vf_o f_out 0 dc 0
 ibias_f 0 f_ibias {ibias_op}
-xf f_g f_s f_d f_out f_ibias vdd 0 lna_core
+xf f_g f_s f_d f_out f_ibias vdd 0 vdd 0 lna_core
 
 * Gate drive with mid held through its label, so no drain swing reaches the gate
 vi_g i_g 0 dc 0 ac 1
@@ -65,7 +65,7 @@ vi_d i_d 0 dc {drain_op}
 vi_o i_out 0 dc 0
 vi_mid xi.mid 0 dc {mid_op}
 ibias_i 0 i_ibias {ibias_op}
-xi i_g i_s i_d i_out i_ibias vdd 0 lna_core
+xi i_g i_s i_d i_out i_ibias vdd 0 vdd 0 lna_core
 
 * Test switch off, as in normal mode
 vg_a g_a 0 dc 0 ac 1

@@ -14,7 +14,7 @@ rsource_bonds source_pad 0 {source_return_ohm}
 xld vdd d coil l={ld_h} q={ld_q}
 rout out 0 50
 
-xcore g s d out ibias vdd 0 lna_core
+xcore g s d out ibias vdd 0 vdd 0 lna_core
 
 .control
 dc iref 1u 6m 2u

@@ -14,7 +14,7 @@ xls s 0 coil l={ls_h} q={ls_q}
 xld vdd d coil l={ld_h} q={ld_q}
 rload out 0 50
 
-xcore g s d out ib vdd 0 lna_core
+xcore g s d out ib vdd 0 vdd 0 lna_core
 
 .control
 save d xcore.gate s

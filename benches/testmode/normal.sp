@@ -9,6 +9,7 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 rdet det_en 0 1k
 rtsw tsw_en 0 1k
+rgs gs_en 0 1k
 
 * Ports at the pins, 0 V DC, so the on-chip DC block holds the bias
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
@@ -21,7 +22,7 @@ rmeter_p det_p 0 10meg
 rmeter_n det_n 0 10meg
 cbias_ok bias_ok 0 3p
 
-xdut rf_in rf_out det_p det_n en det_en tsw_en bias_ok vdd 0 hasp_lna_pkg
+xdut rf_in rf_out det_p det_n en det_en tsw_en gs_en bias_ok vdd 0 hasp_lna_pkg
 
 .control
 sp lin 1 2.4g 2.4g
