@@ -1,14 +1,15 @@
-hasp-lna two tones or one tone at rf_in, normal mode, for IIP3 and compression
+hasp-lna two tones or one tone at rf_in, in receive or low gain, for IIP3 and compression
 
 .include spice/package.spice
 
 * Tone levels as available power a tone into 50 ohm, second tone off for compression
 .param tone_dbm=-40
 .param second=1
+.param low=0
 .param emf={2*sqrt(2*50*1e-3*pow(10,tone_dbm/10))}
 .param start=2.98u
 
-* Supply ramp from 0 V, en once the supply is up
+* Supply ramp from 0 V, en once the supply is up, gs_en with the supply in low gain (low=1)
 vsup vdd 0 pwl(0 0 10n 0 1.01u {vdd})
 ven en_src 0 pwl(0 0 1.1u 0 1.1001u {vdd})
 ren en_src en 1k
@@ -16,7 +17,7 @@ vdet det_en_src 0 0
 rdet det_en_src det_en 1k
 vtsw tsw_en_src 0 0
 rtsw tsw_en_src tsw_en 1k
-vgs gs_en_src 0 0
+vgs gs_en_src 0 pwl(0 0 10n 0 1.01u {low*vdd})
 rgs gs_en_src gs_en 1k
 
 * Two sine sources in series behind 50 ohm from 2.98 us, 20 ns before the window

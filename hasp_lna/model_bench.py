@@ -24,7 +24,7 @@ OPERATING_POINT = "operating_point.spice"
 FREQUENCY = 2.4e9
 
 # Kit cells that spice/hasp_lna.spice places and that the cells of a command bench may lack
-KIT_CELLS = ("sg13g2_buf_1",)
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1")
 KIT_CELL_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Window of the gate-voltage fit about the operating point, and its polynomial degree

@@ -15,9 +15,19 @@ from hasp_lna.curve import corner_words, load_config, netlist_words, one_bench_c
 WORK = Path("build/iip3")
 RESULTS = Path("results/iip3.md")
 TABLE = Path("results/iip3.csv")
-CORNERS = ["typ", "fast_cold"]
-TWO_TONE_DBM = [-45, -42, -39, -36, -33, -30, -28]
-ONE_TONE_DBM = [-40, -30, -26, -23, -21, -19, -17, -15, -13, -11]
+CORNERS = ["typ", "fast_cold", "slow_cold"]
+
+# Sweeps of each gain: its gs_en, corners and levels. Low gain is swept 12 dB higher, about its step,
+# and also at slow_cold, where the reference current is least.
+SWEEPS = [
+    {"gain": "receive", "low": 0, "corners": ["typ", "fast_cold"],
+     "two_tone_dbm": [-45, -42, -39, -36, -33, -30, -28],
+     "one_tone_dbm": [-40, -30, -26, -23, -21, -19, -17, -15, -13, -11]},
+    {"gain": "low", "low": 1, "corners": ["typ", "fast_cold", "slow_cold"],
+     "two_tone_dbm": [-33, -30, -27, -24, -21, -18, -16],
+     "one_tone_dbm": [-30, -20, -16, -13, -11, -9, -7, -5, -3, -1]},
+]
+MODEL_FIGURES = {"receive": ("iip3_dbm", "p1db_dbm"), "low": ("iip3_low_dbm", "p1db_low_dbm")}
 SLOPE = 3.0
 SLOPE_TOLERANCE = 0.3
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -30,14 +40,14 @@ def tones_config(config):
                             {"name": "gain", "figure": "tones.gain_db", "min": 0, "unit": "dB"})
 
 
-def run_levels(config_path, out, corner, levels, second, cores, reuse=False):
+def run_levels(config_path, out, corner, levels, second, low, cores, reuse=False):
     """Run the tone deck at each level, or read the runs of an earlier sweep, and return their figures"""
     if reuse:
         print(f"iip3: reading the earlier runs in {out}", flush=True)
         return read_levels(out, corner, levels)
     command = ["signoff", "sim", str(config_path), "tones", "--corner", corner, "--samples", "0",
                "-j", str(cores), "--out", str(out),
-               "--at", f"second={second}", "--at", "tone_dbm=" + ",".join(f"{level:g}" for level in levels)]
+               "--at", f"second={second}", "--at", f"low={low}", "--at", "tone_dbm=" + ",".join(f"{level:g}" for level in levels)]
     print("iip3: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout.rstrip(), flush=True)
@@ -132,7 +142,7 @@ def model_figures(corner):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 continue
-    for name in ("iip3_dbm", "p1db_dbm"):
+    for name in MODEL_FIGURES["receive"] + MODEL_FIGURES["low"]:
         if name not in figures:
             raise ReadoutError(f"{logs[0]}: the model printed no {name}")
     return figures
@@ -154,41 +164,45 @@ def main(argv=None):
         print(f"iip3: configuration {config_path}", flush=True)
 
         csv = ["# generator: tools/iip3.py (make iip3), benches/iip3_tones.sp through signoff sim",
-               "corner,run,tone_dbm,gain_db,fundamental_dbm,im3_dbm,iip3_dbm,kept"]
+               "gain,corner,run,tone_dbm,gain_db,fundamental_dbm,im3_dbm,iip3_dbm,kept"]
         summary = []
         unread = []
-        for corner in corners:
-            name = corner["name"]
+        for sweep in SWEEPS:
+            for corner in (entry for entry in corners if entry["name"] in sweep["corners"]):
+                name, gain = corner["name"], sweep["gain"]
 
-            # Sweep two tones, then one tone
-            two = run_levels(config_path, WORK / f"two_{name}", name, TWO_TONE_DBM, 1, args.cores,
-                             args.reuse)
-            one = run_levels(config_path, WORK / f"one_{name}", name, ONE_TONE_DBM, 0, args.cores,
-                             args.reuse)
-            rows = intercepts(two)
-            for row, run in zip(rows, two):
-                csv.append(f"{name},two-tone,{row['tone_dbm']:g},{run['gain_db']:.3f},"
-                           f"{row['fundamental_dbm']:.3f},{row['im3_dbm']:.3f},{row['iip3_dbm']:.3f},"
-                           f"{'yes' if row['kept'] else 'no'}")
-                print(f"iip3: {name} {row['tone_dbm']:6.1f} dBm  fundamental {row['fundamental_dbm']:7.2f}  "
-                      f"IM3 {row['im3_dbm']:8.2f}  slopes {', '.join(f'{s:.2f}' for s in row['slopes'])}  "
-                      f"IIP3 {row['iip3_dbm']:6.2f}{'' if row['kept'] else '  (dropped)'}", flush=True)
-            for run in one:
-                csv.append(f"{name},one-tone,{run['tone_dbm']:g},{run['gain_db']:.3f},{run['fund1_dbm']:.3f},,,")
-            kept = [row["iip3_dbm"] for row in rows if row["kept"]]
-            p1db, small_signal = compression_point(one)
+                # Sweep two tones, then one tone
+                two = run_levels(config_path, WORK / f"two_{gain}_{name}", name, sweep["two_tone_dbm"], 1,
+                                 sweep["low"], args.cores, args.reuse)
+                one = run_levels(config_path, WORK / f"one_{gain}_{name}", name, sweep["one_tone_dbm"], 0,
+                                 sweep["low"], args.cores, args.reuse)
+                rows = intercepts(two)
+                for row, run in zip(rows, two):
+                    csv.append(f"{gain},{name},two-tone,{row['tone_dbm']:g},{run['gain_db']:.3f},"
+                               f"{row['fundamental_dbm']:.3f},{row['im3_dbm']:.3f},{row['iip3_dbm']:.3f},"
+                               f"{'yes' if row['kept'] else 'no'}")
+                    print(f"iip3: {gain} {name} {row['tone_dbm']:6.1f} dBm  fundamental "
+                          f"{row['fundamental_dbm']:7.2f}  IM3 {row['im3_dbm']:8.2f}  slopes "
+                          f"{', '.join(f'{s:.2f}' for s in row['slopes'])}  IIP3 {row['iip3_dbm']:6.2f}"
+                          f"{'' if row['kept'] else '  (dropped)'}", flush=True)
+                for run in one:
+                    csv.append(f"{gain},{name},one-tone,{run['tone_dbm']:g},{run['gain_db']:.3f},"
+                               f"{run['fund1_dbm']:.3f},,,")
+                kept = [row["iip3_dbm"] for row in rows if row["kept"]]
+                p1db, small_signal = compression_point(one)
 
-            # Keep a corner without a slope-3 level in the record as unread, and fail at the end
-            if kept:
-                iip3 = sum(kept) / len(kept)
-            else:
-                iip3 = None
-                slopes = [slope for row in rows for slope in row["slopes"]]
-                unread.append(f"no two-tone level at {name} has an IM3 slope of 3 within 0.3 "
-                              f"(slopes {min(slopes):.2f} to {max(slopes):.2f})")
-            summary.append((corner, iip3, len(kept), p1db, small_signal, one[-1], rows))
-            print(f"iip3: {name} IIP3 {'not read' if iip3 is None else f'{iip3:.2f} dBm'} from {len(kept)} "
-                  f"levels, input P1dB {'beyond the sweep' if p1db is None else f'{p1db:.2f} dBm'}", flush=True)
+                # Keep a corner without a slope-3 level in the record as unread, and fail at the end
+                if kept:
+                    iip3 = sum(kept) / len(kept)
+                else:
+                    iip3 = None
+                    slopes = [slope for row in rows for slope in row["slopes"]]
+                    unread.append(f"no two-tone level in {gain} gain at {name} has an IM3 slope of 3 within "
+                                  f"0.3 (slopes {min(slopes):.2f} to {max(slopes):.2f})")
+                summary.append((sweep, corner, iip3, len(kept), p1db, small_signal, one[-1]))
+                print(f"iip3: {gain} {name} IIP3 {'not read' if iip3 is None else f'{iip3:.2f} dBm'} from "
+                      f"{len(kept)} levels, input P1dB "
+                      f"{'beyond the sweep' if p1db is None else f'{p1db:.2f} dBm'}", flush=True)
 
         # Run the model at the same corners
         models = {corner["name"]: model_figures(corner["name"]) for corner in corners}
@@ -198,30 +212,34 @@ def main(argv=None):
 
     # Write the table and the report
     (ROOT / TABLE).write_text("\n".join(csv) + "\n", encoding="utf-8")
+    receive, low = SWEEPS
     lines = ["IIP3 and compression of hasp-lna",
              "================================", "",
              "Written by ``tools/iip3.py`` (``make iip3``), which runs ``benches/iip3_tones.sp`` through "
              "``signoff sim`` on the whole circuit in its package, "
-             f"{netlist_words(config)}, in normal mode with rf_out loaded by 50 ohm. "
-             "Two tones at 2.43 and 2.45 GHz of equal available power sweep "
-             f"{TWO_TONE_DBM[0]} to {TWO_TONE_DBM[-1]} dBm a tone, and the products at 2.41 and 2.47 GHz "
-             "are read from the Fourier components of rf_out over the last 50 ns. A level is kept only where "
-             "the IM3 slope to each neighbouring level is 3 within 0.3, and IIP3 is the mean input intercept "
-             "of the kept levels. One tone at 2.43 GHz sweeps "
-             f"{ONE_TONE_DBM[0]} to {ONE_TONE_DBM[-1]} dBm for the input 1 dB compression point, against the "
-             "gain of the weakest tone. The model's figures come from the model bench "
-             "(``signoff sim signoff/hasp-lna.toml model``) at the same corner.", "",
-             "| corner | transistor IIP3 (dBm) | levels kept | model IIP3 (dBm) | model less transistors (dB) "
+             f"{netlist_words(config)}, with rf_out loaded by 50 ohm, in receive (gs_en low) and in low gain "
+             "(gs_en high). Two tones at 2.43 and 2.45 GHz of equal available power sweep "
+             f"{receive['two_tone_dbm'][0]} to {receive['two_tone_dbm'][-1]} dBm a tone in receive and "
+             f"{low['two_tone_dbm'][0]} to {low['two_tone_dbm'][-1]} dBm in low gain, and the products at 2.41 "
+             "and 2.47 GHz are read from the Fourier components of rf_out over the last 50 ns. A level is kept "
+             "only where the IM3 slope to each neighbouring level is 3 within 0.3, and IIP3 is the mean input "
+             "intercept of the kept levels. One tone at 2.43 GHz sweeps "
+             f"{receive['one_tone_dbm'][0]} to {receive['one_tone_dbm'][-1]} dBm in receive and "
+             f"{low['one_tone_dbm'][0]} to {low['one_tone_dbm'][-1]} dBm in low gain for the input 1 dB "
+             "compression point, against the gain of the weakest tone. The model's figures come from the model "
+             "bench (``signoff sim signoff/hasp-lna.toml model``) at the same corner.", "",
+             "| gain | corner | transistor IIP3 (dBm) | levels kept | model IIP3 (dBm) | model less transistors (dB) "
              "| transistor input P1dB (dBm) | model input P1dB (dBm) | small-signal gain (dB) |",
-             "|---|---|---|---|---|---|---|---|"]
-    for corner, iip3, count, p1db, small_signal, last, rows in summary:
+             "|---|---|---|---|---|---|---|---|---|"]
+    for sweep, corner, iip3, count, p1db, small_signal, last in summary:
         model = models[corner["name"]]
+        iip3_name, p1db_name = MODEL_FIGURES[sweep["gain"]]
         p1db_text = f"{p1db:.2f}" if p1db is not None else f"above {last['tone_dbm']:g}"
         iip3_text = "not read" if iip3 is None else f"{iip3:.2f}"
-        error_text = "not read" if iip3 is None else f"{model['iip3_dbm'] - iip3:+.2f}"
-        lines.append(f"| {corner_words(corner)} | {iip3_text} | {count} of {len(TWO_TONE_DBM)} | "
-                     f"{model['iip3_dbm']:.2f} | {error_text} | {p1db_text} | "
-                     f"{model['p1db_dbm']:.2f} | {small_signal:.2f} |")
+        error_text = "not read" if iip3 is None else f"{model[iip3_name] - iip3:+.2f}"
+        lines.append(f"| {sweep['gain']} | {corner_words(corner)} | {iip3_text} | {count} of "
+                     f"{len(sweep['two_tone_dbm'])} | {model[iip3_name]:.2f} | {error_text} | {p1db_text} | "
+                     f"{model[p1db_name]:.2f} | {small_signal:.2f} |")
     lines += ["", "Each level's figures are in ``results/iip3.csv``.", ""]
     if unread:
         lines += ["The transistor IIP3 was not read where no level kept an IM3 slope of 3 within 0.3: "
