@@ -15,7 +15,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all venv netlists layout extracted cosim layout-png results check test frsnim curve crossings mismatch \
-	model iip3 recentre settling flow datasheet views clean
+	model iip3 recentre settling trial flow datasheet views clean
 
 all: netlists results
 
@@ -125,6 +125,23 @@ recentre: $(SIM)
 # Hold the detector's tone for 2 us at the four corners and keep how far its reading moves after 50 ns
 settling: $(SIM)
 	$(PYTHON) tools/settling.py
+
+# Run the low-gain noise and match of the schematic at slow_hot, the trial that set the steering
+# cascode's sizes, and keep what it printed. signoff sim exits 1 where a typ-only row is judged at
+# slow_hot, so a run counts once it has printed its figures.
+TRIAL := results/low_gain_trial.md
+
+trial: venv netlists
+	{ echo "# Low-gain trial on the schematic at slow_hot"; echo; \
+	  echo "Written by \`make trial\`, which runs \`signoff sim $(CONFIG) BENCH --corner slow_hot --schematic\` for each bench below and keeps the line it printed."; echo; \
+	  echo '```'; \
+	  for bench in noise_low sp_low noise sp; do \
+	      signoff sim $(CONFIG) $$bench --corner slow_hot --schematic --out build/trial/$$bench \
+	          > build/trial.log 2>&1; \
+	      grep -m 1 "^$$bench slow_hot: [a-z_0-9]*=" build/trial.log || { cat build/trial.log >&2; exit 1; }; \
+	  done; echo '```'; } > $(TRIAL).new
+	mv $(TRIAL).new $(TRIAL)
+	cat $(TRIAL)
 
 # Run the OpenROAD flow on lna_ctrl
 flow:

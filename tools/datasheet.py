@@ -282,6 +282,37 @@ def plot_mu(runs, networks):
     return save(figure, "plot_mu.png", title, first.command)
 
 
+def plot_gain_step(runs, networks, low_runs, low_networks):
+    figure, (gain, match) = new_figure(2)
+    for corner in CORNERS:
+        colour = COLOURS[corner]
+        for (wide, band), style, label in ((networks[corner], "-", corner), (low_networks[corner], "--", None)):
+            frequency, s = merged_grid(wide, band)
+            shown = (frequency >= 1e9) & (frequency <= 4e9)
+            ghz = frequency[shown] / 1e9
+            gain.plot(ghz, magnitude_db(s[shown, 1, 0]), color=colour, lw=1, ls=style, label=label)
+            if style == "--":
+                match.plot(ghz, magnitude_db(s[shown, 0, 0]), color=colour, lw=1, ls=style, label=corner)
+        step_db = read_figures(low_runs[corner].folder).get("step_db")
+        if step_db is None:
+            raise DatasheetError(f"{low_runs[corner].folder}: the sp_low run printed no step_db")
+        say(f"gain step at {corner}: {float(step_db):.3f} dB")
+    for axis in (gain, match):
+        mark_band(axis)
+        axis.set_xlim(1, 4)
+        axis.set_xlabel("frequency (GHz)")
+        axis.grid(alpha=0.3)
+    limit_line(match, S11_MAX_DB, "low-gain S11 target -8 dB", side="left")
+    gain.set_ylabel("S21, receive solid, low gain dashed (dB)")
+    match.set_ylabel("S11 in low gain (dB)")
+    gain.legend(loc="lower center")
+    match.legend(loc="lower center")
+    first = low_runs["typ"]
+    title = (f"S21 in both gains and S11 in low gain at four corners, {netlist_words(first.extracted)}\n"
+             f"signoff sim sp ({runs['typ'].out}) and sp_low ({first.out}), band shaded")
+    return save(figure, "plot_gain_step.png", title, first.command)
+
+
 # Noise
 
 def plot_noise(runs):
@@ -339,7 +370,8 @@ def plot_curve(digest_run):
 DATASHEET = DOC / "datasheet.rst"
 TABLE_BEGIN = ".. results: written by tools/datasheet.py"
 TABLE_END = ".. end of results"
-TABLE_BENCHES = ("sp", "noise", "startup", "power", "function", "testmode", "model")
+TABLE_BENCHES = ("sp", "noise", "sp_low", "noise_low", "startup", "power", "function", "step", "testmode",
+                 "model")
 
 # Figures of the table with the specification's limit and the sense of worst
 TABLE_FIGURES = [
@@ -357,6 +389,19 @@ TABLE_FIGURES = [
     ("testmode", "s21_error_db", "detector S21 less .sp S21 at 27 C (dB)", "within 1.5", "farthest"),
     ("model", "iip3_dbm", "IIP3, model (dBm)", "at least -12", "least"),
     ("model", "s21_error_db", "model S21 less transistor S21 (dB)", "within 0.5", "farthest"),
+    ("sp_low", "step_db", "gain step, receive less low gain at 2.4 GHz (dB)", "10 to 14 (own)", "farthest"),
+    ("sp_low", "s21_db", "S21 in low gain at 2.4 GHz (dB)", "none", "least"),
+    ("sp_low", "s11_db", "S11 in low gain, worst in band (dB)", "at most -8 (own)", "greatest"),
+    ("sp_low", "mu_min", "least mu in low gain, 10 MHz to 20 GHz", "above 1 (own)", "least"),
+    ("noise_low", "nf_db", "NF in low gain at 2.4 GHz (dB)", "at most 10 (own)", "greatest"),
+    ("model", "p1db_dbm", "input P1dB in receive, model (dBm)", "none", "least"),
+    ("model", "p1db_low_dbm", "input P1dB in low gain, model (dBm)", "at least -10 (own)", "least"),
+    ("model", "s21_low_error_db", "model S21 less transistor S21 in low gain (dB)", "within 0.5 (own)",
+     "farthest"),
+    ("step", "step_error_db", "step of a -30 dBm tone through lna_ctrl less the .sp step (dB)", "within 1 (own)",
+     "farthest"),
+    ("step", "settle_ns", "mode pin edge to the step settled within 0.1 dB (ns)", "none", "greatest"),
+    ("step", "ready_held", "ready held through 01 to 11 (1 when held)", "1 (own)", "least"),
 ]
 
 
@@ -554,6 +599,14 @@ def main(argv=None):
             step("plot_mu.png", plot_mu, sp_runs, networks)
     else:
         failures += ["plot_sparams.png", "plot_mu.png"]
+
+    # Run the low-gain sp bench and draw both gains
+    low_runs = step("sp_low runs", simulate, CONFIG, "sp_low", WORK / "sp_low", drawn)
+    low_networks = step("sp_low files", read_sparams, low_runs) if low_runs else None
+    if sp_runs and networks and low_networks:
+        step("plot_gain_step.png", plot_gain_step, sp_runs, networks, low_runs, low_networks)
+    else:
+        failures.append("plot_gain_step.png")
 
     # Sweep the noise figure through a configuration of the project's cells
     text = step("noise configuration", noise_config, config)

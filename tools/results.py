@@ -14,7 +14,7 @@ from hasp_lna.fingers import parse_value  # noqa: E402
 from hasp_lna.frsnim import SPICEINIT, header  # noqa: E402
 
 CONFIG = "signoff/hasp-lna.toml"
-BENCHES = ["sp", "noise", "startup", "power", "function", "testmode", "model"]
+BENCHES = ["sp", "noise", "sp_low", "noise_low", "startup", "power", "function", "step", "testmode", "model"]
 CORNERS = ["typ", "slow_hot", "fast_cold", "slow_cold"]
 DRAWN = ["lna_core", "rf_detector"]
 
@@ -40,6 +40,20 @@ FIGURES = [
      "dB", "within 1.5", "farthest"),
     ("model", "iip3_dbm", "IIP3 from the model", "dBm", "at least -12", "least"),
     ("model", "s21_error_db", "model S21 less transistor S21 at 2.4 GHz", "dB", "within 0.5", "farthest"),
+    ("sp_low", "step_db", "gain step, S21 in receive less S21 in low gain", "dB", "10 to 14 (own)", "farthest"),
+    ("sp_low", "s21_db", "S21 in low gain at 2.4 GHz", "dB", "no row", "least"),
+    ("sp_low", "s11_db", "S11 in low gain, worst from 2.4 to 2.4835 GHz", "dB", "at most -8 (own)", "greatest"),
+    ("sp_low", "mu_min", "least mu in low gain, 10 MHz to 20 GHz", "", "above 1 (own)", "least"),
+    ("noise_low", "nf_db", "NF in low gain at 2.4 GHz", "dB", "at most 10 (own)", "greatest"),
+    ("model", "p1db_low_dbm", "input P1dB in low gain from the model", "dBm", "at least -10 (own)", "least"),
+    ("model", "s21_low_error_db", "model S21 less transistor S21 in low gain", "dB", "within 0.5 (own)",
+     "farthest"),
+    ("step", "step_error_db", "whole-circuit step of a -30 dBm tone through lna_ctrl less the .sp step", "dB",
+     "within 1 (own)", "farthest"),
+    ("step", "settle_ns", "time from the mode pin's edge to the step settled within 0.1 dB", "ns",
+     "no row", "greatest"),
+    ("step", "ready_held", "ready held up through the change from 01 to 11 (1 when held)", "", "1 (own)",
+     "least"),
 ]
 
 # Rows that only the whole sign-off run judges, with their limits
@@ -268,7 +282,7 @@ def rf_table(outs, fingers_out, devices, gate):
         lines.append(f"| {label} | " + " | ".join(number(value) for value in values) + " |")
     lines += ["", "| device | schematic | signoff's extraction, finger by finger | extraction with the fingers merged |",
               "|---|---|---|---|"]
-    for name, net in (("M1", "gate"), ("M2", "casc")):
+    for name, net in (("M1", "gate"), ("M2a", "casc")):
         lines.append(f"| {name} | " + " | ".join(device_text(devices[netlist][net]) for netlist in NETLISTS) + " |")
     m1 = [gate[form(devices[netlist]["gate"])] for netlist in NETLISTS]
     lines += [
@@ -290,7 +304,8 @@ def table(outs, cpu, cells, whole, fingers_out, devices, gate):
         "",
         "Each cell gives the schematic figure, then the figure with lna_core and rf_detector extracted. "
         "A limit marked own is a row of the project's own in `signoff/hasp-lna.toml`, a target of the "
-        "quieter core beyond the specification, judged on the extracted cells like the locked rows.",
+        "quieter core or of the gain step beyond the specification, judged on the extracted cells like the "
+        "locked rows.",
         "",
         "| figure | unit | limit | " + " | ".join(CORNERS) + " |",
         "|---|---|---|" + "---|" * len(CORNERS),
