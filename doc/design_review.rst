@@ -4,6 +4,7 @@ Design review
 The plan was reviewed against the specification before design work began, and again from a
 second reading of the plan. Rows F9 to F12 were measured on the first release's Touchstone views,
 netlists and CI script, and rows G1 and G3 come from a reading of the plan for the quieter core.
+Rows G2 and G5 come from the same reading of the plan for the switched gain step.
 Each row gives a failing case, its severity, the fix that the design carries, and the test or run
 that shows it fixed.
 
@@ -198,3 +199,21 @@ that shows it fixed.
      - Rows iip3 and model_s21 of the model bench at every corner, and ``tests/test_model.py``,
        which checks two coupled source bonds against (1 + k) / 2 of one wire and refuses a package
        that it cannot read.
+   * - G2. In low gain M2c holds mid at about 1/gm, so M2a's channel noise and the noise of its
+       gate resistance reach the tank while the signal into it falls by four. A low-gain NF of 6 dB
+       cannot be met at slow_hot.
+     - serious
+     - The low-gain NF target is at most 10 dB at every corner, set from a schematic trial at
+       slow_hot before the sizes were fixed. M2a is drawn as four rfnmos instances of two fingers, so
+       its gate sees a quarter of one instance's ``rgo``, and M2c as six instances beside it.
+     - ``make trial`` (``results/low_gain_trial.md``), and the row nf_low of the noise_low bench at
+       every corner on the extracted core.
+   * - G5. With M2c's drain on the vdd node that feeds Ld, the steered current closes through the
+       decoupler and the paddle, and the supply ripple reaches the tank through Ld, so the step
+       shrinks towards 10 dB.
+     - serious
+     - M2c's drain has a node of its own (steer), fed from vdd through Rsteer (rppd, about the drop
+       of Ld's loss) and decoupled by Csteer (5 pF cap_cmim) beside M2c. The M2a to M2b ratio of
+       1 to 3 was checked against the low-gain .sp of the extracted core.
+     - The rows gain_step, s11_low and mu_low of the sp_low bench at every corner, which also
+       prints steer_v, and the planted swap of the two gate drives, which the gain_step row fails.

@@ -292,3 +292,16 @@ returned the source coil straight to ground, while the whole circuit returns it 
 pad's two bond wires, and at the fault's drain current their 0.1 ohm moved the source by that much.
 The gm sweep now returns the source through the bonds' resistance read from the package, and refuses a
 whole-circuit bias outside its range. It runs to 6 mA of reference current.
+
+Whole-circuit transients stalled with the first steering cascode
+-----------------------------------------------------------------
+
+The first cut of the gain step drew M2b and M2c as rfnmos instances on the kit's RF card, with
+the gate of the device that a mode switches off pulled to vss. Its .sp figures were in range (a step
+of 12.2 dB at the four corners), but the function and testmode benches stopped near 0.1 us into the
+supply ramp with 'timestep too small', naming a bridge output that was not the cause. The RF card's
+non-quasi-static charge model of a device held off with its gate below its source makes the whole
+circuit stiff: two of the released M2's instances held off that way stalled the function bench the
+same way, and ran in normal time on the plain card, with their gate on their own source, or turned
+on. M2b and M2c are now plain sg13_lv_nmos devices (no RF card), whose gates the kit cells switch
+between vdd and vss through an rppd and a cmim of their own. M2a, always on, keeps the RF card.
