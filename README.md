@@ -6,7 +6,9 @@ a constant-gm generator, and it drives 50 ohm through a capacitive tap. It runs 
 from -40 to 125 C. A production test mode closes a MOS switch from the output to an on-chip square-law
 detector, so a tester can read the gain of each part with a CW tone and a DC voltmeter. The control
 logic lna_ctrl (SystemVerilog) sets the modes, sequences the test switch and raises ready once the
-bias has settled. The core (lna_core) and the detector (rf_detector) are drawn, DRC and LVS clean,
+bias has settled. A low-gain receive mode (mode 11) steers three quarters of M1's signal current
+past the drain tank, for about 12 dB less gain with the same input match and supply current, so the
+radio's gain control can take a strong interferer. The core (lna_core) and the detector (rf_detector) are drawn, DRC and LVS clean,
 and every row of the specification is simulated on their extracted netlists. The datasheet, written
 as a user guide, is `doc/datasheet.rst`.
 
@@ -16,7 +18,7 @@ and the added capacitor are swept together, and the source impedance is placed b
 optimum and the conjugate input impedance. `make frsnim` runs the sweep, and `results/frsnim.md` keeps
 its result. The kit's RF card adds a fixed gate resistance (rgo, 40 ohm) to every instance of
 sg13_lv_nmos whatever its finger count, so M1 is drawn as eight instances of four fingers (M1a to
-M1h) and M2 as four of eight (M2a to M2d). The sweep (schematic), with M1's source on a pad and two
+M1h), and the always-on part of the cascode, M2a, as four instances of two fingers. The sweep (schematic), with M1's source on a pad and two
 bond wires of its own, chose 32 fingers of 5 um as eight instances and an added 0.5 pF, with an Lg of
 5.15 nH. The drawn core carries about 0.1 pF more on the M1 gate than the schematic, most of it the
 bottom plates of Cin, and the package's coupled bonds add to the source return, so the match was
@@ -30,14 +32,16 @@ re-centred on the extracted core with the whole package at the four corners (`ma
  rf_in pin --Lbond 1n-- pad --Lg 6.5n (Q 8)--+            +--Ld 6n (Q 6)-- vdd
                                              g            d
                                   +-------- lna_core ---------+
-                  bias_cgm --ibias--> Cin, M1, M2, Cext, tap, |-- out -- pad --Lbond 1n-- rf_out pin
-                    |  |  |           mirror, Rb, decoupler   |             (50 ohm load)
+                  bias_cgm --ibias--> Cin, M1, M2a/b/c, Cext, |-- out -- pad --Lbond 1n-- rf_out pin
+                    |  |  |           tap, mirror, Rb,        |             (50 ohm load)
+                    |  |  |           decoupler, steer node   |
+                    |  |  |              ^ gain_hi, gain_lo   |
                     |  |  |         s                         |
                     |  |  |         +--Ls 0.15n (Q 5)-------------+-- vss_src pad --2 Lbond 1n (k 0.5)-- vss pin
                     |  |  +--idet--> rf_detector <-- test_switch <-- out
                     |  |               det_p, det_n (DC)
                     |  +-- bias_ok ----------------------+
-  en, det_en, tsw_en through kit buffers (sg13g2_buf_1)   |
+  en, det_en, tsw_en, gs_en through kit buffers          |
         ^                                                 v
   lna_ctrl (hasp_lna_top) <-- clk 32 MHz, rst_n, mode[1:0]   --> ready
 ```
@@ -48,6 +52,19 @@ capacitance. The ground is an exposed paddle with four 1 nH down-bonds shared by
 M1's source coil, which returns through a pad (vss_src) and two bond wires of its own beside rf_in.
 Neighbouring bond wires on one side of the die are coupled with k = 0.5, and the pad order is
 written in `spice/package.spice`.
+
+The cascode is split three ways on M1's drain (mid). M2a, a quarter of the width, is always on into
+the drain tank. M2b, three quarters, is on in receive and also feeds the tank. M2c, as wide as M2b,
+is on in low gain and takes its share into a supply node of its own (steer), fed from vdd through a
+15 ohm rppd and decoupled by a 5 pF cap_cmim beside it, so the steered current does not return into
+the tank through the supply bond and Ld. The width switched on at mid is the same in both gains, so
+M1's load, the input match and the supply current do not move. gs_en passes a kit buffer, and a kit
+inverter and buffer drive M2b's and M2c's gates between vss and vdd, each through a 5 kohm rppd with
+a 2 pF cap_cmim to vss. M2b and M2c are plain sg13_lv_nmos devices, because an RF-card device held
+off with its gate below its source makes the whole-circuit transient stall (`doc/failures.rst`).
+The step, the low-gain match, stability and noise, and the step of a tone through lna_ctrl are rows
+of the project's own in `signoff/hasp-lna.toml`. A radio uses the step as the first gain step of its
+automatic gain control (the datasheet's section on the gain step).
 
 ## Results
 
@@ -126,8 +143,8 @@ own straps, and `make layout` writes `build/gds/CELL.gds`. Each script prints, f
 the farthest N+ point from a substrate tie (LU.b, 20 um) and the least space beside each wide line
 with the rule it was drawn to. Each cell has its own configuration of kind analog
 (`signoff/lna_core.toml`, `signoff/rf_detector.toml`) where DRC, LVS and extraction are judged, with
-one row on the cell alone. Every net that a bench probes (gate, mid, casc, tap and dec in lna_core) is
-labelled on metal in the top cell.
+one row on the cell alone. Every net that a bench probes (gate, mid, casc, casc_hi, casc_lo, steer, tap
+and dec in lna_core) is labelled on metal in the top cell.
 
 signoff's extraction writes M1 and M2 finger by finger, as 32 one-finger devices each. The kit's RF
 card gives every instance its own fixed gate resistance, so 32 one-finger devices in parallel read
@@ -135,7 +152,8 @@ less gate resistance and more gate capacitance than the instances drawn (second 
 instances of one device share every net, so Magic's netlist alone cannot tell how the fingers were
 grouped. `make extracted` therefore merges each group of fingers into the instances that the
 schematic (`build/xschem/lna_core.spice`) has on the same gate, channel and bulk nets and length,
-eight of four fingers for M1 and four of eight for M2 (`hasp_lna/fingers.py`). It stops with an error
+eight of four fingers for M1 and four of two for M2a (`hasp_lna/fingers.py`). M2b and M2c are
+plain devices, which the extraction writes as they are drawn. It stops with an error
 when a group's finger count does not divide into the schematic's instances or when a group has no
 schematic device. The cell's `extracted` key hands that netlist to signoff, which checks it against
 the schematic and against Magic's capacitance. The finding stands open in `signoff/pending` as a tool
@@ -149,7 +167,7 @@ Each bench's `minutes` in `signoff/hasp-lna.toml` is more than five times its lo
 extracted cells, which the results above list. What is not met yet, and every row, cell and fault not
 built yet, is listed in `signoff/pending`, which CI prints. It holds the tool row on signoff's
 finger-by-finger extraction of the RF devices, described above, and the parts of the second release
-not built yet: the switched gain step, the layouts of bias_cgm and test_switch, and the die level.
+not built yet: the layouts of bias_cgm and test_switch, and the die level.
 
 ## The model, the logic and the whole circuit
 
@@ -159,9 +177,11 @@ parameters at each corner from block simulations of the cells as they are simula
 (`benches/model/`): gm, gm2 and gm3 from the core current against the labelled gate net's voltage,
 the core's two-port at 2.4 GHz, the output stage's third-order term from a short two-tone transient
 of the core, and the detector pair's curvature from a DC sweep. It compares its S21 with an .sp run
-of the whole circuit in the same bench. `make iip3` checks IIP3 and compression against two-tone
-and one-tone transients of the whole circuit (`results/iip3.md`), and `make model` sweeps the model
-over supply and temperature (`results/model.csv`).
+of the whole circuit in the same bench. In low gain the model sends M2a's share of M1's current into
+the tank and M2c's into the steer node, and bounds M1's drain current at its bias, which sets the
+low-gain compression point. `make iip3` checks IIP3 and compression in both gains against two-tone and
+one-tone transients of the whole circuit (`results/iip3.md`), and `make model` sweeps the model over
+supply and temperature (`results/model.csv`).
 
 `rtl/lna_ctrl.sv` has a self-checking testbench around a reference model and a reset test in Icarus
 (`tb/`, the logic bench), and `flow/run.sh` runs the kit's stock OpenROAD flow on it at 32 MHz with
@@ -169,7 +189,11 @@ the slow and fast corners and a 5% derate (the flow bench, `make flow`). `spice/
 puts lna_ctrl in front of hasp_lna through d_cosim in Icarus, with the kit's buffers as transistors,
 and the function and testmode benches run the whole circuit that way from power-up. Icarus runs once
 in an ngspice session, so the testmode bench is a command (`hasp_lna/testmode.py`) that runs its
-normal-mode .sp and its test-mode transient in two sessions.
+normal-mode .sp and its test-mode transient in two sessions. The step bench (`hasp_lna/step.py`) is
+built the same way: its .sp gives S21 in both gains, and its transient powers up into receive, applies
+a -30 dBm tone once ready is up, changes the mode pins to 11 and reads the tone's gain before the
+change and at the end, how long after the pin's edge the gain stays within 0.1 dB of its final value,
+and whether ready stayed up.
 
 ## Using it
 
@@ -194,7 +218,8 @@ Further targets:
 | `make crossings` | the shortest benches at crossings of the supply, temperature, process and passive ranges outside the sign-off corners, kept in `doc/crossings.md` |
 | `make cosim` | compiles lna_ctrl with iverilog for d_cosim into `build/cosim/` |
 | `make model` | the model over 1.08, 1.2, 1.32 V and -40, 27, 125 C at tt, kept in `results/model.csv` |
-| `make iip3` | two-tone IIP3 and one-tone compression of the whole circuit at typ and fast_cold beside the model's, kept in `results/iip3.md` and `results/iip3.csv` |
+| `make iip3` | two-tone IIP3 and one-tone compression of the whole circuit beside the model's, in receive at typ and fast_cold and in low gain at typ, fast_cold and slow_cold, kept in `results/iip3.md` and `results/iip3.csv` |
+| `make trial` | the schematic's low-gain NF and match at slow_hot, the trial that set the steering cascode's sizes, kept in `results/low_gain_trial.md` |
 | `make flow` | the OpenROAD flow on lna_ctrl, in `build/flow/` |
 | `make recentre` | Lg, Ls and Cext swept on the extracted core at the four corners, kept in `results/recentre.md` and `results/recentre.csv` |
 | `make settling` | the detector's reading held for 2 us after the tone starts at the four corners, kept in `results/settling.md` and `results/settling.csv` |
@@ -220,12 +245,13 @@ line is the verdict, and only SIGNOFF PASS is signed off. A failing check whose 
 | det_p, det_n | DC output | detector reading, det_p - det_n |
 | clk | digital input | 32 MHz clock |
 | rst_n | digital input | active-low reset, released on the clock; hold low until vdd is in range |
-| mode1, mode0 | digital input | 00 off, 01 receive, 10 gain test, 11 taken as receive |
+| mode1, mode0 | digital input | 00 off, 01 receive, 10 gain test, 11 receive in low gain |
 | ready | digital output | 1 once the bias has been good for 64 cycles |
 | vdd, vss | supply | 1.2 V nominal, ground |
 | vss_src | ground | return of M1's source coil, a pad with two bond wires of its own |
 
-The analog top `hasp_lna` alone takes en, det_en and tsw_en in place of lna_ctrl and gives bias_ok.
+The analog top `hasp_lna` alone takes en, det_en, tsw_en and gs_en (1 selects low gain) in place of
+lna_ctrl and gives bias_ok.
 
 ## Files
 
@@ -241,6 +267,6 @@ The analog top `hasp_lna` alone takes en, det_en and tsw_en in place of lna_ctrl
 | `layout/` | layout scripts of lna_core and rf_detector |
 | `hasp_lna/` | readouts (S-parameters, stability, noise, detector), the netlist digest, the FRSNIM sweep, the conversion curve, the mismatch statistics, the RF finger merge, the model with its bench and sweep, and the testmode bench |
 | `signoff/` | the sign-off configurations (the whole circuit, and each drawn cell), the locked limits and the pending list |
-| `results/` | the kept FRSNIM sweep, conversion curve, mismatch run, model sweep and IIP3 runs, with their generators named inside |
+| `results/` | the kept FRSNIM sweep, conversion curve, mismatch run, model sweep, IIP3 runs and low-gain trial, with their generators named inside |
 | `doc/` | the datasheet and its plots, design review table, design failures, crossing runs and the layout pictures |
 | `tests/` | pytest cases, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
