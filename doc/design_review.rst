@@ -212,8 +212,8 @@ that shows it fixed.
        decoupler and the paddle, and the supply ripple reaches the tank through Ld, so the step
        shrinks towards 10 dB.
      - serious
-     - M2c's drain has a node of its own (steer), fed from vdd through Rsteer (rppd, about the drop
-       of Ld's loss) and decoupled by Csteer (5 pF cap_cmim) beside M2c. The M2a to M2b ratio of
+     - M2c's drain has a node of its own (steer), fed from vdd through Rsteer (a 20 ohm rppd, which
+       drops what Ld's loss drops) and decoupled by Csteer (5 pF cap_cmim) beside M2c. The M2a to M2b ratio of
        1 to 3 was checked against the low-gain .sp of the extracted core.
      - The rows gain_step, s11_low and mu_low of the sp_low bench at every corner, which also
        prints steer_v, and the planted swap of the two gate drives, which the gain_step row fails.

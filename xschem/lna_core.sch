@@ -225,7 +225,7 @@ T {2 pF, holds M2c's gate at RF} 580 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 2200 0 0 {name=Rsteer w=10u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 2170 0 0 {name=l260 lab=vdd}
 C {lab_pin.sym} 800 2230 0 0 {name=l261 lab=steer}
-T {About 15 ohm, drops about what Ld's loss drops, so M2c's drain sits near the tank's DC level and mid does not move between gains} 780 2250 0 0 0.2 0.2 {}
+T {20 ohm, drops 90 mV at 4.5 mA, what the 15.7 ohm of Ld drops with the whole 6 mA in receive, so M2c sits at the drain voltage M2b has in receive} 780 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 2200 0 0 {name=Csteer model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2170 0 0 {name=l262 lab=steer}
 C {lab_pin.sym} 1000 2230 0 0 {name=l263 lab=vss}

@@ -56,7 +56,7 @@ written in `spice/package.spice`.
 The cascode is split three ways on M1's drain (mid). M2a, a quarter of the width, is always on into
 the drain tank. M2b, three quarters, is on in receive and also feeds the tank. M2c, as wide as M2b,
 is on in low gain and takes its share into a supply node of its own (steer), fed from vdd through a
-15 ohm rppd and decoupled by a 5 pF cap_cmim beside it, so the steered current does not return into
+20 ohm rppd and decoupled by a 5 pF cap_cmim beside it, so the steered current does not return into
 the tank through the supply bond and Ld. The width switched on at mid is the same in both gains, so
 M1's load, the input match and the supply current do not move. gs_en passes a kit buffer, and a kit
 inverter and buffer drive M2b's and M2c's gates between vss and vdd, each through a 5 kohm rppd with
