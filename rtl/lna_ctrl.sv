@@ -10,11 +10,13 @@ module lna_ctrl (
     output logic       en,
     output logic       det_en,
     output logic       tsw_en,
+    output logic       gs_en,
     output logic       ready
 );
 
     localparam logic [1:0] MODE_OFF  = 2'b00;
     localparam logic [1:0] MODE_GAIN = 2'b10;
+    localparam logic [1:0] MODE_LOW  = 2'b11;
     localparam int SWITCH_DELAY = 8;
     localparam int READY_DELAY  = 64;
 
@@ -33,11 +35,13 @@ module lna_ctrl (
     logic [5:0] ready_count;
 
     logic       gain;
+    logic       low_gain;
     logic       powered;
     logic       counting;
     logic       en_next;
     logic       det_next;
     logic       switch_next;
+    logic       step_next;
     logic       ready_next;
 
     // Synchronise the reset release
@@ -51,6 +55,7 @@ module lna_ctrl (
 
     // Decode the taken mode
     assign gain     = mode_taken == MODE_GAIN;
+    assign low_gain = mode_taken == MODE_LOW;
     assign powered  = mode_taken != MODE_OFF;
     assign counting = en && bias_sync;
 
@@ -59,6 +64,11 @@ module lna_ctrl (
     assign switch_next = gain && det_en && switch_count == 3'(SWITCH_DELAY - 1);
     assign det_next    = gain || tsw_en;
     assign en_next     = powered || tsw_en;
+
+    // On a change from the gain test to low gain, gs_en waits for the cycle after tsw_en has
+    // fallen and rises with det_en's fall, so the switch is open before the cascode steers.
+    // Everywhere else gs_en follows the taken mode on the same edge as en.
+    assign step_next = low_gain && !tsw_en;
 
     // ready is taken from the same stage as bias_sync and en, so it falls on the edge that
     // drops either of them.
@@ -77,6 +87,7 @@ module lna_ctrl (
             en           <= 1'b0;
             det_en       <= 1'b0;
             tsw_en       <= 1'b0;
+            gs_en        <= 1'b0;
             ready        <= 1'b0;
         end else begin
             // Synchronise mode and bias_ok
@@ -106,6 +117,7 @@ module lna_ctrl (
             en     <= en_next;
             det_en <= det_next;
             tsw_en <= switch_next;
+            gs_en  <= step_next;
             ready  <= ready_next;
         end
 

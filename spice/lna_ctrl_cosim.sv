@@ -6,7 +6,7 @@
 // instance of hasp_lna_top lists its digital nodes
 module lna_ctrl_cosim (
     input  logic [4:0] inputs,
-    output logic [3:0] outputs
+    output logic [4:0] outputs
 );
 
     lna_ctrl control (
@@ -14,9 +14,10 @@ module lna_ctrl_cosim (
         .rst_n  (inputs[3]),
         .mode   (inputs[2:1]),
         .bias_ok(inputs[0]),
-        .en     (outputs[3]),
-        .det_en (outputs[2]),
-        .tsw_en (outputs[1]),
+        .en     (outputs[4]),
+        .det_en (outputs[3]),
+        .tsw_en (outputs[2]),
+        .gs_en  (outputs[1]),
         .ready  (outputs[0])
     );
 

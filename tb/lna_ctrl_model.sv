@@ -10,6 +10,7 @@ module lna_ctrl_model (
     output logic       en,
     output logic       det_en,
     output logic       tsw_en,
+    output logic       gs_en,
     output logic       ready
 );
 
@@ -29,6 +30,10 @@ module lna_ctrl_model (
 
     function automatic logic gain_test(input logic [1:0] value);
         return value == 2'b10;
+    endfunction
+
+    function automatic logic low_gain(input logic [1:0] value);
+        return value == 2'b11;
     endfunction
 
     function automatic state_t resting(input logic [1:0] value);
@@ -51,6 +56,7 @@ module lna_ctrl_model (
         en = 0;
         det_en = 0;
         tsw_en = 0;
+        gs_en = 0;
         ready = 0;
     endtask
 
@@ -63,6 +69,7 @@ module lna_ctrl_model (
         logic       en_new;
         logic       det_new;
         logic       tsw_new;
+        logic       gs_new;
         state_t     state_new;
 
         if (rst_n !== 1'b1) begin
@@ -78,6 +85,7 @@ module lna_ctrl_model (
             en_new = en;
             det_new = det_en;
             tsw_new = tsw_en;
+            gs_new = 0;
             state_new = state;
             case (state)
                 OFF, RECEIVE: begin
@@ -88,12 +96,14 @@ module lna_ctrl_model (
                     end else begin
                         state_new = resting(taken);
                         {en_new, det_new, tsw_new} = {powered(taken), 2'b00};
+                        gs_new = low_gain(taken);
                     end
                 end
                 SWITCH_WAIT: begin
                     if (!gain_test(taken)) begin
                         state_new = resting(taken);
                         {en_new, det_new, tsw_new} = {powered(taken), 2'b00};
+                        gs_new = low_gain(taken);
                     end else begin
                         switch_wait++;
                         if (switch_wait == 8) begin
@@ -103,6 +113,7 @@ module lna_ctrl_model (
                     end
                 end
                 SWITCH_CLOSED: begin
+                    // Open the switch with gs_en still low
                     if (!gain_test(taken)) begin
                         state_new = SWITCH_OPENING;
                         {en_new, det_new, tsw_new} = 3'b110;
@@ -116,6 +127,7 @@ module lna_ctrl_model (
                     end else begin
                         state_new = resting(taken);
                         {en_new, det_new, tsw_new} = {powered(taken), 2'b00};
+                        gs_new = low_gain(taken);
                     end
                 end
             endcase
@@ -135,6 +147,7 @@ module lna_ctrl_model (
             en = en_new;
             det_en = det_new;
             tsw_en = tsw_new;
+            gs_en = gs_new;
         end
     end
 

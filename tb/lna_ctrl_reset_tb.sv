@@ -12,27 +12,27 @@ module lna_ctrl_reset_tb;
     logic [1:0] mode = 2'bxx;
     logic       bias_ok = 1'bx;
 
-    logic en, det_en, tsw_en, ready;
+    logic en, det_en, tsw_en, gs_en, ready;
 
     logic checking = 0;
     int   checks = 0;
     int   unknown_outputs = 0;
     int   wrong_in_reset = 0;
-    logic [3:0] outputs;
-
+    logic [4:0] outputs;
 
     function automatic string output_name(input int bit_index);
         case (bit_index)
-            3: return "en";
-            2: return "det_en";
-            1: return "tsw_en";
+            4: return "en";
+            3: return "det_en";
+            2: return "tsw_en";
+            1: return "gs_en";
             default: return "ready";
         endcase
     endfunction
 
     lna_ctrl dut (
         .clk, .rst_n, .mode, .bias_ok,
-        .en, .det_en, .tsw_en, .ready
+        .en, .det_en, .tsw_en, .gs_en, .ready
     );
 
     // Start the clock from an unknown level
@@ -45,8 +45,8 @@ module lna_ctrl_reset_tb;
 
     // Check the outputs every nanosecond once reset was first asserted
     always #1 if (checking) begin
-        outputs = {en, det_en, tsw_en, ready};
-        for (int bit_index = 0; bit_index < 4; bit_index++) begin
+        outputs = {en, det_en, tsw_en, gs_en, ready};
+        for (int bit_index = 0; bit_index < 5; bit_index++) begin
             checks++;
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
                 unknown_outputs++;
@@ -54,10 +54,10 @@ module lna_ctrl_reset_tb;
                          $realtime, output_name(bit_index), outputs[bit_index], rst_n, mode, bias_ok);
             end
         end
-        if (rst_n === 1'b0 && outputs !== 4'b0000) begin
+        if (rst_n === 1'b0 && outputs !== 5'b00000) begin
             wrong_in_reset++;
-            $display("NOT CLEARED at %0.3f ns: en %b det_en %b tsw_en %b ready %b in reset",
-                     $realtime, en, det_en, tsw_en, ready);
+            $display("NOT CLEARED at %0.3f ns: en %b det_en %b tsw_en %b gs_en %b ready %b in reset",
+                     $realtime, en, det_en, tsw_en, gs_en, ready);
         end
     end
 
@@ -140,6 +140,25 @@ module lna_ctrl_reset_tb;
         wait_cycles(4);
         release_reset(15.0);
         wait_cycles(100);
+
+        $display("lna_ctrl_reset_tb: reset in low gain as the inputs turn unknown, gs_en %b", gs_en);
+        assert_reset(17.0);
+        mode = 2'bxx;
+        bias_ok = 1'bx;
+        wait_cycles(5);
+
+        $display("lna_ctrl_reset_tb: release into low gain with bias_ok low");
+        mode = 2'b11;
+        bias_ok = 0;
+        release_reset(24.0);
+        wait_cycles(30);
+        bias_ok = 1;
+        wait_cycles(100);
+
+        $display("lna_ctrl_reset_tb: reset shorter than a cycle in low gain");
+        assert_reset(26.0);
+        #3 rst_n = 1;
+        wait_cycles(20);
         checking = 0;
 
         $display("lna_ctrl_reset_tb: %0d checks, %0d unknown outputs, %0d outputs not cleared in reset",

@@ -13,8 +13,8 @@ module lna_ctrl_tb;
     logic [1:0] mode = 2'b00;
     logic       bias_ok = 0;
 
-    logic en, det_en, tsw_en, ready;
-    logic model_en, model_det_en, model_tsw_en, model_ready;
+    logic en, det_en, tsw_en, gs_en, ready;
+    logic model_en, model_det_en, model_tsw_en, model_gs_en, model_ready;
 
     int seed = 1357;
     int failures = 0;
@@ -30,29 +30,31 @@ module lna_ctrl_tb;
 
     // Transition guards of the directed sequences
     logic hold_en = 0;
+    logic hold_ready = 0;
     logic hold_det_off = 0;
 
     lna_ctrl dut (
         .clk, .rst_n, .mode, .bias_ok,
-        .en, .det_en, .tsw_en, .ready
+        .en, .det_en, .tsw_en, .gs_en, .ready
     );
 
     lna_ctrl_model model (
         .clk, .rst_n, .mode, .bias_ok,
-        .en(model_en), .det_en(model_det_en), .tsw_en(model_tsw_en), .ready(model_ready)
+        .en(model_en), .det_en(model_det_en), .tsw_en(model_tsw_en), .gs_en(model_gs_en),
+        .ready(model_ready)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
     // Icarus reads $isunknown of a concatenation as unknown, so reduce with XOR instead
-    function automatic logic has_unknown(input logic [3:0] value);
+    function automatic logic has_unknown(input logic [4:0] value);
         return (^value) === 1'bx;
     endfunction
 
     task automatic fail(input string what);
         failures++;
-        $display("FAIL at %0.3f ns, cycle %0d: %s (mode %b, bias_ok %b, rst_n %b; en %b det_en %b tsw_en %b ready %b)",
-                 $realtime, cycle, what, mode, bias_ok, rst_n, en, det_en, tsw_en, ready);
+        $display("FAIL at %0.3f ns, cycle %0d: %s (mode %b, bias_ok %b, rst_n %b; en %b det_en %b tsw_en %b gs_en %b ready %b)",
+                 $realtime, cycle, what, mode, bias_ok, rst_n, en, det_en, tsw_en, gs_en, ready);
     endtask
 
     // Watch the cycle count
@@ -80,18 +82,20 @@ module lna_ctrl_tb;
     // Compare with the model every cycle
     always @(negedge clk) begin
         checks++;
-        if (has_unknown({en, det_en, tsw_en, ready}))
+        if (has_unknown({en, det_en, tsw_en, gs_en, ready}))
             fail("unknown output");
-        else if ({en, det_en, tsw_en, ready} !== {model_en, model_det_en, model_tsw_en, model_ready})
-            fail($sformatf("differs from the model (model en %b det_en %b tsw_en %b ready %b)",
-                           model_en, model_det_en, model_tsw_en, model_ready));
+        else if ({en, det_en, tsw_en, gs_en, ready}
+                     !== {model_en, model_det_en, model_tsw_en, model_gs_en, model_ready})
+            fail($sformatf("differs from the model (model en %b det_en %b tsw_en %b gs_en %b ready %b)",
+                           model_en, model_det_en, model_tsw_en, model_gs_en, model_ready));
     end
 
     // Properties checked on the outputs alone
     logic mode_was_off = 0;
     int   off_request_age = 1000;
     logic reset_seen = 0;
-    logic prev_en = 0, prev_det_en = 0, prev_tsw_en = 0, prev_ready = 0;
+    logic prev_en = 0, prev_det_en = 0, prev_tsw_en = 0, prev_gs_en = 0, prev_ready = 0;
+    logic switch_fell = 0;
     int   det_high_cycles = 0;
     int   bias_high_cycles = 0;
 
@@ -99,13 +103,18 @@ module lna_ctrl_tb;
     int seen_switch_closed = 0;
     int seen_switch_opened = 0;
     int seen_ready = 0;
+    int seen_low_gain = 0;
+    int seen_low_gain_after_switch = 0;
     int seen_reset_switch_closed = 0;
+    int seen_reset_low_gain = 0;
     int seen_reset_ready = 0;
 
     always @(negedge rst_n) begin
         reset_seen = 1;
         if (prev_tsw_en)
             seen_reset_switch_closed++;
+        if (prev_gs_en)
+            seen_reset_low_gain++;
         if (prev_ready)
             seen_reset_ready++;
     end
@@ -141,6 +150,10 @@ module lna_ctrl_tb;
             if (prev_det_en && !det_en && prev_tsw_en)
                 fail("det_en fell in the cycle after tsw_en was high");
 
+            // Switch and gain step order
+            if (!prev_gs_en && gs_en && prev_tsw_en)
+                fail("gs_en rose in the cycle after tsw_en was high");
+
             // Count reached events
             if (!prev_tsw_en && tsw_en)
                 seen_switch_closed++;
@@ -148,6 +161,10 @@ module lna_ctrl_tb;
                 seen_switch_opened++;
             if (!prev_ready && ready)
                 seen_ready++;
+            if (!prev_gs_en && gs_en)
+                seen_low_gain++;
+            if (!prev_gs_en && gs_en && switch_fell)
+                seen_low_gain_after_switch++;
 
             // Switch delay
             if (!prev_tsw_en && tsw_en && det_high_cycles != 9)
@@ -160,15 +177,23 @@ module lna_ctrl_tb;
                 fail("ready high with synchronised bias_ok or en low");
         end
 
+        // Never close the switch in low gain, whatever the reset or the inputs do
+        if (gs_en === 1'b1 && tsw_en === 1'b1)
+            fail("gs_en and tsw_en high together");
+
         // Guards of the directed transitions
         if (hold_en && !en)
             fail("en low between two powered modes");
+        if (hold_ready && !ready)
+            fail("ready low between two powered modes with bias_ok steady");
         if (hold_det_off && det_en)
             fail("det_en rose between two modes without the gain test");
 
+        switch_fell = prev_tsw_en && !tsw_en;
         prev_en = en;
         prev_det_en = det_en;
         prev_tsw_en = tsw_en;
+        prev_gs_en = gs_en;
         prev_ready = ready;
     end
 
@@ -201,16 +226,18 @@ module lna_ctrl_tb;
 
     // Check the settled outputs against the mode table
     task automatic expect_table(input logic [1:0] value, input logic expect_ready);
-        logic [2:0] expected;
+        logic [3:0] expected;
         case (value)
-            2'b00: expected = 3'b000;
-            2'b10: expected = 3'b111;
-            default: expected = 3'b100;
+            2'b00: expected = 4'b0000;
+            2'b01: expected = 4'b1000;
+            2'b10: expected = 4'b1110;
+            default: expected = 4'b1001;
         endcase
         @(negedge clk);
         checks++;
-        if ({en, det_en, tsw_en} !== expected)
-            fail($sformatf("mode %b settled to en det_en tsw_en %b, expected %b", value, {en, det_en, tsw_en}, expected));
+        if ({en, det_en, tsw_en, gs_en} !== expected)
+            fail($sformatf("mode %b settled to en det_en tsw_en gs_en %b, expected %b",
+                           value, {en, det_en, tsw_en, gs_en}, expected));
         if (ready !== expect_ready)
             fail($sformatf("mode %b settled with ready %b, expected %b", value, ready, expect_ready));
     endtask
@@ -222,7 +249,7 @@ module lna_ctrl_tb;
         rst_n = 0;
         #0.5;
         checks++;
-        if ({en, det_en, tsw_en, ready} !== 4'b0000)
+        if ({en, det_en, tsw_en, gs_en, ready} !== 5'b00000)
             fail($sformatf("outputs not cleared 0.5 ns after reset %s", where));
         wait_cycles(low_cycles);
         #(offset);
@@ -230,6 +257,7 @@ module lna_ctrl_tb;
     endtask
 
     int order_count;
+    int gain_test_stays [6] = '{1, 3, 6, 9, 11, 40};
     logic [1:0] from_mode, to_mode;
     real offset;
 
@@ -256,14 +284,33 @@ module lna_ctrl_tb;
                     wait_cycles(120);
                     expect_table(from_mode, powered(from_mode));
                     hold_en = powered(from_mode) && powered(to_mode);
+                    hold_ready = hold_en;
                     hold_det_off = from_mode != 2'b10 && to_mode != 2'b10;
                     change_mode(to_mode, order);
                     wait_cycles(120);
                     expect_table(to_mode, powered(to_mode));
                     hold_en = 0;
+                    hold_ready = 0;
                     hold_det_off = 0;
                 end
             end
+        end
+
+        // Short stays in the gain test between spells of low gain, the switch waiting or closed
+        $display("lna_ctrl_tb: gain test between spells of low gain");
+        change_mode(2'b11, 0);
+        wait_cycles(120);
+        expect_table(2'b11, 1);
+        foreach (gain_test_stays[index]) begin
+            hold_en = 1;
+            hold_ready = 1;
+            change_mode(2'b10, 0);
+            wait_cycles(gain_test_stays[index]);
+            change_mode(2'b11, 0);
+            wait_cycles(20);
+            expect_table(2'b11, 1);
+            hold_en = 0;
+            hold_ready = 0;
         end
 
         // bias_ok falling and rising in each mode
@@ -337,6 +384,9 @@ module lna_ctrl_tb;
         pulse_reset(30.0, 0, "for less than a cycle in mode 11");
         wait_cycles(100);
         expect_table(2'b11, 1);
+        pulse_reset(12.5, 3, "in low gain with gs_en high");
+        wait_cycles(100);
+        expect_table(2'b11, 1);
 
         change_mode(2'b10, 0);
         wait_cycles(4);
@@ -383,11 +433,14 @@ module lna_ctrl_tb;
         // Check that every event was reached
         $display("lna_ctrl_tb: tsw_en rose %0d times, fell ahead of det_en %0d times, ready rose %0d times",
                  seen_switch_closed, seen_switch_opened, seen_ready);
-        $display("lna_ctrl_tb: reset with tsw_en high %0d times, with ready high %0d times",
-                 seen_reset_switch_closed, seen_reset_ready);
+        $display("lna_ctrl_tb: gs_en rose %0d times, %0d of them a cycle after tsw_en fell",
+                 seen_low_gain, seen_low_gain_after_switch);
+        $display("lna_ctrl_tb: reset with tsw_en high %0d times, with gs_en high %0d times, with ready high %0d times",
+                 seen_reset_switch_closed, seen_reset_low_gain, seen_reset_ready);
         checks++;
         if (seen_switch_closed == 0 || seen_switch_opened == 0 || seen_ready == 0
-                || seen_reset_switch_closed == 0 || seen_reset_ready == 0)
+                || seen_low_gain == 0 || seen_low_gain_after_switch == 0
+                || seen_reset_switch_closed == 0 || seen_reset_low_gain == 0 || seen_reset_ready == 0)
             fail("an event of the run was never reached");
 
         $display("lna_ctrl_tb: %0d checks, %0d failures", checks, failures);

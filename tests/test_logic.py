@@ -12,26 +12,26 @@ import pytest
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 RUNNER = PROJECT_ROOT / "tb" / "run_logic.py"
 
-FINISH = "tb/lna_ctrl_tb.sv:394: $finish called at 2014296875 (1ps)"
+FINISH = "tb/lna_ctrl_tb.sv:447: $finish called at 2027453125 (1ps)"
 BENCH_PASS = "\n".join([
     "lna_ctrl_tb: start, seed 1357",
     "lna_ctrl_tb: mode pairs",
-    "lna_ctrl_tb: 64603 checks, 0 failures",
+    "lna_ctrl_tb: 65033 checks, 0 failures",
     FINISH,
 ]) + "\n"
 BENCH_FAIL = "\n".join([
     "lna_ctrl_tb: start, seed 1357",
     "FAIL at 10.000 ns, cycle 1: differs from the model",
-    "FAIL at 41.250 ns, cycle 2: tsw_en high with det_en low",
-    "lna_ctrl_tb: 64603 checks, 2 failures",
+    "FAIL at 41.250 ns, cycle 2: gs_en and tsw_en high together",
+    "lna_ctrl_tb: 65033 checks, 2 failures",
     FINISH,
 ]) + "\n"
-RESET_FINISH = "tb/lna_ctrl_reset_tb.sv:147: $finish called at 17602800 (1ps)"
+RESET_FINISH = "tb/lna_ctrl_reset_tb.sv:166: $finish called at 22540300 (1ps)"
 RESET_UNKNOWN = "\n".join([
     "lna_ctrl_reset_tb: reset with the clock and inputs unknown",
-    "UNKNOWN at 604.000 ns: det_en is x (rst_n 1, mode 10, bias_ok 1)",
-    "NOT CLEARED at 605.000 ns: en 1 det_en x tsw_en 0 ready 0 in reset",
-    "lna_ctrl_reset_tb: 70388 checks, 1 unknown outputs, 1 outputs not cleared in reset",
+    "UNKNOWN at 604.000 ns: gs_en is x (rst_n 1, mode 11, bias_ok 1)",
+    "NOT CLEARED at 605.000 ns: en 1 det_en 0 tsw_en 0 gs_en x ready 0 in reset",
+    "lna_ctrl_reset_tb: 112675 checks, 1 unknown outputs, 1 outputs not cleared in reset",
     RESET_FINISH,
 ]) + "\n"
 
@@ -67,11 +67,11 @@ def test_counts_of_passing_and_failing_runs(run_logic):
 @pytest.mark.parametrize("text, message", [
     ("", "printed nothing"),
     (BENCH_PASS.replace(FINISH + "\n", ""), "did not reach"),
-    (BENCH_PASS.replace("lna_ctrl_tb: 64603 checks, 0 failures\n", ""), "one summary line"),
+    (BENCH_PASS.replace("lna_ctrl_tb: 65033 checks, 0 failures\n", ""), "one summary line"),
     (BENCH_PASS.replace("0 failures", "no failures"), "one summary line"),
     (BENCH_PASS.replace("0 failures", "1 failures"), "printed 0"),
     (BENCH_FAIL.replace("2 failures", "0 failures"), "printed 2"),
-    (BENCH_PASS.replace("64603 checks", "0 checks"), "no checks"),
+    (BENCH_PASS.replace("65033 checks", "0 checks"), "no checks"),
     (BENCH_PASS.replace("lna_ctrl_tb: mode pairs", "VCD warning: something"), "not the bench's own"),
     (BENCH_PASS.replace(FINISH, "lna_ctrl_tb: late line\n" + FINISH), "not the last line"),
 ])

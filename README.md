@@ -220,12 +220,12 @@ line is the verdict, and only SIGNOFF PASS is signed off. A failing check whose 
 | det_p, det_n | DC output | detector reading, det_p - det_n |
 | clk | digital input | 32 MHz clock |
 | rst_n | digital input | active-low reset, released on the clock; hold low until vdd is in range |
-| mode1, mode0 | digital input | 00 off, 01 receive, 10 gain test, 11 taken as receive |
+| mode1, mode0 | digital input | 00 off, 01 receive, 10 gain test, 11 receive in low gain |
 | ready | digital output | 1 once the bias has been good for 64 cycles |
 | vdd, vss | supply | 1.2 V nominal, ground |
 | vss_src | ground | return of M1's source coil, a pad with two bond wires of its own |
 
-The analog top `hasp_lna` alone takes en, det_en and tsw_en in place of lna_ctrl and gives bias_ok.
+The analog top `hasp_lna` alone takes en, det_en, tsw_en and gs_en in place of lna_ctrl and gives bias_ok.
 
 ## Files
 
