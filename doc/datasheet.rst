@@ -6,7 +6,8 @@ It is an inductively degenerated cascode on sg13_lv_nmos with an added gate-sour
 by a constant-gm generator, and it drives 50 ohm through a capacitive tap. It runs from 1.08 to
 1.32 V and from -40 to 125 C. A gain-test mode closes a MOS
 switch from the output to an on-chip square-law detector, so that a production tester can read the
-gain of each part with a CW tone and a DC voltmeter.
+gain of each part with a CW tone and a DC voltmeter. A low-gain receive mode lowers the gain by about
+12 dB with the input still matched, for the radio's gain control.
 
 You place ``hasp_lna_top``, which holds the analog top ``hasp_lna`` and its control logic
 ``lna_ctrl``. The gate, source and drain coils (6.5 nH, 0.15 nH and 6 nH, with Q of 8, 5 and 6) are
@@ -55,7 +56,7 @@ Ports
      - Return of M1's source coil. Bond it to the board's ground with two wires side by side, next
        to rf_in and apart from the paddle's down-bonds.
 
-The analog top ``hasp_lna`` alone has en, det_en and tsw_en as inputs in place of the logic, and
+The analog top ``hasp_lna`` alone has en, det_en, tsw_en and gs_en as inputs in place of the logic, and
 bias_ok as an output. ``xschem/hasp_lna.sym`` places it in an xschem testbench.
 
 Modes
@@ -63,15 +64,17 @@ Modes
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 30 12 12 36
+   :widths: 10 26 10 10 30 14
 
    * - mode
      - name
      - en
      - det_en
      - tsw_en
+     - gs_en
    * - 00
      - off
+     - 0
      - 0
      - 0
      - 0
@@ -80,16 +83,19 @@ Modes
      - 1
      - 0
      - 0
+     - 0
    * - 10
      - gain test
      - 1
      - 1
      - 1, eight cycles after det_en rises
+     - 0
    * - 11
-     - reserved for a gain step, taken as receive
+     - receive, low gain
      - 1
      - 0
      - 0
+     - 1
 
 en powers the bias generator and the core, det_en powers the detector, and tsw_en closes the test
 switch. mode and the bias generator's bias_ok each pass through a two-stage synchroniser, and a new
@@ -101,6 +107,11 @@ never passes through off and en stays high. To request off, hold 00 for at least
 In the gain test, det_en rises first and tsw_en follows eight cycles later. When you leave the gain
 test, tsw_en falls first and det_en one cycle later. If the new mode is off, en falls together with
 det_en, so the bias stays up until the switch is open.
+
+gs_en selects the low gain inside the analog top. A change between 01 and 11 moves one bit, and en
+and ready stay high through it, so you can step the gain while the radio receives. gs_en follows on
+the same clock edge as any other mode change. Going from 10 to 11 with the switch closed, gs_en rises
+one cycle after tsw_en falls, so the test switch is never closed in low gain.
 
 Power-up
 --------
@@ -245,13 +256,37 @@ Linearity
 Large signals are limited by the drain's swing into the cascode's knee, so IIP3 and compression
 depend on the output stage as well as on M1. ``make iip3`` runs two tones 20 MHz apart in the band
 from -45 to -28 dBm a tone, keeps the levels whose third-order products rise with a slope of 3
-within 0.3, and runs one tone for the compression point, at typ and at fast_cold. It keeps its
-figures, with the model's beside them, in ``results/iip3.md``.
+within 0.3, and runs one tone for the compression point, at typ and at fast_cold. In low gain it
+sweeps 12 dB higher, at typ, fast_cold and slow_cold, where the reference current is least. It keeps
+its figures, with the model's beside them, in ``results/iip3.md``.
 
 .. figure:: plot_model.png
 
    S21, NF and IIP3 of the model against supply and temperature at tt (``make model``). The model
    takes its parameters from block simulations of the extracted cells at each point.
+
+Gain step
+---------
+
+Mode 11 lowers the gain by about 12 dB with the input still matched, so the LNA takes a stronger
+signal at the same output swing. In receive the drain's swing limits large signals first. In low
+gain three quarters of M1's signal current bypass the tank, the output's limit moves out of the way,
+and M1's own current sets compression. The supply current and the input match stay as they are in
+receive, because the same width of cascode is switched on at M1's drain in both gains.
+
+A radio uses the step as the first step of its gain control. Switch to 11 when the signal at rf_in
+approaches the receive mode's input compression point, and back to 01 when it has fallen well below
+the low gain's, with a few dB of hysteresis so that a signal near the threshold does not toggle the
+mode. Because ready stays high and en never falls, the change can be made during reception. The
+step settles within the time given in the results table (step bench, from the mode pins' edge),
+most of which is the synchroniser's four to five clock cycles. The low gain's noise figure is higher,
+as the results table shows, but at the signal levels where you select it the receiver's noise is no
+longer set by the LNA.
+
+.. figure:: plot_gain_step.png
+
+   S21 in receive (solid) and in low gain (dashed), and S11 in low gain, at the four corners on the
+   extracted core (``make datasheet``).
 
 Gain test
 ---------
