@@ -305,3 +305,21 @@ circuit stiff: two of the released M2's instances held off that way stalled the 
 same way, and ran in normal time on the plain card, with their gate on their own source, or turned
 on. M2b and M2c are now plain sg13_lv_nmos devices (no RF card), whose gates the kit cells switch
 between vdd and vss through an rppd and a cmim of their own. M2a, always on, keeps the RF card.
+
+lna_core redrawn with the steering cascode
+------------------------------------------
+
+The first drawing with M2a, M2b, M2c and their gate networks failed DRC once: Rhi's TopMetal1
+landing reached 1.3 um past the resistor and stood 1.60 um from the casc_lo tab, against the 1.64 um
+of rule TM1.b. It was narrowed to 1.2 um. The script's own clearance check also stopped a build,
+because Rsteer's TopMetal2 landing on vdd came 0.02 um too close to the ibias line; the landing was
+narrowed to 2.16 um. The kit's nmos PCell leaves its gates unjoined and its source and drain strips too
+narrow for Via1, so the script draws a poly bar with contacts across each plain device and widens the
+strips under Metal2.
+
+The analog top's new port
+-------------------------
+
+Once hasp_lna gained gs_en, hasp_lna_top still placed it with eleven nodes against twelve ports, and
+the whole-circuit netlist could not be read. lna_ctrl now drives gs_en through the output bridge into
+the analog top.
