@@ -15,6 +15,7 @@ SOURCE_RESISTANCE = 50.0
 LOAD_RESISTANCE = 50.0
 TEST_TONE_DBM = -30.0
 COMPRESSION_DB = 1.0
+SCAN_STEP_DB = 1.0
 
 # Every key of a parameter file, with its unit. Admittances at the model's frequency are given as a
 # conductance (_s) and a capacitance (_f), series elements as a resistance (_ohm) and a capacitance.
@@ -44,6 +45,14 @@ PARAMETERS = {
     "drain_v": "V", "mid_v": "V", "casc_v": "V", "knee_v": "V", "output_cubic_v2": "1/V2",
     # Detector
     "detector_curvature_v": "1/V", "detector_coupling": "",
+    # Low gain: lna_core's elements that move with the mode, M2c's share into steer, what steer
+    # presents, and M1's DC current for its clip
+    "low_gm_rf_s": "S", "low_gm_rf_deg": "deg", "low_cascode_gain": "", "low_cascode_deg": "deg",
+    "low_gate_shunt_s": "S", "low_gate_shunt_f": "F", "low_gate_source_s": "S", "low_gate_source_f": "F",
+    "low_source_shunt_s": "S", "low_source_shunt_f": "F", "low_drain_shunt_s": "S", "low_drain_shunt_f": "F",
+    "low_decoupler_ohm": "ohm", "low_decoupler_f": "F",
+    "steer_gain": "", "steer_deg": "deg", "steer_feed_s": "S", "steer_feed_f": "F",
+    "steer_shunt_s": "S", "steer_shunt_f": "F", "m1_current_a": "A",
 }
 
 
@@ -87,7 +96,8 @@ def read_parameters(path):
             raise ReadoutError(f"{path}: {key} = {value!r} is not a finite number")
         parameters[key] = float(value)
     positive = ("frequency_hz", "coil_q_hz", "lg_q", "ls_q", "ld_q", "paddle_bonds", "source_bonds", "cin_f",
-                "tap_f", "decoupler_f", "gm_s")
+                "tap_f", "decoupler_f", "gm_s", "low_gm_rf_s", "low_cascode_gain", "low_decoupler_f", "steer_gain",
+                "m1_current_a")
     for key in positive:
         if parameters[key] <= 0:
             raise ReadoutError(f"{path}: {key} must be positive")
@@ -133,6 +143,11 @@ def shunt_gc(p, conductance, capacitance):
 
 def polar(magnitude, degrees):
     return magnitude * np.exp(1j * math.radians(degrees))
+
+
+def moded(p, key, low_gain):
+    """An element of lna_core in normal or low gain."""
+    return p[f"low_{key}"] if low_gain else p[key]
 
 
 def thermal(p):
@@ -243,46 +258,60 @@ class Network:
 
 # lna_core
 
-def add_gate(network, p, g, s, vss):
+def add_gate(network, p, g, s, vss, low_gain=False):
     """Cin, Rb, Cext and M1's gate resistance and Cgs. What the loaded gate shows beyond them, the
-    drain's feedback through mid and the wiring, is taken as noiseless."""
+    drain's feedback through mid and the wiring, is taken as noiseless. The feedback falls with the
+    drain's swing in low gain, so it has a value for each mode."""
     four_kt = thermal(p)
     cin = series_rc(p, p["cin_ohm"], p["cin_f"])
     network.add_series(g, "gate", cin, four_kt * max(cin.real, 0))
     network.add_shunt("gate", vss, shunt_gc(p, p["rb_s"], p["rb_f"]), four_kt * max(p["rb_s"], 0))
-    network.add_shunt("gate", vss, shunt_gc(p, p["gate_shunt_s"], p["gate_shunt_f"]))
+    network.add_shunt("gate", vss, shunt_gc(p, moded(p, "gate_shunt_s", low_gain), moded(p, "gate_shunt_f", low_gain)))
     network.add_shunt("gate", s, 1j * angular_frequency(p) * p["cext_f"])
-    network.add_shunt("gate", s, shunt_gc(p, p["gate_source_s"], p["gate_source_f"]))
+    network.add_shunt("gate", s, shunt_gc(p, moded(p, "gate_source_s", low_gain),
+                                          moded(p, "gate_source_f", low_gain)))
     network.add_series("gate", "gate_internal", p["rg_ohm"], four_kt * max(p["rg_ohm"], 0))
     network.add_shunt("gate_internal", s, 1j * angular_frequency(p) * p["cgs_f"])
 
 
-def add_core(network, p, g, s, d, out, vdd, vss):
+def add_core(network, p, g, s, d, out, vdd, vss, low_gain=False):
     """lna_core as its small-signal circuit: the gate, M1 and the cascode as one transconductance,
-    drain, tap, output and supply decoupler."""
+    drain, tap, output and supply decoupler. In low gain M2c's share of M1's current is drawn from
+    the node steer, which Rsteer feeds from vdd and Csteer holds to vss."""
     four_kt = thermal(p)
-    add_gate(network, p, g, s, vss)
+    add_gate(network, p, g, s, vss, low_gain)
     network.add_shunt(g, vss, shunt_gc(p, p["g_shunt_s"], p["g_shunt_f"]))
-    network.add_shunt(s, vss, shunt_gc(p, p["source_shunt_s"], p["source_shunt_f"]))
+    network.add_shunt(s, vss, shunt_gc(p, moded(p, "source_shunt_s", low_gain), moded(p, "source_shunt_f", low_gain)))
 
     # M1's current reaches the drain through the cascode, the rest is lost at mid to vss
-    gm = polar(p["gm_rf_s"], p["gm_rf_deg"])
-    alpha = polar(p["cascode_gain"], p["cascode_deg"])
+    gm = polar(moded(p, "gm_rf_s", low_gain), moded(p, "gm_rf_deg", low_gain))
+    alpha = polar(moded(p, "cascode_gain", low_gain), moded(p, "cascode_deg", low_gain))
+    steer = polar(p["steer_gain"], p["steer_deg"]) if low_gain else 0
     network.add_source(s, d, "gate_internal", s, alpha * gm)
-    network.add_source(s, vss, "gate_internal", s, (1 - alpha) * gm)
-    network.add_noise(channel_noise(p), [(s, 1.0), (d, -alpha), (vss, alpha - 1)])
+    if low_gain:
+        network.add_source(s, "steer", "gate_internal", s, steer * gm)
+    network.add_source(s, vss, "gate_internal", s, (1 - alpha - steer) * gm)
+    shares = [(s, 1.0), (d, -alpha), (vss, alpha + steer - 1)] + ([("steer", -steer)] if low_gain else [])
+    network.add_noise(channel_noise(p), shares)
+
+    # M2c's supply node
+    if low_gain:
+        network.add_shunt(vdd, "steer", shunt_gc(p, p["steer_feed_s"], p["steer_feed_f"]),
+                          four_kt * max(p["steer_feed_s"], 0))
+        network.add_shunt("steer", vss, shunt_gc(p, p["steer_shunt_s"], p["steer_shunt_f"]),
+                          four_kt * max(p["steer_shunt_s"], 0))
 
     # Drain, tap and supply decoupler
-    network.add_shunt(d, vss, shunt_gc(p, p["drain_shunt_s"], p["drain_shunt_f"]))
+    network.add_shunt(d, vss, shunt_gc(p, moded(p, "drain_shunt_s", low_gain), moded(p, "drain_shunt_f", low_gain)))
     tap = series_rc(p, p["tap_ohm"], p["tap_f"])
     network.add_series(d, out, tap, four_kt * max(tap.real, 0))
     network.add_shunt(out, vss, shunt_gc(p, p["out_shunt_s"], p["out_shunt_f"]),
                       four_kt * max(p["out_shunt_s"], 0))
-    decoupler = series_rc(p, p["decoupler_ohm"], p["decoupler_f"])
+    decoupler = series_rc(p, moded(p, "decoupler_ohm", low_gain), moded(p, "decoupler_f", low_gain))
     network.add_series(vdd, vss, decoupler, four_kt * max(decoupler.real, 0))
 
 
-def amplifier(p, test_mode=False):
+def amplifier(p, test_mode=False, low_gain=False):
     """The packaged amplifier between a 50 ohm source at rf_in and a noiseless 50 ohm load at rf_out.
     The source's noise, at 290 K, is the first noise source."""
     network = Network()
@@ -299,7 +328,7 @@ def amplifier(p, test_mode=False):
     network.add_series("pad_in", "g", lg, four_kt * lg.real)
     network.add_series("s", "pad_source", ls, four_kt * ls.real)
     network.add_series("d", "vdd", ld, four_kt * ld.real)
-    add_core(network, p, "g", "s", "d", "out", "vdd", die)
+    add_core(network, p, "g", "s", "d", "out", "vdd", die, low_gain)
 
     # Pads
     switch = ("switch_on_s", "switch_on_f") if test_mode else ("switch_off_s", "switch_off_f")
@@ -334,25 +363,25 @@ def amplifier(p, test_mode=False):
     return network
 
 
-def response(p, test_mode=False):
+def response(p, test_mode=False, low_gain=False):
     """Node voltages per volt of source EMF, the source as its Norton current."""
-    return amplifier(p, test_mode).solve([("node", "rf_in", 1 / SOURCE_RESISTANCE)])
+    return amplifier(p, test_mode, low_gain).solve([("node", "rf_in", 1 / SOURCE_RESISTANCE)])
 
 
 # Gain and noise
 
-def s21(p, test_mode=False):
+def s21(p, test_mode=False, low_gain=False):
     """S21 between 50 ohm ports: twice the load voltage over the source EMF."""
-    return 2 * response(p, test_mode)["rf_out"] * math.sqrt(SOURCE_RESISTANCE / LOAD_RESISTANCE)
+    return 2 * response(p, test_mode, low_gain)["rf_out"] * math.sqrt(SOURCE_RESISTANCE / LOAD_RESISTANCE)
 
 
-def s21_db(p):
-    return 20 * math.log10(abs(s21(p)))
+def s21_db(p, low_gain=False):
+    return 20 * math.log10(abs(s21(p, low_gain=low_gain)))
 
 
-def s11_db(p):
+def s11_db(p, low_gain=False):
     """Input reflection, from the voltage at rf_in against half the EMF."""
-    return 20 * math.log10(abs(2 * response(p)["rf_in"] - 1))
+    return 20 * math.log10(abs(2 * response(p, low_gain=low_gain)["rf_in"] - 1))
 
 
 def nf_db(p):
@@ -390,15 +419,16 @@ def channel_gamma(p):
 
 # Large signals
 
-def gate_voltage_gain(p):
+def gate_voltage_gain(p, low_gain=False):
     """Voltage across Cgs, behind rg, per volt of source EMF."""
-    voltages = response(p)
+    voltages = response(p, low_gain=low_gain)
     return voltages["gate_internal"] - voltages["s"]
 
 
-def drain_voltage_gain(p):
+def drain_voltage_gain(p, low_gain=False):
     """Drain voltage per volt of source EMF."""
-    return response(p)["d"] - response(p)["vss_die"]
+    voltages = response(p, low_gain=low_gain)
+    return voltages["d"] - voltages["vss_die"]
 
 
 def m1_ip3_v(p):
@@ -471,14 +501,37 @@ def gain_ratio(p, input_dbm):
     return m1 * stage * clipped_fundamental(drain * stage, drain_headroom_v(p))
 
 
-def p1db_dbm(p, low_dbm=-60.0, high_dbm=20.0, steps=60):
-    """Input power at which the gain has fallen by 1 dB, by bisection."""
+def low_gain_ratio(p, input_dbm):
+    """Large-signal gain over small-signal gain for one tone in low gain: M1's cubic term, then its
+    current clipped on one side at its DC value, below which it would have to turn negative. The
+    drain swings less by the cascode ratio, so its limit and the output stage's cubic are left out."""
+    emf = dbm_to_emf(input_dbm)
+    gate = abs(gate_voltage_gain(p, low_gain=True)) * emf
+    m1 = 1 + 0.75 * p["gm3_a_v3"] / p["gm_s"] * gate ** 2
+    if m1 <= 0:
+        return 0.0
+    return m1 * clipped_fundamental(p["gm_s"] * gate * m1, p["m1_current_a"])
+
+
+def p1db_dbm(p, low_dbm=-60.0, high_dbm=20.0, steps=60, low_gain=False):
+    """Input power at which the gain has first fallen by 1 dB, by bisection."""
+    ratio_of = low_gain_ratio if low_gain else gain_ratio
+
     def drop_db(dbm):
-        ratio = gain_ratio(p, dbm)
+        ratio = ratio_of(p, dbm)
         return math.inf if ratio <= 0 else -20 * math.log10(ratio)
 
-    if drop_db(low_dbm) >= COMPRESSION_DB or drop_db(high_dbm) < COMPRESSION_DB:
-        raise ReadoutError(f"the gain does not fall by {COMPRESSION_DB} dB between {low_dbm} and {high_dbm} dBm")
+    if drop_db(low_dbm) >= COMPRESSION_DB:
+        raise ReadoutError(f"the gain has fallen by {COMPRESSION_DB} dB already at {low_dbm} dBm")
+
+    # Bracket the first crossing in steps, because with a positive gm3 the fitted cubic grows without
+    # bound far beyond its fit window and takes the gain back up
+    start = low_dbm
+    while drop_db(min(start + SCAN_STEP_DB, high_dbm)) < COMPRESSION_DB:
+        start += SCAN_STEP_DB
+        if start >= high_dbm:
+            raise ReadoutError(f"the gain does not fall by {COMPRESSION_DB} dB between {low_dbm} and {high_dbm} dBm")
+    low_dbm, high_dbm = start, min(start + SCAN_STEP_DB, high_dbm)
     for _ in range(steps):
         middle = (low_dbm + high_dbm) / 2
         if drop_db(middle) < COMPRESSION_DB:
@@ -533,4 +586,18 @@ def figures(p, curve=None, omitted=None):
         omitted["p1db_dbm"] = str(error)
     if curve is not None:
         values["detector_error_db"] = detector_error_db(p, curve)
+
+    # Low gain
+    values["model_s21_low_db"] = s21_db(p, low_gain=True)
+    values["model_s11_low_db"] = s11_db(p, low_gain=True)
+    values["model_step_db"] = values["model_s21_db"] - values["model_s21_low_db"]
+    values["m1_current_ma"] = p["m1_current_a"] * 1e3
+    values["gate_voltage_gain_low"] = abs(gate_voltage_gain(p, low_gain=True))
+    values["drain_voltage_gain_low"] = abs(drain_voltage_gain(p, low_gain=True))
+    try:
+        values["p1db_low_dbm"] = p1db_dbm(p, low_gain=True)
+    except ReadoutError as error:
+        if omitted is None:
+            raise
+        omitted["p1db_low_dbm"] = str(error)
     return values

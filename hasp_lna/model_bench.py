@@ -38,6 +38,11 @@ KNEE_DROP = 0.05
 TONES_HZ = (2.38e9, 2.42e9)
 TONE_WINDOW = (16e-9, 66e-9)
 
+# Elements of lna_core that the low-gain fixtures give again, kept under low_ and the same name
+LOW_GAIN_ELEMENTS = ("gm_rf_s", "gm_rf_deg", "cascode_gain", "cascode_deg", "gate_shunt_s", "gate_shunt_f",
+                     "gate_source_s", "gate_source_f", "source_shunt_s", "source_shunt_f", "drain_shunt_s",
+                     "drain_shunt_f")
+
 # Offsets on the detector pair's gate for its curvature
 DETECTOR_HALF_WIDTH = 0.02
 DETECTOR_DEGREE = 6
@@ -451,6 +456,11 @@ def core_parameters(reading, omega, gate_wiring):
     values = {"cext_f": cext, "cgs_f": cgs, "rg_ohm": rg,
               "gm_rf_s": abs(gm), "gm_rf_deg": math.degrees(cmath.phase(gm)),
               "cascode_gain": abs(alpha), "cascode_deg": math.degrees(cmath.phase(alpha))}
+
+    # M2c's share, drawn from steer, where the low-gain gate drive holds it
+    if "a_isteer" in reading:
+        steer = reading["a_isteer"] / k / channel
+        values["steer_gain"], values["steer_deg"] = abs(steer), math.degrees(cmath.phase(steer))
     for name, admittance in (("g_shunt", g_shunt), ("rb", rb), ("gate_shunt", gate_vss_rest),
                              ("gate_source", gate_source_rest), ("source_shunt", source_shunt),
                              ("drain_shunt", drain_shunt), ("out_shunt", out_shunt), ("switch_off", switch)):
@@ -458,6 +468,36 @@ def core_parameters(reading, omega, gate_wiring):
     for name, admittance in (("cin", cin), ("tap", tap), ("decoupler", reading["e_iv"])):
         values[f"{name}_ohm"], values[f"{name}_f"] = series(1 / admittance)
     return values
+
+
+def low_gain_parameters(reading, low, omega, gate_wiring):
+    """lna_core's elements in low gain: the fixtures of core.sp taken again with the gate drives in
+    low gain (la to lc, each named as its normal-mode fixture with an l in front), the rest from normal
+    mode, where the mode does not reach them. steer is held in the gate and supply drives, and driven
+    on its own supply in lk."""
+    merged = dict(reading)
+    merged.update({name[1:]: value for name, value in low.items() if name[:3] in ("la_", "lb_", "lc_")})
+    elements = core_parameters(merged, omega, gate_wiring)
+    values = {f"low_{key}": elements[key] for key in LOW_GAIN_ELEMENTS}
+    values["steer_gain"], values["steer_deg"] = elements["steer_gain"], elements["steer_deg"]
+    values.update(steer_network(low, omega))
+    return values
+
+
+def steer_network(low, omega):
+    """Rsteer, what else steer presents, and the supply's decoupler in low gain, from the steer drive
+    (lk) and the supply drive with steer held (le)."""
+    # Rsteer carries the current into lk's supply, and Csteer with M2c's drain takes the rest
+    feed = low["lk_iv"]
+    rest = low["lk_isteer"] - feed
+
+    # Take Rsteer out of le's supply current, because le holds steer
+    decoupler = 1 / (low["le_iv"] - feed)
+    if decoupler.imag >= 0:
+        raise ReadoutError(f"the supply in low gain less Rsteer shows {decoupler:.4g} ohm, not a decoupler")
+    return {"steer_feed_s": feed.real, "steer_feed_f": feed.imag / omega,
+            "steer_shunt_s": rest.real, "steer_shunt_f": rest.imag / omega,
+            "low_decoupler_ohm": decoupler.real, "low_decoupler_f": -1 / (omega * decoupler.imag)}
 
 
 def tone_components(time, signal, frequencies):
@@ -548,6 +588,16 @@ def measure(work, root, settings):
     log(f"operating point: supply {whole['supply_a'] * 1e3:.3f} mA, gate-source {gate_source_op:.4f} V, "
         f"drain {whole['drain_v']:.4f} V")
 
+    # The same in low gain
+    whole_low = run_deck(work, root, "whole_low.sp", ("supply_a", "gate_v", "source_v", "drain_v", "mid_v",
+                                                       "steer_v", "casc_lo_v", "casc_hi_v", "s21"))
+    for name in ("supply_a", "gate_v", "source_v", "drain_v", "mid_v", "steer_v", "casc_lo_v", "casc_hi_v"):
+        real(whole_low, name, "whole_low.sp")
+    log(f"operating point in low gain: supply {whole_low['supply_a'] * 1e3:.3f} mA, gate-source "
+        f"{whole_low['gate_v'] - whole_low['source_v']:.4f} V, drain {whole_low['drain_v']:.4f} V, mid "
+        f"{whole_low['mid_v']:.4f} V, steer {whole_low['steer_v']:.4f} V, casc_lo {whole_low['casc_lo_v']:.4f} V, "
+        f"casc_hi {whole_low['casc_hi_v']:.4f} V")
+
     # Drain current against gate-source voltage
     run_deck(work, root, "gm.sp")
     bias, columns = read_table(work / "gm_sweep.txt", 2)
@@ -559,9 +609,9 @@ def measure(work, root, settings):
                            f"outside the sweep's {gate_source[0]:.4f} to {gate_source[-1]:.4f} V")
     coefficients = fit_transfer(gate_source, current, gate_source_op)
     ibias_op = float(np.interp(gate_source_op, gate_source, bias))
-    parameters.update(gate_source_v=gate_source_op, gm_s=coefficients[1], gm2_a_v2=coefficients[2],
-                      gm3_a_v3=coefficients[3], drain_v=whole["drain_v"], mid_v=whole["mid_v"],
-                      casc_v=whole["casc_v"])
+    parameters.update(gate_source_v=gate_source_op, m1_current_a=coefficients[0], gm_s=coefficients[1],
+                      gm2_a_v2=coefficients[2], gm3_a_v3=coefficients[3], drain_v=whole["drain_v"],
+                      mid_v=whole["mid_v"], casc_v=whole["casc_v"])
 
     # Hold the core at that bias in the block decks
     netlist = Path(settings["SIGNOFF_NETLIST"])
@@ -570,6 +620,7 @@ def measure(work, root, settings):
     lines = ["* Operating point from whole.sp and gm.sp, written by hasp_lna.model_bench",
              f".param ibias_op={ibias_op:.8g} source_op={whole['source_v']:.8g} drain_op={whole['drain_v']:.8g}",
              f".param mid_op={whole['mid_v']:.8g} ibias_v_op={whole['ibias_v']:.8g}",
+             f".param drain_low_op={whole_low['drain_v']:.8g} steer_low_op={whole_low['steer_v']:.8g}",
              f".param cext_w={cext_w} cext_l={cext_l} rb_w={rb_w} rb_l={rb_l}"]
     (work / OPERATING_POINT).write_text("\n".join(lines) + "\n", encoding="utf-8")
 
@@ -587,6 +638,16 @@ def measure(work, root, settings):
     drain_sweep, columns = read_table(work / "output_sweep.txt", 1)
     parameters["knee_v"] = knee_voltage(drain_sweep, columns[:, 0], whole["drain_v"])
 
+    # The same fixtures in low gain, with steer
+    names = ["gate_source_low_v", "la_ig", "la_gate", "la_is", "la_id", "la_d", "la_out", "la_isteer", "lb_ig",
+             "lb_gate", "lb_is", "lc_id", "lc_io", "le_iv", "lk_isteer", "lk_iv"]
+    core_low = run_deck(work, root, "core_low.sp", names)
+    if abs(real(core_low, "gate_source_low_v", "core_low.sp") - gate_source_op) > 2e-3:
+        raise ReadoutError(f"core_low.sp holds the gate-source voltage at {core_low['gate_source_low_v']:.4f} V, "
+                           f"the whole circuit at {gate_source_op:.4f} V")
+    low = {name: complex(core_low[name]) for name in names[1:]}
+    parameters.update(low_gain_parameters(reading, low, omega, gate_wiring_capacitance(netlist)))
+
     # Third-order products of the core with its coils and load
     run_deck(work, root, "two_tone.sp")
     parameters["output_cubic_v2"] = output_cubic(work, parameters)
@@ -600,14 +661,16 @@ def measure(work, root, settings):
     parameters["detector_coupling"] = abs(detector["det_gate"])
     parameters["switch_on_s"] = detector["switch_on"].real
     parameters["switch_on_f"] = detector["switch_on"].imag / omega
-    return parameters, 20 * math.log10(abs(whole["s21"]))
+    transistors = {"transistor_s21_db": 20 * math.log10(abs(whole["s21"])),
+                   "transistor_s21_low_db": 20 * math.log10(abs(whole_low["s21"]))}
+    return parameters, transistors
 
 
 def main():
     root = Path.cwd()
     try:
         settings, work = open_run(log)
-        parameters, transistor_s21_db = measure(work, root, settings)
+        parameters, transistors = measure(work, root, settings)
         model.write_parameters(work / PARAMETER_FILE, parameters,
                                "hasp_lna.model_bench, block simulations of benches/model at corner "
                                f"{settings['SIGNOFF_CORNER']}")
@@ -625,12 +688,18 @@ def main():
         figures = model.figures(fitted, curve, omitted)
         for name, reason in omitted.items():
             log(f"{name} left out: {reason}")
+        if "p1db_low_dbm" in figures:
+            swing = figures["drain_voltage_gain_low"] * model.dbm_to_emf(figures["p1db_low_dbm"])
+            log(f"drain swing at the low-gain P1dB {swing:.4f} V, against {model.drain_headroom_v(fitted):.4f} V "
+                "of headroom in normal mode")
     except ReadoutError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 
-    figures["transistor_s21_db"] = transistor_s21_db
-    figures["s21_error_db"] = figures["model_s21_db"] - transistor_s21_db
+    figures.update(transistors)
+    figures["s21_error_db"] = figures["model_s21_db"] - transistors["transistor_s21_db"]
+    figures["transistor_step_db"] = transistors["transistor_s21_db"] - transistors["transistor_s21_low_db"]
+    figures["s21_low_error_db"] = figures["model_s21_low_db"] - transistors["transistor_s21_low_db"]
     for name in sorted(fitted):
         log(f"parameter {name} = {fitted[name]:.6g} {model.PARAMETERS[name]}")
     for name, value in figures.items():

@@ -205,6 +205,118 @@ def test_clip_sets_compression_without_cubic_terms():
     assert model.p1db_dbm(p) == pytest.approx(dbm(amplitude / abs(load)), abs=0.01)
 
 
+# Low gain
+
+def test_low_gain_s21_is_the_cascode_share():
+    print("model: in low gain S21 is the normal closed form times M2a's share, 0.25 at -30 degrees")
+    p = known()
+    p["low_cascode_deg"] = -30.0
+    _, load, _ = closed_form(p)
+    share = 0.25 * complex(math.cos(math.radians(-30)), math.sin(math.radians(-30)))
+    assert model.s21(p, low_gain=True) == pytest.approx(2 * load * share, rel=1e-6)
+    assert model.s21_db(p) - model.s21_db(p, low_gain=True) == pytest.approx(20 * math.log10(4), abs=1e-6)
+    assert model.s11_db(p, low_gain=True) == pytest.approx(model.s11_db(p), abs=1e-9)
+
+
+def test_steered_current_is_drawn_from_steer():
+    print("model: M2c's share is drawn from steer, whose Rsteer and Csteer set its voltage")
+    p = known()
+    gate, _, _ = closed_form(p)
+    omega = 2 * math.pi * p["frequency_hz"]
+    steer = -0.75 * 0.04 * gate / (1 / 20 + 1j * omega * 5e-12)
+    assert model.response(p, low_gain=True)["steer"] == pytest.approx(steer, rel=1e-6)
+
+
+def test_steered_current_returns_through_the_supply():
+    print("model: with a supply of 5 ohm, steer's current reaches vdd through Rsteer, not vss")
+    p = known()
+    omega = 2 * math.pi * p["frequency_hz"]
+    network = model.Network()
+    model.add_core(network, p, "g", "s", "d", "out", "vdd", "0", low_gain=True)
+
+    # 1 V on the gate, the source grounded, 50 ohm on out and 5 ohm on vdd
+    drive = network.add_series("0", "g", 0.0)
+    network.add_series("s", "0", 0.0)
+    network.add_shunt("out", "0", 1 / 50)
+    network.add_shunt("vdd", "0", 1 / 5)
+    voltages = network.solve([("branch", drive, -1.0)])
+
+    # By hand: 30 mA drawn from steer, 10 mA from out
+    feed, shunt = 1 / 20, 1j * omega * 5e-12
+    supply = 1 / 5 + 1 / (10 + 1 / (1j * omega * 1e-12))
+    steer = -0.03 / (feed + shunt - feed ** 2 / (feed + supply))
+    assert voltages["steer"] == pytest.approx(steer, rel=1e-6)
+    assert voltages["vdd"] == pytest.approx(steer * feed / (feed + supply), rel=1e-6)
+    assert voltages["out"] == pytest.approx(-0.5, rel=1e-6)
+    assert abs(voltages["vdd"]) > 0.05
+
+
+def test_low_gain_compression_is_the_clip_at_the_bias_current():
+    print("model: with no cubic term, low-gain P1dB falls where the clip at M1's 6 mA takes 1 dB")
+    p = known()
+    p["gm3_a_v3"] = 0.0
+    gate, _, _ = closed_form(p)
+    angle = brentq(lambda x: 1 - (x - math.sin(x) * math.cos(x)) / math.pi - 10 ** (-1 / 20), 0.1, 1.5)
+    current = 0.006 / math.cos(angle)
+    assert model.p1db_dbm(p, low_gain=True) == pytest.approx(dbm(current / 0.04 / abs(gate)), abs=0.01)
+
+    # Twice the current moves it by 6 dB
+    p["m1_current_a"] = 0.012
+    assert model.p1db_dbm(p, low_gain=True) == pytest.approx(dbm(current / 0.04 / abs(gate)) + 6.0206, abs=0.01)
+
+
+def test_low_gain_compression_leaves_the_drain_out():
+    print("model: a drain knee 10 mV below the drain moves normal-mode P1dB and not low-gain P1dB")
+    p = known()
+    low = model.p1db_dbm(p, low_gain=True)
+    normal = model.p1db_dbm(p)
+    p["knee_v"] = p["drain_v"] - 0.01
+    assert model.p1db_dbm(p, low_gain=True) == pytest.approx(low, abs=1e-9)
+    assert model.p1db_dbm(p) < normal - 10
+
+
+def test_low_gain_compression_is_the_first_crossing():
+    print("model: with an expanding gm3 the gain falls 1 dB at the clip and rises again far beyond the fit")
+    p = known()
+    p["gm3_a_v3"] = 0.05
+    compression = model.p1db_dbm(p, low_gain=True)
+    assert model.low_gain_ratio(p, compression) == pytest.approx(10 ** (-1 / 20), rel=1e-6)
+    assert all(model.low_gain_ratio(p, level) > 10 ** (-1 / 20) for level in np.arange(-60, compression, 0.25))
+    assert model.low_gain_ratio(p, 20.0) > 1
+
+
+def test_steer_network_from_its_fixtures():
+    print("model: Rsteer of 20 ohm, 5 pF at steer and a 10 ohm, 20 pF decoupler from lk and le")
+    omega = 2 * math.pi * 2.4e9
+    low = {"lk_iv": 1 / 20, "lk_isteer": 1 / 20 + 1j * omega * 5e-12,
+           "le_iv": 1 / 20 + 1 / (10 + 1 / (1j * omega * 20e-12))}
+    values = model_bench.steer_network(low, omega)
+    assert values["steer_feed_s"] == pytest.approx(0.05) and values["steer_feed_f"] == pytest.approx(0, abs=1e-30)
+    assert values["steer_shunt_s"] == pytest.approx(0, abs=1e-15)
+    assert values["steer_shunt_f"] == pytest.approx(5e-12, rel=1e-9)
+    assert values["low_decoupler_ohm"] == pytest.approx(10, rel=1e-9)
+    assert values["low_decoupler_f"] == pytest.approx(20e-12, rel=1e-9)
+
+    # Refuse an inductive supply
+    low["le_iv"] = 1 / 20 - 1j * 0.01
+    with pytest.raises(ReadoutError, match="not a decoupler"):
+        model_bench.steer_network(low, omega)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("m1_current_a", 0.0, "m1_current_a must be positive"),
+    ("low_cascode_gain", -0.25, "low_cascode_gain must be positive"),
+    ("steer_gain", 0.0, "steer_gain must be positive"),
+])
+def test_bad_low_gain_parameters_fail(tmp_path, key, value, message):
+    print(f"model: {key} = {value} is refused")
+    p = known()
+    p[key] = value
+    model.write_parameters(tmp_path / "parameters.json", p, "tests/test_model.py")
+    with pytest.raises(ReadoutError, match=message):
+        model.read_parameters(tmp_path / "parameters.json")
+
+
 def test_detector_square_law():
     print("model: detector difference is half the DC curvature times the squared gate amplitude")
     p = known()
@@ -246,6 +358,9 @@ def test_detector_curve_bent_the_wrong_way_fails(tmp_path):
     ("model_parameters_garbled.json", "truncated or garbled"),
     ("model_parameters_word.json", "not a finite number"),
     ("model_parameters_no_gm.json", "lack gm_s"),
+    ("model_parameters_no_steer.json", "lack steer_gain"),
+    ("model_parameters_garbled_low_gain.json", "truncated or garbled"),
+    ("model_parameters_low_gain_word.json", "steer_deg = 'minus five' is not a finite number"),
 ])
 def test_bad_parameter_file_fails(name, message):
     print(f"model: {name} is refused")

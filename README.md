@@ -163,6 +163,14 @@ of the whole circuit in the same bench. `make iip3` checks IIP3 and compression 
 and one-tone transients of the whole circuit (`results/iip3.md`), and `make model` sweeps the model
 over supply and temperature (`results/model.csv`).
 
+In low gain the model passes M2a's share of M1's current into the tank and draws M2c's share from
+steer, which Rsteer feeds from vdd and Csteer holds to vss. Its low-gain elements come from the same
+fixtures of lna_core run again with the gate drives in low gain (`benches/model/core_low.sp`), where
+steer is held or driven through its label, and the bench compares the low-gain S21 with an .sp run
+of the whole circuit with gs_en high (`benches/model/whole_low.sp`). The drain swings less in low
+gain by the cascode ratio, so the low-gain compression point comes from M1 alone: gm3, and its
+current clipped on one side at its DC value.
+
 `rtl/lna_ctrl.sv` has a self-checking testbench around a reference model and a reset test in Icarus
 (`tb/`, the logic bench), and `flow/run.sh` runs the kit's stock OpenROAD flow on it at 32 MHz with
 the slow and fast corners and a 5% derate (the flow bench, `make flow`). `spice/hasp_lna_top.spice`
