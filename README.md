@@ -177,9 +177,7 @@ parameters at each corner from block simulations of the cells as they are simula
 (`benches/model/`): gm, gm2 and gm3 from the core current against the labelled gate net's voltage,
 the core's two-port at 2.4 GHz, the output stage's third-order term from a short two-tone transient
 of the core, and the detector pair's curvature from a DC sweep. It compares its S21 with an .sp run
-of the whole circuit in the same bench. In low gain the model sends M2a's share of M1's current into
-the tank and M2c's into the steer node, and bounds M1's drain current at its bias, which sets the
-low-gain compression point. `make iip3` checks IIP3 and compression in both gains against two-tone and
+of the whole circuit in the same bench. `make iip3` checks IIP3 and compression in both gains against two-tone and
 one-tone transients of the whole circuit (`results/iip3.md`), and `make model` sweeps the model over
 supply and temperature (`results/model.csv`).
 
@@ -187,9 +185,7 @@ In low gain the model passes M2a's share of M1's current into the tank and draws
 steer, which Rsteer feeds from vdd and Csteer holds to vss. Its low-gain elements come from the same
 fixtures of lna_core run again with the gate drives in low gain (`benches/model/core_low.sp`), where
 steer is held or driven through its label, and the bench compares the low-gain S21 with an .sp run
-of the whole circuit with gs_en high (`benches/model/whole_low.sp`). The drain swings less in low
-gain by the cascode ratio, so the low-gain compression point comes from M1 alone: gm3, and its
-current clipped on one side at its DC value.
+of the whole circuit with gs_en high (`benches/model/whole_low.sp`).
 
 `rtl/lna_ctrl.sv` has a self-checking testbench around a reference model and a reset test in Icarus
 (`tb/`, the logic bench), and `flow/run.sh` runs the kit's stock OpenROAD flow on it at 32 MHz with
