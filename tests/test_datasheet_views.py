@@ -81,13 +81,15 @@ def test_touchstone_round_trip(tmp_path):
     band_s = rng.normal(size=(85, 2, 2)) + 1j * rng.normal(size=(85, 2, 2))
     wide = skrf.Network(frequency=skrf.Frequency.from_f(wide_f, unit="hz"), s=wide_s, z0=50)
     band = skrf.Network(frequency=skrf.Frequency.from_f(band_f, unit="hz"), s=band_s, z0=50)
-    run = SimpleNamespace(command="signoff sim test", folder=Path("build/test/typ"),
+    run = SimpleNamespace(bench="sp_low", command="signoff sim test", folder=Path("build/test/typ"),
                           extracted=["lna_core", "rf_detector"])
     corner = {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 27}
     path = tmp_path / "hasp_lna_typ.s2p"
-    path.write_text(views.touchstone_text(run, corner, wide, band))
+    path.write_text(views.touchstone_text(run, corner, wide, band, views.GAINS["low"][2]))
 
-    assert path.read_text().startswith("! hasp-lna S-parameters at typ, tt, 1.2 V, 27 C, passives typical\n")
+    text = path.read_text()
+    assert text.startswith("! hasp-lna S-parameters at typ, tt, 1.2 V, 27 C, passives typical\n")
+    assert "from the sp_low bench" in text and "gs_en high (low gain)" in text
     written = read_s2p(path)
     assert len(written.f) == 166 + 85
     in_band = np.isin(written.f, band_f)

@@ -228,7 +228,7 @@ Further targets:
 | `make recentre` | Lg, Ls and Cext swept on the extracted core at the four corners, kept in `results/recentre.md` and `results/recentre.csv` |
 | `make settling` | the detector's reading held for 2 us after the tone starts at the four corners, kept in `results/settling.md` and `results/settling.csv` |
 | `make datasheet` | every bench at its rows' corners and a noise sweep from 2.0 to 2.9 GHz on the extracted cells, the datasheet's results table in `doc/datasheet.rst` and its plots `doc/plot_*.png` |
-| `make views` | the xschem symbols in `xschem/*.sym`, checked by netlisting a testbench that places them, and each corner's Touchstone file `build/views/hasp_lna_CORNER.s2p` |
+| `make views` | the xschem symbols in `xschem/*.sym`, checked by netlisting a testbench that places them, and each corner's Touchstone file in receive (`build/views/hasp_lna_CORNER.s2p`) and in low gain (`build/views/hasp_lna_low_CORNER.s2p`) |
 
 You need ngspice 45 with its d_cosim library for Icarus, Icarus Verilog, yosys, OpenROAD and the
 OpenROAD flow scripts under `$FLOW_HOME`, xschem, KLayout's Python module (in `$PYTHON_EXE`), Magic and
