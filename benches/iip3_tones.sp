@@ -32,8 +32,10 @@ cok bias_ok 0 5f
 
 xdut rf_in rf_out det_p det_n en det_en tsw_en gs_en bias_ok vdd 0 hasp_lna_pkg
 
-* Keep the truncation error well under the third-order products of the weakest tone
-.option reltol=1e-6 abstol=1e-14 vntol=1e-9
+* Keep the truncation error well under the third-order products of the weakest tone. A vntol of
+* 1e-9 stopped the start at 3 ps with the steering cascode in place, so it is 1e-7 (0.1 uV, 30
+* times below the weakest product).
+.option reltol=1e-6 abstol=1e-14 vntol=1e-7
 
 .control
 save rf_out tone

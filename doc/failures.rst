@@ -323,3 +323,12 @@ The analog top's new port
 Once hasp_lna gained gs_en, hasp_lna_top still placed it with eleven nodes against twelve ports, and
 the whole-circuit netlist could not be read. lna_ctrl now drives gs_en through the output bridge into
 the analog top.
+
+Two-tone deck stopped at its start with the steering cascode
+------------------------------------------------------------
+
+With the steering cascode in place, ``benches/iip3_tones.sp`` stopped 3 ps into every run with
+'timestep too small' on the rf_in pad, at reltol 1e-6, abstol 1e-14 and vntol 1e-9, which had run on
+the released core. The same deck ran with vntol 1e-7 and with reltol 1e-5, and stopped again with
+vntol 1e-8 or abstol 1e-12. The deck now holds vntol at 1e-7, 0.1 uV, about 30 times below the
+weakest third-order product it reads.
