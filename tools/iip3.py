@@ -22,10 +22,10 @@ CORNERS = ["typ", "fast_cold", "slow_cold"]
 SWEEPS = [
     {"gain": "receive", "low": 0, "corners": ["typ", "fast_cold"],
      "two_tone_dbm": [-45, -42, -39, -36, -33, -30, -28],
-     "one_tone_dbm": [-40, -30, -26, -23, -21, -19, -17, -15, -13, -11]},
+     "one_tone_dbm": [-40, -26, -21, -18, -16, -14, -11]},
     {"gain": "low", "low": 1, "corners": ["typ", "fast_cold", "slow_cold"],
      "two_tone_dbm": [-33, -30, -27, -24, -21, -18, -16],
-     "one_tone_dbm": [-30, -20, -16, -13, -11, -9, -7, -5, -3, -1]},
+     "one_tone_dbm": [-30, -16, -12, -9, -7, -5, -2]},
 ]
 MODEL_FIGURES = {"receive": ("iip3_dbm", "p1db_dbm"), "low": ("iip3_low_dbm", "p1db_low_dbm")}
 SLOPE = 3.0
@@ -43,8 +43,12 @@ def tones_config(config):
 def run_levels(config_path, out, corner, levels, second, low, cores, reuse=False):
     """Run the tone deck at each level, or read the runs of an earlier sweep, and return their figures"""
     if reuse:
-        print(f"iip3: reading the earlier runs in {out}", flush=True)
-        return read_levels(out, corner, levels)
+        try:
+            runs = read_levels(out, corner, levels)
+            print(f"iip3: read the earlier runs in {out}", flush=True)
+            return runs
+        except ReadoutError as error:
+            print(f"iip3: running {out} again, because {error}", flush=True)
     command = ["signoff", "sim", str(config_path), "tones", "--corner", corner, "--samples", "0",
                "-j", str(cores), "--out", str(out),
                "--at", f"second={second}", "--at", f"low={low}", "--at", "tone_dbm=" + ",".join(f"{level:g}" for level in levels)]
@@ -151,7 +155,8 @@ def model_figures(corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Two-tone IIP3 and one-tone compression of the whole circuit.")
     parser.add_argument("--cores", type=int, default=3, help="ngspice runs at once")
-    parser.add_argument("--reuse", action="store_true", help="read the tone runs of the last sweep again")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the tone runs of the last sweep again, and run only the sweeps it lacks")
     args = parser.parse_args(argv)
 
     try:
