@@ -332,3 +332,17 @@ With the steering cascode in place, ``benches/iip3_tones.sp`` stopped 3 ps into 
 the released core. The same deck ran with vntol 1e-7 and with reltol 1e-5, and stopped again with
 vntol 1e-8 or abstol 1e-12. The deck now holds vntol at 1e-7, 0.1 uV, about 30 times below the
 weakest third-order product it reads.
+
+Low-gain model with the normal mode's gate and knee
+---------------------------------------------------
+
+The first low-gain model reused the normal mode's gate elements and its drain knee. Both were wrong.
+The feedback through mid scales with the drain's swing, which falls four times in low gain, so the
+gate's feedback element fell from 58 fF to 0.5 fF and the gate admittance moved from 9.34 mS to
+8.69 mS (imaginary part, typ, schematic). The gate and source fixtures of lna_core now run again in
+low gain and give elements of their own. The normal mode's knee rule (the drain voltage at which the
+current falls by 5%) read 1.04 V in low gain, because M2a's output conductance moves its share of the
+split with M2c by 5% within 0.13 V, and gave a P1dB of -16.8 dBm. The knee is no longer read that way
+in low gain. The P1dB search also failed at fast_cold and slow_cold, where the fitted gm3 is positive
+and the cubic grows without limit at +20 dBm; it now steps up in 1 dB from the weakest level to the
+first 1 dB drop and bisects there.
