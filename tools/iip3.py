@@ -25,7 +25,7 @@ SWEEPS = [
      "one_tone_dbm": [-40, -26, -21, -18, -16, -14, -11]},
     {"gain": "low", "low": 1, "corners": ["typ", "fast_cold", "slow_cold"],
      "two_tone_dbm": [-33, -30, -27, -24, -21, -18, -16],
-     "one_tone_dbm": [-30, -16, -12, -9, -7, -5, -2]},
+     "one_tone_dbm": [-30, -16, -12, -10, -9, -8, -7]},
 ]
 MODEL_FIGURES = {"receive": ("iip3_dbm", "p1db_dbm"), "low": ("iip3_low_dbm", "p1db_low_dbm")}
 SLOPE = 3.0
@@ -44,9 +44,9 @@ def run_levels(config_path, out, corner, levels, second, low, cores, reuse=False
     """Run the tone deck at each level, or read the runs of an earlier sweep, and return their figures"""
     if reuse:
         try:
-            runs = read_levels(out, corner, levels)
+            runs, stopped = read_levels(out, corner, levels)
             print(f"iip3: read the earlier runs in {out}", flush=True)
-            return runs
+            return runs, stopped
         except ReadoutError as error:
             print(f"iip3: running {out} again, because {error}", flush=True)
     command = ["signoff", "sim", str(config_path), "tones", "--corner", corner, "--samples", "0",
@@ -55,17 +55,29 @@ def run_levels(config_path, out, corner, levels, second, low, cores, reuse=False
     print("iip3: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout.rstrip(), flush=True)
-    if result.returncode != 0:
+
+    # A level whose transient stopped is kept as stopped; any other failure ends the sweep
+    runs, stopped = read_levels(out, corner, levels)
+    if result.returncode != 0 and not stopped:
         raise ReadoutError(f"signoff sim exited with {result.returncode}: {result.stderr.strip()}")
-    return read_levels(out, corner, levels)
+    return runs, stopped
 
 
 def read_levels(out, corner, levels):
-    """Figures of each run's log, one folder for each level"""
-    runs = {}
+    """Figures of each run's log, one folder for each level, and the levels whose transient stopped with
+    'timestep too small', each with the line that says so"""
+    runs, stopped = {}, {}
     for log in sorted((ROOT / out / "spec" / "tones").glob(f"{corner}_*/run.log")):
+        text = log.read_text(encoding="utf-8")
+        halt = next((line.strip() for line in text.splitlines() if "timestep too small" in line.lower()), None)
+        if halt is not None:
+            match = re.search(r"_tone_dbm_(-?[0-9.]+)$", log.parent.name)
+            if not match:
+                raise ReadoutError(f"{log}: a stopped run whose folder names no level")
+            stopped[float(match.group(1))] = halt
+            continue
         figures = {}
-        for line in log.read_text(encoding="utf-8").splitlines():
+        for line in text.splitlines():
             match = FIGURE.match(line)
             if match:
                 try:
@@ -82,10 +94,12 @@ def read_levels(out, corner, levels):
         if abs(level - figures["tone_dbm"]) > 0.05 or level in runs:
             raise ReadoutError(f"{log}: tone of {figures['tone_dbm']} dBm matches no requested level")
         runs[level] = figures
-    missing = [f"{level:g}" for level in levels if level not in runs]
+    missing = [f"{level:g}" for level in levels if level not in runs and level not in stopped]
     if missing:
         raise ReadoutError(f"no run at {corner} for the levels {', '.join(missing)} dBm")
-    return [runs[level] for level in levels]
+    if len(runs) < 2:
+        raise ReadoutError(f"fewer than two levels ran at {corner}")
+    return [runs[level] for level in levels if level in runs], stopped
 
 
 def im3_dbm(run):
@@ -172,15 +186,20 @@ def main(argv=None):
                "gain,corner,run,tone_dbm,gain_db,fundamental_dbm,im3_dbm,iip3_dbm,kept"]
         summary = []
         unread = []
+        halted = []
         for sweep in SWEEPS:
             for corner in (entry for entry in corners if entry["name"] in sweep["corners"]):
                 name, gain = corner["name"], sweep["gain"]
 
                 # Sweep two tones, then one tone
-                two = run_levels(config_path, WORK / f"two_{gain}_{name}", name, sweep["two_tone_dbm"], 1,
-                                 sweep["low"], args.cores, args.reuse)
-                one = run_levels(config_path, WORK / f"one_{gain}_{name}", name, sweep["one_tone_dbm"], 0,
-                                 sweep["low"], args.cores, args.reuse)
+                two, two_stopped = run_levels(config_path, WORK / f"two_{gain}_{name}", name,
+                                              sweep["two_tone_dbm"], 1, sweep["low"], args.cores, args.reuse)
+                one, one_stopped = run_levels(config_path, WORK / f"one_{gain}_{name}", name,
+                                              sweep["one_tone_dbm"], 0, sweep["low"], args.cores, args.reuse)
+                for kind, levels in (("two-tone", two_stopped), ("one-tone", one_stopped)):
+                    for level, line in sorted(levels.items()):
+                        halted.append(f"the {kind} run at {level:g} dBm in {gain} gain at {name} stopped ({line})")
+                        csv.append(f"{gain},{name},{kind},{level:g},stopped,,,,")
                 rows = intercepts(two)
                 for row, run in zip(rows, two):
                     csv.append(f"{gain},{name},two-tone,{row['tone_dbm']:g},{run['gain_db']:.3f},"
@@ -249,10 +268,13 @@ def main(argv=None):
     if unread:
         lines += ["The transistor IIP3 was not read where no level kept an IM3 slope of 3 within 0.3: "
                   + "; ".join(unread) + ". The intercept of each level is in the table file.", ""]
+    if halted:
+        lines += ["These runs stopped and are left out of their sweep, so a compression point past the last "
+                  "level that ran is given as above it: " + "; ".join(halted) + ".", ""]
     (ROOT / RESULTS).write_text("\n".join(lines), encoding="utf-8")
     print(f"iip3: wrote {RESULTS} and {TABLE}")
-    if unread:
-        for message in unread:
+    if unread or halted:
+        for message in unread + halted:
             print(f"iip3: error: {message}", file=sys.stderr)
         return 1
     return 0
