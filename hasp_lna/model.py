@@ -16,6 +16,7 @@ LOAD_RESISTANCE = 50.0
 TEST_TONE_DBM = -30.0
 COMPRESSION_DB = 1.0
 SCAN_STEP_DB = 1.0
+PERIOD_SAMPLES = 512
 
 # Every key of a parameter file, with its unit. Admittances at the model's frequency are given as a
 # conductance (_s) and a capacitance (_f), series elements as a resistance (_ohm) and a capacitance.
@@ -53,18 +54,27 @@ PARAMETERS = {
     "low_decoupler_ohm": "ohm", "low_decoupler_f": "F",
     "steer_gain": "", "steer_deg": "deg", "steer_feed_s": "S", "steer_feed_f": "F",
     "steer_shunt_s": "S", "steer_shunt_f": "F", "m1_current_a": "A",
+    # Low gain's drain: its DC level and the knee of M2a's share
+    "drain_low_v": "V", "knee_low_v": "V",
 }
+
+# Curves of a parameter file, each a list of numbers of one length. M1 in low gain, its gate net swept
+# with the drain and steer held at their low-gain levels: gate-source voltage, M1's current at its
+# source and M2a's share at the drain.
+CURVES = {"low_sweep_gate_source_v": "V", "low_sweep_source_a": "A", "low_sweep_drain_a": "A"}
+CURVE_POINTS = 20
 
 
 # Parameter file
 
 def write_parameters(path, parameters, generator):
     """Write a parameter file that read_parameters takes back."""
-    missing = [key for key in PARAMETERS if key not in parameters]
+    missing = [key for key in list(PARAMETERS) + list(CURVES) if key not in parameters]
     if missing:
         raise ReadoutError(f"parameters lack {', '.join(missing)}")
-    document = {"generator": generator, "units": PARAMETERS,
-                "parameters": {key: float(parameters[key]) for key in PARAMETERS}}
+    document = {"generator": generator, "units": dict(PARAMETERS, **CURVES),
+                "parameters": {key: float(parameters[key]) for key in PARAMETERS},
+                "curves": {key: [float(value) for value in parameters[key]] for key in CURVES}}
     Path(path).write_text(json.dumps(document, indent=1) + "\n", encoding="utf-8")
 
 
@@ -109,7 +119,39 @@ def read_parameters(path):
     for key in ("source_bond_k", "input_source_k", "vdd_paddle_k", "output_paddle_k"):
         if not 0 <= parameters[key] < 1:
             raise ReadoutError(f"{path}: {key} = {parameters[key]:g} is not a coupling factor from 0 to below 1")
+    parameters.update(read_curves(path, document.get("curves"), parameters["gate_source_v"]))
     return parameters
+
+
+def read_curves(path, table, bias):
+    """The curves of a parameter file as tuples, refused when one is missing, garbled or of another
+    length, or when the sweep's gate-source voltage does not rise through the bias."""
+    if not isinstance(table, dict):
+        raise ReadoutError(f"{path}: no 'curves' table")
+    missing = [key for key in CURVES if key not in table]
+    if missing:
+        raise ReadoutError(f"{path}: curves lack {', '.join(missing)}")
+    unknown = [key for key in table if key not in CURVES]
+    if unknown:
+        raise ReadoutError(f"{path}: unknown curves {', '.join(unknown)}")
+    curves = {}
+    for key, values in table.items():
+        if not isinstance(values, list) or len(values) < CURVE_POINTS:
+            raise ReadoutError(f"{path}: curve {key} is not a list of at least {CURVE_POINTS} numbers")
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ReadoutError(f"{path}: curve {key} holds {value!r}, not a finite number")
+        curves[key] = tuple(float(value) for value in values)
+    lengths = {len(values) for values in curves.values()}
+    if len(lengths) != 1:
+        raise ReadoutError(f"{path}: the curves differ in length ({', '.join(str(n) for n in sorted(lengths))})")
+    gate_source = np.array(curves["low_sweep_gate_source_v"])
+    if np.any(np.diff(gate_source) <= 0):
+        raise ReadoutError(f"{path}: low_sweep_gate_source_v does not rise at every point")
+    if not gate_source[0] < bias < gate_source[-1]:
+        raise ReadoutError(f"{path}: the low-gain sweep, {gate_source[0]:.4f} to {gate_source[-1]:.4f} V, does "
+                           f"not hold the bias of {bias:.4f} V")
+    return curves
 
 
 # Elements
@@ -513,9 +555,78 @@ def low_gain_ratio(p, input_dbm):
     return m1 * clipped_fundamental(p["gm_s"] * gate * m1, p["m1_current_a"])
 
 
-def p1db_dbm(p, low_dbm=-60.0, high_dbm=20.0, steps=60, low_gain=False):
-    """Input power at which the gain has first fallen by 1 dB, by bisection."""
-    ratio_of = low_gain_ratio if low_gain else gain_ratio
+def low_gain_headroom_v(p):
+    """Low gain's drain swing below its DC level before M2a leaves saturation."""
+    headroom = p["drain_low_v"] - p["knee_low_v"]
+    if headroom <= 0:
+        raise ReadoutError(f"the drain in low gain at {p['drain_low_v']:.4f} V sits below M2a's knee at "
+                           f"{p['knee_low_v']:.4f} V")
+    return headroom
+
+
+def low_gain_currents(p, gate_source):
+    """M1's current and M2a's share at these gate-source voltages, read off the low-gain sweep."""
+    sweep = np.array(p["low_sweep_gate_source_v"])
+    if gate_source.min() < sweep[0] or gate_source.max() > sweep[-1]:
+        raise ReadoutError(f"a gate-source swing from {gate_source.min():.4f} to {gate_source.max():.4f} V leaves "
+                           f"the low-gain sweep, {sweep[0]:.4f} to {sweep[-1]:.4f} V")
+    return (np.interp(gate_source, sweep, p["low_sweep_source_a"]),
+            np.interp(gate_source, sweep, p["low_sweep_drain_a"]))
+
+
+def low_gain_harmonics(p, amplitude):
+    """Fundamentals and means of M1's current and of M2a's share over one period of a gate-source
+    swing of this amplitude about the bias."""
+    phase = 2 * np.pi * np.arange(PERIOD_SAMPLES) / PERIOD_SAMPLES
+    total, drain = low_gain_currents(p, p["gate_source_v"] + amplitude * np.cos(phase))
+    return {"total": 2 * np.mean(total * np.cos(phase)), "drain": 2 * np.mean(drain * np.cos(phase)),
+            "total_mean": np.mean(total), "drain_mean": np.mean(drain)}
+
+
+def low_gain_transfer(p, amplitude):
+    """Fundamentals of M1's current and of M2a's share, each over its small-signal value. The
+    small-signal value is read with a swing of a tenth of the sweep's finest step, which stays on the
+    segments beside the bias, so the ratio tends to exactly 1 at small swings."""
+    reference = 0.1 * float(np.diff(p["low_sweep_gate_source_v"]).min())
+    small = low_gain_harmonics(p, reference)
+    if small["total"] <= 0 or small["drain"] <= 0:
+        raise ReadoutError("the low-gain sweep's current does not rise through the bias")
+    if amplitude <= reference:
+        return 1.0, 1.0
+    large = low_gain_harmonics(p, amplitude)
+    scale = reference / amplitude
+    return large["total"] / small["total"] * scale, large["drain"] / small["drain"] * scale
+
+
+def low_gain_swing(p, input_dbm):
+    """One tone in low gain: the gate-source amplitude, M1's current and M2a's share over their
+    small-signal values from one period of that swing on the low-gain sweep, the drain's amplitude,
+    and the gain over its small-signal value once the drain is clipped on one side at M2a's knee."""
+    emf = dbm_to_emf(input_dbm)
+    gate = abs(gate_voltage_gain(p, low_gain=True)) * emf
+    total, share = low_gain_transfer(p, gate)
+    drain = abs(drain_voltage_gain(p, low_gain=True)) * emf * share
+    return {"gate_v": gate, "total": total, "share": share, "drain_v": drain,
+            "ratio": share * clipped_fundamental(drain, low_gain_headroom_v(p))}
+
+
+def low_gain_swing_ratio(p, input_dbm):
+    return low_gain_swing(p, input_dbm)["ratio"]
+
+
+def iip3_low_dbm(p):
+    """Low-gain input intercept of M1's gm3 alone, referred to the source EMF through the low-gain gate
+    voltage gain. The output stage's cubic is left out, because its two-tone fixture runs in normal
+    mode, and in low gain the drain swings less by the cascode's ratio."""
+    if p["gm3_a_v3"] == 0:
+        raise ReadoutError("M1 has no third-order term, so the low-gain intercept is not defined")
+    return emf_to_dbm(m1_ip3_v(p) / abs(gate_voltage_gain(p, low_gain=True)))
+
+
+def p1db_dbm(p, low_dbm=-60.0, high_dbm=20.0, steps=60, low_gain=False, ratio=None):
+    """Input power at which the gain has first fallen by 1 dB, by bisection. ratio gives the gain over
+    its small-signal value at a level; by default it is gain_ratio, or low_gain_ratio in low gain."""
+    ratio_of = ratio or (low_gain_ratio if low_gain else gain_ratio)
 
     def drop_db(dbm):
         ratio = ratio_of(p, dbm)
@@ -594,10 +705,16 @@ def figures(p, curve=None, omitted=None):
     values["m1_current_ma"] = p["m1_current_a"] * 1e3
     values["gate_voltage_gain_low"] = abs(gate_voltage_gain(p, low_gain=True))
     values["drain_voltage_gain_low"] = abs(drain_voltage_gain(p, low_gain=True))
-    try:
-        values["p1db_low_dbm"] = p1db_dbm(p, low_gain=True)
-    except ReadoutError as error:
-        if omitted is None:
-            raise
-        omitted["p1db_low_dbm"] = str(error)
+    values["drain_headroom_low_v"] = low_gain_headroom_v(p)
+    values["iip3_low_dbm"] = iip3_low_dbm(p)
+
+    # Low-gain compression on the swept transfer, and the bound at M1's bias current beside it
+    for name, options in (("p1db_low_dbm", {"ratio": low_gain_swing_ratio}),
+                          ("p1db_low_clip_dbm", {"low_gain": True})):
+        try:
+            values[name] = p1db_dbm(p, **options)
+        except ReadoutError as error:
+            if omitted is None:
+                raise
+            omitted[name] = str(error)
     return values

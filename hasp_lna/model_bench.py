@@ -34,6 +34,12 @@ FIT_DEGREE = 5
 # The knee is where the core's DC current at the operating gate bias has fallen by this share
 KNEE_DROP = 0.05
 
+# Half width of the window on which low gain's saturated output characteristic is fitted as a line
+KNEE_LINE_HALF_WIDTH = 0.1
+
+# Largest share by which the low-gain sweep's current at the bias may differ from the gm sweep's
+LOW_SWEEP_TOLERANCE = 0.03
+
 # Two tones at the gate of the core alone, on a 20 MHz grid so that a 50 ns window holds whole periods
 TONES_HZ = (2.38e9, 2.42e9)
 TONE_WINDOW = (16e-9, 66e-9)
@@ -413,6 +419,46 @@ def knee_voltage(drain, current, drain_op):
     return float(np.interp(target, current[index:index + 2], drain[index:index + 2]))
 
 
+def low_gain_sweep(work, bias, current):
+    """M1's current and M2a's share against gate-source voltage in low gain, refused where M1's
+    current at the bias differs from the gm sweep's by more than LOW_SWEEP_TOLERANCE."""
+    _, columns = read_table(work / "gate_low_sweep.txt", 3)
+    gate_source, source, drain = columns[:, 0], columns[:, 1], columns[:, 2]
+    if np.any(np.diff(gate_source) <= 0) or not gate_source[0] < bias < gate_source[-1]:
+        raise ReadoutError(f"gate_low_sweep.txt: the gate-source voltage does not rise through {bias:.4f} V")
+    at_bias = float(np.interp(bias, gate_source, source))
+    if abs(at_bias / current - 1) > LOW_SWEEP_TOLERANCE:
+        raise ReadoutError(f"gate_low_sweep.txt: M1 draws {at_bias * 1e3:.4f} mA at the bias, the gm sweep "
+                           f"{current * 1e3:.4f} mA")
+    share = float(np.interp(bias, gate_source, drain)) / at_bias
+    log(f"low-gain sweep: {gate_source[0]:.3f} to {gate_source[-1]:.3f} V, M1 {at_bias * 1e3:.4f} mA at the "
+        f"bias, M2a's share {share:.4f}, M1 {source.max() * 1e3:.2f} mA at the top")
+    return {"low_sweep_gate_source_v": tuple(gate_source), "low_sweep_source_a": tuple(source),
+            "low_sweep_drain_a": tuple(drain)}
+
+
+def knee_below_line(drain, current, drain_op):
+    """Drain voltage below which the current has fallen by KNEE_DROP of its value at drain_op under the
+    straight line of the saturated characteristic, fitted within KNEE_LINE_HALF_WIDTH of drain_op. In
+    low gain M2c holds mid, so M2a's current falls along its output conductance well before the knee."""
+    window = np.abs(drain - drain_op) <= KNEE_LINE_HALF_WIDTH
+    if drain.min() > drain_op - KNEE_LINE_HALF_WIDTH or drain.max() < drain_op + KNEE_LINE_HALF_WIDTH \
+            or window.sum() < 10:
+        raise ReadoutError(f"the output sweep does not cover {drain_op:.4f} V +- {KNEE_LINE_HALF_WIDTH} V with "
+                           "10 points")
+    slope, offset = np.polyfit(drain[window], current[window], 1)
+    at_op = slope * drain_op + offset
+    if slope < 0 or at_op <= 0:
+        raise ReadoutError(f"the output characteristic at {drain_op:.4f} V is not a saturated current "
+                           f"({at_op * 1e3:.4f} mA, {slope * 1e3:.4f} mS)")
+    shortfall = slope * drain + offset - current
+    below = np.flatnonzero((drain < drain_op) & (shortfall > KNEE_DROP * at_op))
+    if not len(below):
+        raise ReadoutError(f"the output sweep never falls {KNEE_DROP:.0%} below its saturated line")
+    index = below[-1]
+    return float(np.interp(KNEE_DROP * at_op, shortfall[[index + 1, index]], drain[[index + 1, index]]))
+
+
 def core_parameters(reading, omega, gate_wiring):
     """lna_core's small-signal elements from its fixtures: gate drive (a), source drive (b), drain
     drive (c), output drive (d), supply drive (e), switch (g), Cext alone (h), gate drive with mid
@@ -621,6 +667,7 @@ def measure(work, root, settings):
              f".param ibias_op={ibias_op:.8g} source_op={whole['source_v']:.8g} drain_op={whole['drain_v']:.8g}",
              f".param mid_op={whole['mid_v']:.8g} ibias_v_op={whole['ibias_v']:.8g}",
              f".param drain_low_op={whole_low['drain_v']:.8g} steer_low_op={whole_low['steer_v']:.8g}",
+             f".param gate_low_op={whole_low['gate_v']:.8g}",
              f".param cext_w={cext_w} cext_l={cext_l} rb_w={rb_w} rb_l={rb_l}"]
     (work / OPERATING_POINT).write_text("\n".join(lines) + "\n", encoding="utf-8")
 
@@ -647,6 +694,13 @@ def measure(work, root, settings):
                            f"the whole circuit at {gate_source_op:.4f} V")
     low = {name: complex(core_low[name]) for name in names[1:]}
     parameters.update(low_gain_parameters(reading, low, omega, gate_wiring_capacitance(netlist)))
+
+    # Low gain's large-signal pieces: the drain's level and M2a's knee, and M1's swept transfer
+    run_deck(work, root, "gate_low.sp")
+    drain_sweep, columns = read_table(work / "output_low_sweep.txt", 1)
+    parameters["drain_low_v"] = whole_low["drain_v"]
+    parameters["knee_low_v"] = knee_below_line(drain_sweep, columns[:, 0], whole_low["drain_v"])
+    parameters.update(low_gain_sweep(work, gate_source_op, parameters["m1_current_a"]))
 
     # Third-order products of the core with its coils and load
     run_deck(work, root, "two_tone.sp")
@@ -689,9 +743,10 @@ def main():
         for name, reason in omitted.items():
             log(f"{name} left out: {reason}")
         if "p1db_low_dbm" in figures:
-            swing = figures["drain_voltage_gain_low"] * model.dbm_to_emf(figures["p1db_low_dbm"])
-            log(f"drain swing at the low-gain P1dB {swing:.4f} V, against {model.drain_headroom_v(fitted):.4f} V "
-                "of headroom in normal mode")
+            swing = model.low_gain_swing(fitted, figures["p1db_low_dbm"])
+            log(f"at the low-gain P1dB: gate-source {swing['gate_v']:.4f} V, M1's current {swing['total']:.4f} and "
+                f"M2a's share {swing['share']:.4f} of small-signal, drain {swing['drain_v']:.4f} V against "
+                f"{figures['drain_headroom_low_v']:.4f} V of headroom to M2a's knee")
     except ReadoutError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
@@ -700,8 +755,11 @@ def main():
     figures["s21_error_db"] = figures["model_s21_db"] - transistors["transistor_s21_db"]
     figures["transistor_step_db"] = transistors["transistor_s21_db"] - transistors["transistor_s21_low_db"]
     figures["s21_low_error_db"] = figures["model_s21_low_db"] - transistors["transistor_s21_low_db"]
-    for name in sorted(fitted):
+    for name in sorted(model.PARAMETERS):
         log(f"parameter {name} = {fitted[name]:.6g} {model.PARAMETERS[name]}")
+    for name in model.CURVES:
+        log(f"curve {name}: {len(fitted[name])} points from {fitted[name][0]:.6g} to {fitted[name][-1]:.6g} "
+            f"{model.CURVES[name]}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

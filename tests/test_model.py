@@ -1,5 +1,6 @@
 """Tests of the small-signal model against closed forms."""
 
+import json
 import math
 from pathlib import Path
 
@@ -283,6 +284,162 @@ def test_low_gain_compression_is_the_first_crossing():
     assert model.low_gain_ratio(p, compression) == pytest.approx(10 ** (-1 / 20), rel=1e-6)
     assert all(model.low_gain_ratio(p, level) > 10 ** (-1 / 20) for level in np.arange(-60, compression, 0.25))
     assert model.low_gain_ratio(p, 20.0) > 1
+
+
+def sweep(p, current, slope, start=0.0, stop=1.2, step=0.01):
+    """A low-gain sweep whose current rises as a line through current at the bias, cut off at zero,
+    with a quarter of it at the drain."""
+    gate = np.round(np.arange(start, stop + step / 2, step), 10)
+    total = np.maximum(0.0, current + slope * (gate - p["gate_source_v"]))
+    p["low_sweep_gate_source_v"], p["low_sweep_source_a"] = tuple(gate), tuple(total)
+    p["low_sweep_drain_a"] = tuple(0.25 * total)
+
+
+def test_swept_line_cut_off_at_zero_is_the_clip_at_the_bias_current():
+    print("model: a swept 40 mS line cut off at zero current compresses as the clip at M1's 6 mA, and at "
+          "twice the current 6 dB later")
+    p = known()
+    p["gm3_a_v3"] = 0.0
+    p["knee_low_v"] = p["drain_low_v"] - 1e3
+    gate, _, _ = closed_form(p)
+    angle = brentq(lambda x: 1 - (x - math.sin(x) * math.cos(x)) / math.pi - 10 ** (-1 / 20), 0.1, 1.5)
+    expected = dbm(0.006 / math.cos(angle) / 0.04 / abs(gate))
+    assert model.p1db_dbm(p, ratio=model.low_gain_swing_ratio) == pytest.approx(expected, abs=0.01)
+    assert model.p1db_dbm(p, ratio=model.low_gain_swing_ratio) == pytest.approx(model.p1db_dbm(p, low_gain=True),
+                                                                                abs=0.01)
+    sweep(p, 0.012, 0.04)
+    assert model.p1db_dbm(p, ratio=model.low_gain_swing_ratio) == pytest.approx(expected + 6.0206, abs=0.01)
+
+
+def test_swept_square_law_does_not_compress_before_cut_off():
+    print("model: a swept square law keeps its fundamental until the swing reaches its overdrive, and cut off "
+          "beyond it gains")
+    p = known()
+    overdrive = 0.15
+    gate = np.round(np.arange(0.0, 1.2, 0.001), 10)
+    total = 0.006 * (np.maximum(gate - (p["gate_source_v"] - overdrive), 0) / overdrive) ** 2
+    p["low_sweep_gate_source_v"], p["low_sweep_source_a"] = tuple(gate), tuple(total)
+    p["low_sweep_drain_a"] = tuple(0.25 * total)
+    for amplitude in (0.01, 0.05, 0.1, 0.14):
+        total_ratio, share_ratio = model.low_gain_transfer(p, amplitude)
+        assert total_ratio == pytest.approx(1, abs=2e-4) and share_ratio == pytest.approx(1, abs=2e-4)
+    assert model.low_gain_transfer(p, 0.3)[0] > 1.05
+
+
+def test_low_gain_knee_clips_the_drain():
+    print("model: with a swept line that never cuts off, low-gain P1dB falls where M2a's knee takes 1 dB off "
+          "the drain")
+    p = known()
+    sweep(p, 0.1, 0.04)
+    p["knee_low_v"] = p["drain_low_v"] - 0.1
+    _, load, _ = closed_form(p)
+    angle = brentq(lambda x: 1 - (x - math.sin(x) * math.cos(x)) / math.pi - 10 ** (-1 / 20), 0.1, 1.5)
+    drain_gain = abs(model.drain_voltage_gain(p, low_gain=True))
+    assert drain_gain == pytest.approx(abs(load) / 4, rel=1e-5)
+    expected = dbm(0.1 / math.cos(angle) / drain_gain)
+    assert model.p1db_dbm(p, ratio=model.low_gain_swing_ratio) == pytest.approx(expected, abs=0.01)
+
+    # The knee of normal mode does not reach low gain
+    p["knee_v"] = p["drain_v"] - 0.01
+    assert model.p1db_dbm(p, ratio=model.low_gain_swing_ratio) == pytest.approx(expected, abs=0.01)
+
+
+def test_swing_beyond_the_low_gain_sweep_fails():
+    print("model: a gate swing that leaves the low-gain sweep is refused, not extrapolated")
+    p = known()
+    sweep(p, 0.1, 0.04, start=0.5, stop=0.7)
+    with pytest.raises(ReadoutError, match="leaves the low-gain sweep"):
+        model.p1db_dbm(p, ratio=model.low_gain_swing_ratio)
+    omitted = {}
+    assert "p1db_low_dbm" not in model.figures(p, omitted=omitted)
+    assert "leaves the low-gain sweep" in omitted["p1db_low_dbm"]
+
+
+def test_low_gain_drain_below_its_knee_fails():
+    print("model: a low-gain drain below M2a's knee is refused")
+    p = known()
+    p["knee_low_v"] = p["drain_low_v"] + 0.01
+    with pytest.raises(ReadoutError, match="below M2a's knee"):
+        model.figures(p, omitted={})
+
+
+def test_low_gain_iip3_is_m1_through_the_low_gain_gate():
+    print("model: low-gain IIP3 is M1's sqrt(4/3 |gm/gm3|) referred through the low-gain gate voltage gain")
+    p = known()
+    gate, _, _ = closed_form(p)
+    amplitude = math.sqrt(4 / 3 * abs(p["gm_s"] / p["gm3_a_v3"]))
+    assert model.iip3_low_dbm(p) == pytest.approx(dbm(amplitude / abs(gate)), abs=0.01)
+    p["gm3_a_v3"] *= 2
+    assert model.iip3_low_dbm(p) == pytest.approx(dbm(amplitude / abs(gate)) - 3.0103, abs=0.01)
+    p["gm3_a_v3"] = 0.0
+    with pytest.raises(ReadoutError, match="no third-order term"):
+        model.iip3_low_dbm(p)
+
+
+def edit_curves(edit):
+    def change(document):
+        edit(document["curves"])
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda document: document.pop("curves"), "no 'curves' table"),
+    (edit_curves(lambda curves: curves.pop("low_sweep_drain_a")), "curves lack low_sweep_drain_a"),
+    (edit_curves(lambda curves: curves.update(extra=[0.0] * 121)), "unknown curves extra"),
+    (edit_curves(lambda curves: curves["low_sweep_source_a"].__setitem__(40, "six")), "holds 'six'"),
+    (edit_curves(lambda curves: curves["low_sweep_source_a"].__setitem__(40, None)), "holds None"),
+    (edit_curves(lambda curves: curves["low_sweep_drain_a"].pop()), "differ in length"),
+    (edit_curves(lambda curves: curves.update(low_sweep_drain_a=[0.0] * 5)), "at least 20 numbers"),
+    (edit_curves(lambda curves: curves["low_sweep_gate_source_v"].reverse()), "does not rise"),
+    (edit_curves(lambda curves: curves.update(low_sweep_gate_source_v=[0.7 + 0.01 * i for i in range(121)])),
+     "does not hold the bias"),
+])
+def test_bad_low_gain_curves_fail(tmp_path, change, message):
+    print(f"model: a parameter file refused with '{message}'")
+    document = json.loads(KNOWN.read_text())
+    change(document)
+    (tmp_path / "parameters.json").write_text(json.dumps(document))
+    with pytest.raises(ReadoutError, match=message):
+        model.read_parameters(tmp_path / "parameters.json")
+
+
+def test_low_gain_sweep_from_the_bench(tmp_path):
+    print("model: the bench reads the low-gain sweep and refuses one whose current at the bias is off")
+    gate = np.arange(-0.3, 1.5, 0.002)
+    total = np.maximum(0.0, 0.006 + 0.04 * (gate - 0.6))
+    rows = "".join(f" {x: .10e} {x: .10e}  {x: .10e} {a: .10e}  {x: .10e} {0.25 * a: .10e} \n"
+                   for x, a in zip(gate, total))
+    (tmp_path / "gate_low_sweep.txt").write_text(rows)
+    values = model_bench.low_gain_sweep(tmp_path, 0.6, 0.006)
+    assert len(values["low_sweep_gate_source_v"]) == len(gate)
+    assert np.interp(0.6, values["low_sweep_gate_source_v"], values["low_sweep_drain_a"]) == pytest.approx(0.0015)
+    with pytest.raises(ReadoutError, match="M1 draws 6.0000 mA at the bias"):
+        model_bench.low_gain_sweep(tmp_path, 0.6, 0.003)
+    with pytest.raises(ReadoutError, match="does not rise through"):
+        model_bench.low_gain_sweep(tmp_path, 1.6, 0.006)
+
+    # A sweep cut short is refused
+    (tmp_path / "gate_low_sweep.txt").write_text(rows[:-1])
+    with pytest.raises(ReadoutError, match="cut short"):
+        model_bench.low_gain_sweep(tmp_path, 0.6, 0.006)
+
+
+def test_low_gain_knee_below_the_saturated_line():
+    print("model: M2a's knee is read under the line of its output conductance, not under its current at the "
+          "drain's level")
+    drain = np.arange(0.05, 1.6001, 0.005)
+    knee, current, slope, curvature = 0.7, 1.4e-3, 0.5e-3, 0.02
+    line = current + slope * (drain - 1.18)
+    characteristic = line - curvature * np.maximum(knee - drain, 0) ** 2
+    expected = knee - math.sqrt(model_bench.KNEE_DROP * current / curvature)
+    assert model_bench.knee_below_line(drain, characteristic, 1.18) == pytest.approx(expected, abs=2e-3)
+
+    # The drop under the current at the drain's level comes far earlier, from the slope alone
+    assert model_bench.knee_voltage(drain, characteristic, 1.18) > 1.0
+    with pytest.raises(ReadoutError, match="does not cover"):
+        model_bench.knee_below_line(drain[drain < 1.2], characteristic[drain < 1.2], 1.18)
+    with pytest.raises(ReadoutError, match="never falls"):
+        model_bench.knee_below_line(drain, line, 1.18)
 
 
 def test_steer_network_from_its_fixtures():

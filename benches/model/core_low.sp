@@ -82,5 +82,10 @@ let lk_isteer = -i(vlk_steer)
 let lk_iv = i(vlk_v)
 print la_ig la_gate la_is la_id la_d la_out la_isteer
 print lb_ig lb_gate lb_is lc_id lc_io le_iv lk_isteer lk_iv
+
+* Output characteristic in low gain at the operating gate bias
+dc vlc_d 0.05 1.6 0.005
+let drain_low_a = -i(vlc_d)
+wrdata output_low_sweep.txt drain_low_a
 .endc
 .end
