@@ -58,11 +58,16 @@ PARAMETERS = {
     "drain_low_v": "V", "knee_low_v": "V",
 }
 
-# Curves of a parameter file, each a list of numbers of one length. M1 in low gain, its gate net swept
-# with the drain and steer held at their low-gain levels: gate-source voltage, M1's current at its
-# source and M2a's share at the drain.
-CURVES = {"low_sweep_gate_source_v": "V", "low_sweep_source_a": "A", "low_sweep_drain_a": "A"}
-CURVE_POINTS = 20
+# Curves of a parameter file, lists of numbers, in groups of one length each. low_sweep: M1 in low
+# gain, its gate net swept with the drain and steer held at their low-gain levels, as gate-source
+# voltage, M1's current at its source and M2a's share at the drain. low_tone: lna_core in low gain
+# with its coils and bonds, one tone at g of rising amplitude, as the fundamentals of the gate-source
+# and drain voltages and the admittance at g.
+CURVES = {"low_sweep_gate_source_v": "V", "low_sweep_source_a": "A", "low_sweep_drain_a": "A",
+          "low_tone_gate_source_v": "V", "low_tone_drain_v": "V", "low_tone_input_s": "S", "low_tone_input_f": "F"}
+
+# Each group's rising curve and its least number of points
+CURVE_GROUPS = {"low_sweep": ("low_sweep_gate_source_v", 20), "low_tone": ("low_tone_gate_source_v", 5)}
 
 
 # Parameter file
@@ -135,19 +140,25 @@ def read_curves(path, table, bias):
     if unknown:
         raise ReadoutError(f"{path}: unknown curves {', '.join(unknown)}")
     curves = {}
-    for key, values in table.items():
-        if not isinstance(values, list) or len(values) < CURVE_POINTS:
-            raise ReadoutError(f"{path}: curve {key} is not a list of at least {CURVE_POINTS} numbers")
-        for value in values:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ReadoutError(f"{path}: curve {key} holds {value!r}, not a finite number")
-        curves[key] = tuple(float(value) for value in values)
-    lengths = {len(values) for values in curves.values()}
-    if len(lengths) != 1:
-        raise ReadoutError(f"{path}: the curves differ in length ({', '.join(str(n) for n in sorted(lengths))})")
+    for group, (rising, least) in CURVE_GROUPS.items():
+        members = [key for key in CURVES if key.startswith(group + "_")]
+        for key in members:
+            values = table[key]
+            if not isinstance(values, list) or len(values) < least:
+                raise ReadoutError(f"{path}: curve {key} is not a list of at least {least} numbers")
+            for value in values:
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ReadoutError(f"{path}: curve {key} holds {value!r}, not a finite number")
+            curves[key] = tuple(float(value) for value in values)
+        lengths = {len(curves[key]) for key in members}
+        if len(lengths) != 1:
+            raise ReadoutError(f"{path}: the {group} curves differ in length "
+                               f"({', '.join(str(n) for n in sorted(lengths))})")
+        if np.any(np.diff(curves[rising]) <= 0):
+            raise ReadoutError(f"{path}: {rising} does not rise at every point")
+    if curves["low_tone_gate_source_v"][0] <= 0:
+        raise ReadoutError(f"{path}: low_tone_gate_source_v does not start above zero")
     gate_source = np.array(curves["low_sweep_gate_source_v"])
-    if np.any(np.diff(gate_source) <= 0):
-        raise ReadoutError(f"{path}: low_sweep_gate_source_v does not rise at every point")
     if not gate_source[0] < bias < gate_source[-1]:
         raise ReadoutError(f"{path}: the low-gain sweep, {gate_source[0]:.4f} to {gate_source[-1]:.4f} V, does "
                            f"not hold the bias of {bias:.4f} V")
@@ -614,6 +625,61 @@ def low_gain_swing_ratio(p, input_dbm):
     return low_gain_swing(p, input_dbm)["ratio"]
 
 
+def low_tone_admittance(p):
+    return np.array(p["low_tone_input_s"]) + 1j * angular_frequency(p) * np.array(p["low_tone_input_f"])
+
+
+def low_gain_core_change(p, amplitude):
+    """lna_core's own compression in low gain at this gate-source amplitude, and the change in the
+    admittance at g, both against the weakest tone of the one-tone fixtures and interpolated between
+    them. Refuses an amplitude beyond the strongest tone."""
+    gate_source = np.array(p["low_tone_gate_source_v"])
+    if amplitude > gate_source[-1]:
+        raise ReadoutError(f"a gate-source amplitude of {amplitude:.4f} V lies beyond the strongest low-gain tone, "
+                           f"{gate_source[-1]:.4f} V")
+    transfer = np.array(p["low_tone_drain_v"]) / gate_source
+    admittance = low_tone_admittance(p)
+    amplitude = max(amplitude, gate_source[0])
+    compression = np.interp(amplitude, gate_source, transfer) / transfer[0]
+    change = complex(np.interp(amplitude, gate_source, admittance.real) - admittance[0].real,
+                     np.interp(amplitude, gate_source, admittance.imag) - admittance[0].imag)
+    return compression, change
+
+
+def low_gain_tone_swing(p, input_dbm, steps=40):
+    """One tone in low gain on lna_core's own large-signal fixtures: the gate-source amplitude at which
+    the model's input network, loaded at g by the fixture's change in admittance at that amplitude,
+    gives back that amplitude (found by bisection), and the gain over its small-signal value from that
+    amplitude and the core's own compression."""
+    emf = dbm_to_emf(input_dbm)
+    small = abs(gate_voltage_gain(p, low_gain=True)) * emf
+
+    def gate_amplitude(change):
+        network = amplifier(p, low_gain=True)
+        network.add_shunt("g", "vss_die", change)
+        voltages = network.solve([("node", "rf_in", 1 / SOURCE_RESISTANCE)])
+        return abs(voltages["gate_internal"] - voltages["s"]) * emf
+
+    low, high = 0.0, float(p["low_tone_gate_source_v"][-1])
+    if high < gate_amplitude(low_gain_core_change(p, high)[1]):
+        raise ReadoutError(f"at {input_dbm:.2f} dBm the gate-source amplitude lies beyond the strongest low-gain "
+                           f"tone, {high:.4f} V")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if middle < gate_amplitude(low_gain_core_change(p, middle)[1]):
+            low = middle
+        else:
+            high = middle
+    amplitude = (low + high) / 2
+    compression, change = low_gain_core_change(p, amplitude)
+    return {"gate_v": amplitude, "input": amplitude / small, "core": compression, "change_s": change,
+            "ratio": amplitude / small * compression}
+
+
+def low_gain_tone_ratio(p, input_dbm):
+    return low_gain_tone_swing(p, input_dbm)["ratio"]
+
+
 def iip3_low_dbm(p):
     """Low-gain input intercept of M1's gm3 alone, referred to the source EMF through the low-gain gate
     voltage gain. The output stage's cubic is left out, because its two-tone fixture runs in normal
@@ -708,8 +774,10 @@ def figures(p, curve=None, omitted=None):
     values["drain_headroom_low_v"] = low_gain_headroom_v(p)
     values["iip3_low_dbm"] = iip3_low_dbm(p)
 
-    # Low-gain compression on the swept transfer, and the bound at M1's bias current beside it
-    for name, options in (("p1db_low_dbm", {"ratio": low_gain_swing_ratio}),
+    # Low-gain compression on the core's one-tone fixtures, and beside it those on the swept transfer
+    # with M2a's knee and at M1's bias current
+    for name, options in (("p1db_low_dbm", {"ratio": low_gain_tone_ratio}),
+                          ("p1db_low_swept_dbm", {"ratio": low_gain_swing_ratio}),
                           ("p1db_low_clip_dbm", {"low_gain": True})):
         try:
             values[name] = p1db_dbm(p, **options)

@@ -44,6 +44,10 @@ LOW_SWEEP_TOLERANCE = 0.03
 TONES_HZ = (2.38e9, 2.42e9)
 TONE_WINDOW = (16e-9, 66e-9)
 
+# One tone at the gate in low gain, in as many fixtures as tone_low.sp holds, read over 12 periods
+LOW_TONES = 8
+LOW_TONE_WINDOW = (4e-9, 9e-9)
+
 # Elements of lna_core that the low-gain fixtures give again, kept under low_ and the same name
 LOW_GAIN_ELEMENTS = ("gm_rf_s", "gm_rf_deg", "cascode_gain", "cascode_deg", "gate_shunt_s", "gate_shunt_f",
                      "gate_source_s", "gate_source_f", "source_shunt_s", "source_shunt_f", "drain_shunt_s",
@@ -332,6 +336,14 @@ def write_spiceinit(work, root):
     (work / ".spiceinit").write_text("\n".join(init) + "\n", encoding="utf-8")
 
 
+def source_return_inductance(passives):
+    """The source bonds in a row as one wire: every bond carries an equal share of the current, and
+    neighbours are coupled by source_bond_k."""
+    count = int(passives["source_bonds"])
+    coupling = np.eye(count) + passives["source_bond_k"] * (np.eye(count, k=1) + np.eye(count, k=-1))
+    return passives["bond_h"] * coupling.sum() / count ** 2
+
+
 def write_inputs(work, header, netlist, root, passives):
     """The cells with any missing kit cells, the .spiceinit and the include file of every deck."""
     write_cells(work, netlist)
@@ -342,7 +354,9 @@ def write_inputs(work, header, netlist, root, passives):
     lines = ["* Inputs of the model's decks, written by hasp_lna.model_bench",
              f".include {Path(header).resolve()}", f".include {(work / CELLS).resolve()}",
              f".param {coil_parameters}",
-             f".param source_return_ohm={passives['bond_ohm'] / passives['source_bonds']:.6g}"]
+             f".param source_return_ohm={passives['bond_ohm'] / passives['source_bonds']:.6g}",
+             f".param source_return_h={source_return_inductance(passives):.6g}",
+             f".param bond_h={passives['bond_h']:.6g} bond_ohm={passives['bond_ohm']:.6g} pad_f={passives['pad_f']:.6g}"]
     (work / INPUTS).write_text("\n".join(lines) + "\n", encoding="utf-8")
 
 
@@ -546,14 +560,41 @@ def steer_network(low, omega):
             "low_decoupler_ohm": decoupler.real, "low_decoupler_f": -1 / (omega * decoupler.imag)}
 
 
-def tone_components(time, signal, frequencies):
+def tone_components(time, signal, frequencies, window=TONE_WINDOW, run="the two-tone run"):
     """Complex amplitudes at the given frequencies over the tone window."""
-    inside = (time >= TONE_WINDOW[0] - 1e-15) & (time < TONE_WINDOW[1] - 1e-15)
+    inside = (time >= window[0] - 1e-15) & (time < window[1] - 1e-15)
     steps = np.diff(time[inside])
     if inside.sum() < 1000 or np.ptp(steps) > 1e-3 * steps.mean():
-        raise ReadoutError("the two-tone run is not on an even grid of at least 1000 points over its window")
+        raise ReadoutError(f"{run} is not on an even grid of at least 1000 points over its window")
     t = time[inside]
     return [2 * np.mean(signal[inside] * np.exp(-2j * np.pi * f * t)) for f in frequencies]
+
+
+def low_gain_tones(work):
+    """Fundamentals of the low-gain one-tone fixtures: the gate-source and drain amplitudes and the
+    admittance at g of each, refused where the gate-source amplitude does not rise from one to the
+    next."""
+    time, columns = read_table(work / "tone_low.txt", 5 * LOW_TONES)
+    omega = 2 * math.pi * FREQUENCY
+    values = {"low_tone_gate_source_v": [], "low_tone_drain_v": [], "low_tone_input_s": [], "low_tone_input_f": []}
+    for fixture in range(LOW_TONES):
+        drive, drain, gate, source, current = columns[:, 5 * fixture:5 * fixture + 5].T
+        drive, drain, gate_source, into = (tone_components(time, signal, (FREQUENCY,), LOW_TONE_WINDOW,
+                                                           "the low-gain one-tone run")[0]
+                                           for signal in (drive, drain, gate - source, -current))
+        admittance = into / drive
+        values["low_tone_gate_source_v"].append(abs(gate_source))
+        values["low_tone_drain_v"].append(abs(drain))
+        values["low_tone_input_s"].append(admittance.real)
+        values["low_tone_input_f"].append(admittance.imag / omega)
+    gate_source = np.array(values["low_tone_gate_source_v"])
+    if np.any(np.diff(gate_source) <= 0):
+        raise ReadoutError("tone_low.txt: the gate-source amplitude does not rise with the tone at g")
+    transfer = np.array(values["low_tone_drain_v"]) / gate_source
+    log(f"low-gain tones: gate-source {gate_source[0] * 1e3:.2f} to {gate_source[-1] * 1e3:.1f} mV, drain per "
+        f"gate-source {transfer[0]:.4f} at the weakest, compression "
+        + ", ".join(f"{20 * math.log10(ratio):.2f}" for ratio in transfer / transfer[0]) + " dB")
+    return {key: tuple(items) for key, items in values.items()}
 
 
 def output_cubic(work, parameters):
@@ -701,6 +742,8 @@ def measure(work, root, settings):
     parameters["drain_low_v"] = whole_low["drain_v"]
     parameters["knee_low_v"] = knee_below_line(drain_sweep, columns[:, 0], whole_low["drain_v"])
     parameters.update(low_gain_sweep(work, gate_source_op, parameters["m1_current_a"]))
+    run_deck(work, root, "tone_low.sp")
+    parameters.update(low_gain_tones(work))
 
     # Third-order products of the core with its coils and load
     run_deck(work, root, "two_tone.sp")
@@ -743,9 +786,14 @@ def main():
         for name, reason in omitted.items():
             log(f"{name} left out: {reason}")
         if "p1db_low_dbm" in figures:
-            swing = model.low_gain_swing(fitted, figures["p1db_low_dbm"])
-            log(f"at the low-gain P1dB: gate-source {swing['gate_v']:.4f} V, M1's current {swing['total']:.4f} and "
-                f"M2a's share {swing['share']:.4f} of small-signal, drain {swing['drain_v']:.4f} V against "
+            swing = model.low_gain_tone_swing(fitted, figures["p1db_low_dbm"])
+            log(f"at the low-gain P1dB: gate-source {swing['gate_v']:.4f} V, {swing['input']:.4f} of the "
+                f"small-signal swing with {swing['change_s'] * 1e3:.3f} mS more at g, core's compression "
+                f"{swing['core']:.4f}")
+        if "p1db_low_swept_dbm" in figures:
+            swing = model.low_gain_swing(fitted, figures["p1db_low_swept_dbm"])
+            log(f"at the swept low-gain P1dB: gate-source {swing['gate_v']:.4f} V, M1's current {swing['total']:.4f} "
+                f"and M2a's share {swing['share']:.4f} of small-signal, drain {swing['drain_v']:.4f} V against "
                 f"{figures['drain_headroom_low_v']:.4f} V of headroom to M2a's knee")
     except ReadoutError as error:
         print(f"model: error: {error}", file=sys.stderr)

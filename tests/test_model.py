@@ -351,8 +351,8 @@ def test_swing_beyond_the_low_gain_sweep_fails():
     with pytest.raises(ReadoutError, match="leaves the low-gain sweep"):
         model.p1db_dbm(p, ratio=model.low_gain_swing_ratio)
     omitted = {}
-    assert "p1db_low_dbm" not in model.figures(p, omitted=omitted)
-    assert "leaves the low-gain sweep" in omitted["p1db_low_dbm"]
+    assert "p1db_low_swept_dbm" not in model.figures(p, omitted=omitted)
+    assert "leaves the low-gain sweep" in omitted["p1db_low_swept_dbm"]
 
 
 def test_low_gain_drain_below_its_knee_fails():
@@ -376,6 +376,60 @@ def test_low_gain_iip3_is_m1_through_the_low_gain_gate():
         model.iip3_low_dbm(p)
 
 
+def one_dB_amplitude(p):
+    """Gate-source amplitude at which the known case's fixtures, 0.5 (1 - A^2) A at each tone and
+    interpolated linearly between tones, have lost 1 dB."""
+    amplitudes = np.array(p["low_tone_gate_source_v"])
+    transfer = np.array(p["low_tone_drain_v"]) / amplitudes / 0.5
+    return brentq(lambda a: np.interp(a, amplitudes, transfer) / transfer[0] - 10 ** (-1 / 20), 0.2, 0.4)
+
+
+def test_core_compression_from_the_one_tone_fixtures():
+    print("model: with no change at g, low-gain P1dB falls where the fixtures' own drain has lost 1 dB, and "
+          "with twice the gate-source amplitudes 6 dB later")
+    p = known()
+    gate, _, _ = closed_form(p)
+    assert one_dB_amplitude(p) == pytest.approx(math.sqrt(1 - 10 ** (-1 / 20)), abs=0.01)
+    expected = dbm(one_dB_amplitude(p) / abs(gate))
+    assert model.p1db_dbm(p, ratio=model.low_gain_tone_ratio) == pytest.approx(expected, abs=0.02)
+    swing = model.low_gain_tone_swing(p, expected)
+    assert swing["input"] == pytest.approx(1, abs=1e-9) and swing["core"] == pytest.approx(0.8913, abs=2e-3)
+
+    # A fixture table read at twice the amplitude
+    p["low_tone_gate_source_v"] = tuple(2 * value for value in p["low_tone_gate_source_v"])
+    p["low_tone_drain_v"] = tuple(2 * value for value in p["low_tone_drain_v"])
+    assert model.p1db_dbm(p, ratio=model.low_gain_tone_ratio) == pytest.approx(expected + 6.0206, abs=0.02)
+
+
+def test_change_at_g_is_held_to_its_own_amplitude():
+    print("model: a conductance that the fixtures add at g lowers the gate's swing, and the amplitude found "
+          "is the one at which that conductance was read")
+    p = known()
+    amplitudes = np.array(p["low_tone_gate_source_v"])
+    p["low_tone_drain_v"] = tuple(0.5 * amplitudes)
+    p["low_tone_input_s"] = tuple(0.02 * amplitudes / amplitudes[-1])
+    emf = model.dbm_to_emf(-6.0)
+    swing = model.low_gain_tone_swing(p, -6.0)
+    assert swing["core"] == pytest.approx(1, abs=1e-9) and swing["input"] < 0.97
+    compression, change = model.low_gain_core_change(p, swing["gate_v"])
+    network = model.amplifier(p, low_gain=True)
+    network.add_shunt("g", "vss_die", change)
+    voltages = network.solve([("node", "rf_in", 1 / 50)])
+    assert swing["gate_v"] == pytest.approx(abs(voltages["gate_internal"] - voltages["s"]) * emf, rel=1e-6)
+    assert change.real == pytest.approx(0.02 * (swing["gate_v"] - amplitudes[0]) / amplitudes[-1], rel=1e-6)
+
+
+def test_swing_beyond_the_strongest_tone_fails():
+    print("model: a gate swing beyond the strongest one-tone fixture is refused")
+    p = known()
+    with pytest.raises(ReadoutError, match="beyond the strongest low-gain tone"):
+        model.low_gain_tone_swing(p, 10.0)
+    p["low_tone_drain_v"] = tuple(0.5 * np.array(p["low_tone_gate_source_v"]))
+    omitted = {}
+    assert "p1db_low_dbm" not in model.figures(p, omitted=omitted)
+    assert "beyond the strongest low-gain tone" in omitted["p1db_low_dbm"]
+
+
 def edit_curves(edit):
     def change(document):
         edit(document["curves"])
@@ -393,6 +447,12 @@ def edit_curves(edit):
     (edit_curves(lambda curves: curves["low_sweep_gate_source_v"].reverse()), "does not rise"),
     (edit_curves(lambda curves: curves.update(low_sweep_gate_source_v=[0.7 + 0.01 * i for i in range(121)])),
      "does not hold the bias"),
+    (edit_curves(lambda curves: curves.pop("low_tone_input_f")), "curves lack low_tone_input_f"),
+    (edit_curves(lambda curves: curves["low_tone_drain_v"].__setitem__(2, "NaN")), "holds 'NaN'"),
+    (edit_curves(lambda curves: curves["low_tone_input_s"].append(0.0)), "low_tone curves differ in length"),
+    (edit_curves(lambda curves: curves.update(low_tone_gate_source_v=[0.1, 0.05, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5])),
+     "low_tone_gate_source_v does not rise"),
+    (edit_curves(lambda curves: curves["low_tone_gate_source_v"].__setitem__(0, 0.0)), "does not start above zero"),
 ])
 def test_bad_low_gain_curves_fail(tmp_path, change, message):
     print(f"model: a parameter file refused with '{message}'")
@@ -440,6 +500,50 @@ def test_low_gain_knee_below_the_saturated_line():
         model_bench.knee_below_line(drain[drain < 1.2], characteristic[drain < 1.2], 1.18)
     with pytest.raises(ReadoutError, match="never falls"):
         model_bench.knee_below_line(drain, line, 1.18)
+
+
+def write_low_gain_tones(path, amplitudes):
+    """One-tone fixtures as tone_low.sp writes them: at each drive amplitude a gate-source swing of 0.9
+    of it, a drain of 2.3 times that 150 degrees behind, and 2 mS with 0.5 pF at g."""
+    omega = 2 * math.pi * 2.4e9
+    time = np.arange(0, 9e-9 + 1e-15, 5e-12)
+    columns = []
+    for amplitude in amplitudes:
+        drive = amplitude * np.cos(omega * time)
+        gate = 0.9 * amplitude * np.cos(omega * time) + 0.6
+        drain = 2.3 * 0.9 * amplitude * np.cos(omega * time - math.radians(150)) + 1.18
+        into = amplitude * (2e-3 * np.cos(omega * time) - omega * 0.5e-12 * np.sin(omega * time))
+        columns += [drive, drain, gate, np.zeros_like(time), -into]
+    rows = "".join(" ".join(f"{t: .12e} {value: .12e}" for value in row) + "\n"
+                   for t, row in zip(time, np.array(columns).T))
+    path.write_text(rows)
+
+
+def test_low_gain_tones_from_the_bench(tmp_path):
+    print("model: the bench reads each one-tone fixture's gate-source and drain amplitudes and its admittance "
+          "at g, and refuses amplitudes that do not rise")
+    amplitudes = [0.005, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5]
+    write_low_gain_tones(tmp_path / "tone_low.txt", amplitudes)
+    values = model_bench.low_gain_tones(tmp_path)
+    assert values["low_tone_gate_source_v"] == pytest.approx([0.9 * a for a in amplitudes], rel=1e-6)
+    assert values["low_tone_drain_v"] == pytest.approx([2.07 * a for a in amplitudes], rel=1e-6)
+    assert values["low_tone_input_s"] == pytest.approx([2e-3] * 8, rel=1e-6)
+    assert values["low_tone_input_f"] == pytest.approx([0.5e-12] * 8, rel=1e-6)
+
+    write_low_gain_tones(tmp_path / "tone_low.txt", amplitudes[:3] + [0.12] + amplitudes[4:])
+    with pytest.raises(ReadoutError, match="does not rise with the tone"):
+        model_bench.low_gain_tones(tmp_path)
+    write_low_gain_tones(tmp_path / "tone_low.txt", amplitudes[:7])
+    with pytest.raises(ReadoutError, match="expected 80 columns"):
+        model_bench.low_gain_tones(tmp_path)
+
+
+def test_source_bonds_as_one_wire_in_the_fixtures():
+    print("model: two source bonds coupled by 0.5 return the fixtures' source through 0.75 nH")
+    passives = {"bond_h": 1e-9, "source_bonds": 2, "source_bond_k": 0.5}
+    assert model_bench.source_return_inductance(passives) == pytest.approx(0.75e-9, rel=1e-12)
+    passives["source_bond_k"] = 0.0
+    assert model_bench.source_return_inductance(passives) == pytest.approx(0.5e-9, rel=1e-12)
 
 
 def test_steer_network_from_its_fixtures():
