@@ -586,12 +586,11 @@ def low_gain_currents(p, gate_source):
 
 
 def low_gain_harmonics(p, amplitude):
-    """Fundamentals and means of M1's current and of M2a's share over one period of a gate-source
-    swing of this amplitude about the bias."""
+    """Fundamentals of M1's current and of M2a's share over one period of a gate-source swing of this
+    amplitude about the bias."""
     phase = 2 * np.pi * np.arange(PERIOD_SAMPLES) / PERIOD_SAMPLES
     total, drain = low_gain_currents(p, p["gate_source_v"] + amplitude * np.cos(phase))
-    return {"total": 2 * np.mean(total * np.cos(phase)), "drain": 2 * np.mean(drain * np.cos(phase)),
-            "total_mean": np.mean(total), "drain_mean": np.mean(drain)}
+    return {"total": 2 * np.mean(total * np.cos(phase)), "drain": 2 * np.mean(drain * np.cos(phase))}
 
 
 def low_gain_transfer(p, amplitude):

@@ -178,8 +178,8 @@ parameters at each corner from block simulations of the cells as they are simula
 the core's two-port at 2.4 GHz, the output stage's third-order term from a short two-tone transient
 of the core, and the detector pair's curvature from a DC sweep. It compares its S21 with an .sp run
 of the whole circuit in the same bench. In low gain the model sends M2a's share of M1's current into
-the tank and M2c's into the steer node, and bounds M1's drain current at its bias, which sets the
-low-gain compression point. `make iip3` checks IIP3 and compression in both gains against two-tone and
+the tank and M2c's into the steer node, and takes the low-gain compression point from one-tone
+transients of lna_core alone in low gain. `make iip3` checks IIP3 and compression in both gains against two-tone and
 one-tone transients of the whole circuit (`results/iip3.md`), and `make model` sweeps the model over
 supply and temperature (`results/model.csv`).
 
@@ -187,9 +187,22 @@ In low gain the model passes M2a's share of M1's current into the tank and draws
 steer, which Rsteer feeds from vdd and Csteer holds to vss. Its low-gain elements come from the same
 fixtures of lna_core run again with the gate drives in low gain (`benches/model/core_low.sp`), where
 steer is held or driven through its label, and the bench compares the low-gain S21 with an .sp run
-of the whole circuit with gs_en high (`benches/model/whole_low.sp`). The drain swings less in low
-gain by the cascode ratio, so the low-gain compression point comes from M1 alone: gm3, and its
-current clipped on one side at its DC value.
+of the whole circuit with gs_en high (`benches/model/whole_low.sp`).
+
+The low-gain compression point comes from lna_core's own large-signal behaviour. In
+`benches/model/tone_low.sp` the core in low gain, with its source coil and bonds and its drain coil,
+tap and output bond, is driven at g by tones of rising amplitude. Each gives the core's compression
+(drain over gate-source fundamental) and its admittance at g against the gate-source amplitude. The
+model finds the gate-source amplitude at which its own input network, loaded at g by the change in
+admittance at that amplitude, gives back that amplitude, and multiplies the gain by the core's
+compression there. The change at g matters: the gate's swing rises by 0.7 dB at the low-gain P1dB at
+typ, and the core alone would put the P1dB 1.8 dB lower. Two simpler estimates are printed beside it.
+`p1db_low_swept_dbm` takes M1's current and M2a's share over one period of the gate's swing on a DC
+sweep of the gate net (`benches/model/gate_low.sp`) and clips the drain at M2a's knee, read under
+the straight line of the low-gain output characteristic because M2c holds mid. `p1db_low_clip_dbm`
+clips M1's current at its bias. Against one-tone transients of the whole circuit at typ and
+slow_cold, the first reads 1.7 to 3.8 dB high and the second 2.5 to 4.9 dB low. `iip3_low_dbm` is M1's gm3 alone referred through
+the low-gain gate voltage gain.
 
 `rtl/lna_ctrl.sv` has a self-checking testbench around a reference model and a reset test in Icarus
 (`tb/`, the logic bench), and `flow/run.sh` runs the kit's stock OpenROAD flow on it at 32 MHz with
