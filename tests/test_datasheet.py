@@ -118,3 +118,12 @@ def test_sparams_plot_draws_s12_from_the_same_files(tmp_path, monkeypatch, write
         assert np.allclose(line.get_ydata(), -(30 + index), atol=1e-4)
     assert len(axes["S21 (dB)"].get_lines()) == len(datasheet.CORNERS) + 1
     datasheet.plt.close(kept["figure"])
+
+
+def test_printed_figures_reads_a_line_that_signoff_shortened():
+    lines = ["model typ: model_s21_db=15.685, s21_error_db=-0.1093 and 2 more",
+             "model slow_hot: model_s21_db=14.44"]
+    assert datasheet.printed_figures(lines, "model", "typ")
+    assert datasheet.printed_figures(lines, "model", "slow_hot")
+    assert not datasheet.printed_figures(lines, "model", "fast_cold")
+    assert not datasheet.printed_figures(["model typ: run stopped"], "model", "typ")

@@ -116,6 +116,14 @@ def netlist_words(extracted):
 
 # Runs
 
+def printed_figures(lines, bench, corner):
+    """Whether signoff sim printed a line of figures for the bench at the corner. signoff ends a long
+    line with 'and N more'."""
+    printed = re.compile(rf"{re.escape(bench)} {re.escape(corner)}: \w+=[^,\s]+(?:, \w+=[^,\s]+)*"
+                         r"(?: and \d+ more)?")
+    return any(printed.fullmatch(line.strip()) for line in lines)
+
+
 def simulate(config_path, bench, out, drawn, tag="datasheet"):
     """Run one bench at the four corners through signoff, and return each corner's finished run."""
     command = ["signoff", "sim", str(config_path), bench, "--corner", ",".join(CORNERS),
@@ -134,8 +142,7 @@ def simulate(config_path, bench, out, drawn, tag="datasheet"):
     # Refuse a corner whose run printed no figures or left no cells file
     runs = {}
     for corner in CORNERS:
-        printed = re.compile(rf"{re.escape(bench)} {re.escape(corner)}: \w+=[^,\s]+(?:, \w+=[^,\s]+)*")
-        if not any(printed.fullmatch(line.strip()) for line in lines):
+        if not printed_figures(lines, bench, corner):
             raise DatasheetError(f"{words}: the run at {corner} printed no figures, so it did not finish")
         folder = Path(out) / "spec" / bench / corner
         if not any((folder / log).is_file() for log in ("run.log", "command.log")):
@@ -395,7 +402,7 @@ TABLE_FIGURES = [
     ("sp_low", "mu_min", "least mu in low gain, 10 MHz to 20 GHz", "above 1 (own)", "least"),
     ("noise_low", "nf_db", "NF in low gain at 2.4 GHz (dB)", "at most 10 (own)", "greatest"),
     ("model", "p1db_dbm", "input P1dB in receive, model (dBm)", "none", "least"),
-    ("model", "p1db_low_dbm", "input P1dB in low gain, model (dBm)", "at least -10 (own)", "least"),
+    ("model", "p1db_low_dbm", "input P1dB in low gain, model (dBm)", "at least -10 (own stretch)", "least"),
     ("model", "s21_low_error_db", "model S21 less transistor S21 in low gain (dB)", "within 0.5 (own)",
      "farthest"),
     ("step", "step_error_db", "step of a -30 dBm tone through lna_ctrl less the .sp step (dB)", "within 1 (own)",
