@@ -114,7 +114,7 @@ mismatch: $(SIM)
 model: $(SIM)
 	$(PYTHON) -m hasp_lna.model_sweep
 
-# Run the two-tone IIP3 and one-tone compression of the whole circuit at typ and fast_cold
+# Run the two-tone IIP3 and one-tone compression of the whole circuit in both gains (tools/iip3.py names the corners)
 iip3: $(SIM)
 	$(PYTHON) tools/iip3.py
 

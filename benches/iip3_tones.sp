@@ -7,7 +7,8 @@ hasp-lna two tones or one tone at rf_in, in receive or low gain, for IIP3 and co
 .param second=1
 .param low=0
 .param emf={2*sqrt(2*50*1e-3*pow(10,tone_dbm/10))}
-.param start=2.98u
+.param start=2.975u
+.param ramp=5n
 
 * Supply ramp from 0 V, en once the supply is up, gs_en with the supply in low gain (low=1)
 vsup vdd 0 pwl(0 0 10n 0 1.01u {vdd})
@@ -20,9 +21,11 @@ rtsw tsw_en_src tsw_en 1k
 vgs gs_en_src 0 pwl(0 0 10n 0 1.01u {low*vdd})
 rgs gs_en_src gs_en 1k
 
-* Two sine sources in series behind 50 ohm from 2.98 us, 20 ns before the window
-vtone1 tone1 0 sin(0 {emf} 2.43g {start})
-vtone2 tone tone1 sin(0 {emf*second} 2.45g {start})
+* Two sine sources in series behind 50 ohm from 2.975 us, each raised over 5 ns to its full amplitude
+* 20 ns before the window. A sine switched on at full amplitude stopped the low-gain runs from -7 dBm
+* at its start with 'timestep too small' on the rf_in pad.
+btone1 tone1 0 v={emf}*sin(2*pi*2.43e9*(time-{start}))*min(1, max(0, (time-{start})/{ramp}))
+btone2 tone tone1 v={emf*second}*sin(2*pi*2.45e9*(time-{start}))*min(1, max(0, (time-{start})/{ramp}))
 rsrc tone rf_in 50
 rload rf_out 0 50
 

@@ -15,17 +15,18 @@ from hasp_lna.curve import corner_words, load_config, netlist_words, one_bench_c
 WORK = Path("build/iip3")
 RESULTS = Path("results/iip3.md")
 TABLE = Path("results/iip3.csv")
-CORNERS = ["typ", "fast_cold", "slow_cold"]
+CORNERS = ["typ", "fast_cold", "slow_cold", "slow_hot"]
 
 # Sweeps of each gain: its gs_en, corners and levels. Low gain is swept 12 dB higher, about its step,
-# and also at slow_cold, where the reference current is least.
+# and also at slow_cold, where the reference current is least, and at slow_hot, where the model's
+# low-gain compression point is least.
 SWEEPS = [
     {"gain": "receive", "low": 0, "corners": ["typ", "fast_cold"],
      "two_tone_dbm": [-45, -42, -39, -36, -33, -30, -28],
      "one_tone_dbm": [-40, -26, -21, -18, -16, -14, -11]},
-    {"gain": "low", "low": 1, "corners": ["typ", "fast_cold", "slow_cold"],
+    {"gain": "low", "low": 1, "corners": ["typ", "fast_cold", "slow_cold", "slow_hot"],
      "two_tone_dbm": [-33, -30, -27, -24, -21, -18, -16],
-     "one_tone_dbm": [-30, -16, -12, -10, -9, -8, -7]},
+     "one_tone_dbm": [-30, -16, -12, -10, -9, -8, -7, -6, -5]},
 ]
 MODEL_FIGURES = {"receive": ("iip3_dbm", "p1db_dbm"), "low": ("iip3_low_dbm", "p1db_low_dbm")}
 SLOPE = 3.0
@@ -34,10 +35,12 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def tones_config(config):
-    """The project's cells and options at the two corners, with the tone deck as the only bench"""
+    """The project's cells and options at the corners of the sweeps, with the tone deck as the only bench.
+    Its one row only makes signoff sim print the gain, so it is a stretch row: a tone well past the
+    low gain's compression point reads less than 0 dB, and that is a figure, not a failed run."""
     return one_bench_config(config, CORNERS, "linearity runs outside CI",
                             {"name": "tones", "deck": "benches/iip3_tones.sp", "minutes": 30},
-                            {"name": "gain", "figure": "tones.gain_db", "min": 0, "unit": "dB"})
+                            {"name": "gain", "figure": "tones.gain_db", "min": 0, "stretch": True, "unit": "dB"})
 
 
 def run_levels(config_path, out, corner, levels, second, low, cores, reuse=False):
