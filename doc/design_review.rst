@@ -195,10 +195,14 @@ that shows it fixed.
    * - G3. The model kept M1's source on the shared paddle.
      - serious
      - The model's source coil returns through its own bonds, read from ``spice/package.spice``
-       with their coupling, and each bond is a branch of its own.
+       with their coupling, and each bond is a branch of its own. In low gain the model sends M2c's
+       share of M1's current into the steer node, which Rsteer feeds from vdd and Csteer holds to
+       vss, and takes the low-gain compression point from lna_core's own one-tone fixtures.
      - Rows iip3 and model_s21 of the model bench at every corner, and ``tests/test_model.py``,
        which checks two coupled source bonds against (1 + k) / 2 of one wire and refuses a package
-       that it cannot read.
+       that it cannot read. In low gain, the row model_s21_low at every corner, and the row p1db_low,
+       a stretch row because it stays below -10 dBm at slow_hot (``doc/failures.rst``), beside the
+       transistors' one-tone sweeps of ``make iip3``.
    * - G2. In low gain M2c holds mid at about 1/gm, so M2a's channel noise and the noise of its
        gate resistance reach the tank while the signal into it falls by four. A low-gain NF of 6 dB
        cannot be met at slow_hot.

@@ -346,3 +346,49 @@ split with M2c by 5% within 0.13 V, and gave a P1dB of -16.8 dBm. The knee is no
 in low gain. The P1dB search also failed at fast_cold and slow_cold, where the fitted gm3 is positive
 and the cubic grows without limit at +20 dBm; it now steps up in 1 dB from the weakest level to the
 first 1 dB drop and bisects there.
+
+One-tone runs stopped at the tone's start in low gain
+-----------------------------------------------------
+
+In low gain the one-tone runs of ``make iip3`` from -8 dBm at fast_cold and slow_cold stopped with
+'timestep too small' on the rf_in pad at 2.979 us, just before the sine sources switched on at full
+amplitude at 2.98 us, so the compression point there was given as beyond the sweep. A vntol of 1e-6
+let the -8 dBm run finish and stopped the -7 dBm run at the same time. The tones are now raised over
+5 ns from 2.975 us, still 20 ns at full amplitude before the window, and the -7 dBm run at fast_cold
+finished at vntol 1e-7. The low-gain one-tone sweep now reaches -5 dBm.
+
+Datasheet refused the model's runs
+----------------------------------
+
+``make datasheet`` stopped at the model's plots with 'the run at typ printed no figures', though
+every corner had finished: with the low-gain figures the model's line grew long enough that
+``signoff sim`` ended it with 'and 2 more', which the check of a finished run did not accept. It now
+accepts that ending (``tests/test_datasheet.py``).
+
+Low-gain input P1dB below -10 dBm at slow_hot
+---------------------------------------------
+
+The row p1db_low asks the model for a low-gain input P1dB of at least -10 dBm at every corner. It
+was met at typ, fast_cold and slow_cold and missed at slow_hot after three recorded attempts, each a
+different large-signal description in the model:
+
+1. M1's current clipped at its bias with the drain left out: -10.72, -10.51, -10.89 and -13.59 dBm
+   at typ, slow_hot, fast_cold and slow_cold (schematic core). Too low: a one-tone transient of the
+   whole circuit at typ read about -7.4 dBm, on the deck that switched its tone on at full amplitude.
+2. M1's current and M2a's share over one period of the gate's swing on a DC sweep of the low-gain
+   transfer, with the drain clipped at M2a's knee: -6.94, -9.24, -6.78 and -5.03 dBm, 1.7 to 3.8 dB
+   above the transistors at typ and slow_cold, because a DC transfer leaves out the gate's and mid's
+   charge at 2.4 GHz.
+3. lna_core's own one-tone fixtures in low gain, the core's compression and its change of admittance
+   at g against the gate-source amplitude, solved with the model's input network: -9.02, -10.46,
+   -8.39 and -8.35 dBm at typ, slow_hot, fast_cold and slow_cold (extracted core, model bench).
+
+The third description agrees with the transistors where both were run: one-tone transients of the
+whole circuit (``make iip3``, extracted core) read -8.62 dBm at typ and -10.44 dBm at slow_hot, so
+the miss at slow_hot is the circuit's and not the model's. At slow_hot the low gain is 2.35 dB and
+is already 0.24 dB down at -16 dBm. The model's fixtures drive lna_core alone at g, so the
+compression that it finds is the core's under the gate-source swing that the input match raises.
+Meeting -10 dBm at slow_hot would take a change to the input stage or the core's bias that the
+receive rows also see (for example M1 at a larger overdrive, or less voltage gain at the gate in low
+gain); none was tried. The row stands as a stretch row with its best figure, -10.46 dBm at
+slow_hot, and is listed in ``signoff/pending``.

@@ -45,7 +45,7 @@ FIGURES = [
     ("sp_low", "s11_db", "S11 in low gain, worst from 2.4 to 2.4835 GHz", "dB", "at most -8 (own)", "greatest"),
     ("sp_low", "mu_min", "least mu in low gain, 10 MHz to 20 GHz", "", "above 1 (own)", "least"),
     ("noise_low", "nf_db", "NF in low gain at 2.4 GHz", "dB", "at most 10 (own)", "greatest"),
-    ("model", "p1db_low_dbm", "input P1dB in low gain from the model", "dBm", "at least -10 (own)", "least"),
+    ("model", "p1db_low_dbm", "input P1dB in low gain from the model", "dBm", "at least -10 (own stretch)", "least"),
     ("model", "s21_low_error_db", "model S21 less transistor S21 in low gain", "dB", "within 0.5 (own)",
      "farthest"),
     ("step", "step_error_db", "whole-circuit step of a -30 dBm tone through lna_ctrl less the .sp step", "dB",

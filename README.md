@@ -146,8 +146,8 @@ with the rule it was drawn to. Each cell has its own configuration of kind analo
 one row on the cell alone. Every net that a bench probes (gate, mid, casc, casc_hi, casc_lo, steer, tap
 and dec in lna_core) is labelled on metal in the top cell.
 
-signoff's extraction writes M1 and M2 finger by finger, as 32 one-finger devices each. The kit's RF
-card gives every instance its own fixed gate resistance, so 32 one-finger devices in parallel read
+signoff's extraction writes the RF devices finger by finger, M1 as 32 one-finger devices and M2a as
+8. The kit's RF card gives every instance its own fixed gate resistance, so 32 one-finger devices in parallel read
 less gate resistance and more gate capacitance than the instances drawn (second table above). The
 instances of one device share every net, so Magic's netlist alone cannot tell how the fingers were
 grouped. `make extracted` therefore merges each group of fingers into the instances that the
@@ -166,7 +166,9 @@ layout makes the test-mode bench refuse a stale curve.
 Each bench's `minutes` in `signoff/hasp-lna.toml` is more than five times its longest run on the
 extracted cells, which the results above list. What is not met yet, and every row, cell and fault not
 built yet, is listed in `signoff/pending`, which CI prints. It holds the tool row on signoff's
-finger-by-finger extraction of the RF devices, described above, and the parts of the second release
+finger-by-finger extraction of the RF devices, described above, the low-gain input P1dB, which misses
+-10 dBm at slow_hot (-10.46 dBm from the model, -10.44 dBm from the transistors) and stands as a
+stretch row after three recorded attempts (`doc/failures.rst`), and the parts of the second release
 not built yet: the layouts of bias_cgm and test_switch, and the die level.
 
 ## The model, the logic and the whole circuit
@@ -239,7 +241,7 @@ Further targets:
 | `make crossings` | the shortest benches at crossings of the supply, temperature, process and passive ranges outside the sign-off corners, kept in `doc/crossings.md` |
 | `make cosim` | compiles lna_ctrl with iverilog for d_cosim into `build/cosim/` |
 | `make model` | the model over 1.08, 1.2, 1.32 V and -40, 27, 125 C at tt, kept in `results/model.csv` |
-| `make iip3` | two-tone IIP3 and one-tone compression of the whole circuit beside the model's, in receive at typ and fast_cold and in low gain at typ, fast_cold and slow_cold, kept in `results/iip3.md` and `results/iip3.csv` |
+| `make iip3` | two-tone IIP3 and one-tone compression of the whole circuit beside the model's, in receive at typ and fast_cold and in low gain at typ, fast_cold, slow_cold and slow_hot, kept in `results/iip3.md` and `results/iip3.csv` |
 | `make trial` | the schematic's low-gain NF and match at slow_hot, the trial that set the steering cascode's sizes, kept in `results/low_gain_trial.md` |
 | `make flow` | the OpenROAD flow on lna_ctrl, in `build/flow/` |
 | `make recentre` | Lg, Ls and Cext swept on the extracted core at the four corners, kept in `results/recentre.md` and `results/recentre.csv` |
