@@ -148,14 +148,14 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - Bench
    * - S21 at 2.4 GHz (dB)
      - at least 9
-     - 16.09
-     - 14.18
+     - 15.79
+     - 13.83
      - slow_cold
      - sp
    * - S11, worst from 2.4 to 2.4835 GHz (dB)
      - at most -8 (-10 stretch)
-     - -14.73
-     - -13.18
+     - -15.92
+     - -14.16
      - slow_cold
      - sp
    * - least mu, 10 MHz to 20 GHz
@@ -166,8 +166,8 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - sp
    * - NF at 2.4 GHz (dB)
      - at most 4.5 (3 stretch at typ)
-     - 1.74
-     - 2.33
+     - 1.75
+     - 2.34
      - slow_hot
      - noise
    * - reference current after start-up (uA)
@@ -184,8 +184,8 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - power
    * - gain of a -30 dBm tone from power-up with lna_ctrl (dB)
      - at least 9
-     - 16.05
-     - 14.14
+     - 15.76
+     - 13.79
      - slow_cold
      - function
    * - bias_ok rises, rst_n released at 1.1 us (us)
@@ -202,30 +202,96 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - function
    * - core current when ready rises, less its settled value (%)
      - within 1, or the gain is refused
-     - -0.002
+     - -0.001
      - -0.002
      - fast_cold
      - function
    * - detector S21 less .sp S21 at 27 C (dB)
      - within 1.5
-     - -0.35
+     - -0.37
      - -0.39
      - fast_cold, temp 27, vdd 1.08
      - testmode
    * - IIP3, model (dBm)
      - at least -12
-     - -1.57
-     - -4.32
+     - -2.11
+     - -4.12
      - slow_hot
      - model
    * - model S21 less transistor S21 (dB)
      - within 0.5
-     - 0.03
-     - -0.10
+     - -0.11
+     - -0.21
      - slow_cold
      - model
+   * - gain step, receive less low gain at 2.4 GHz (dB)
+     - 10 to 14 (own)
+     - 12.11
+     - 12.11
+     - slow_cold
+     - sp_low
+   * - S21 in low gain at 2.4 GHz (dB)
+     - none
+     - 3.68
+     - 1.72
+     - slow_cold
+     - sp_low
+   * - S11 in low gain, worst in band (dB)
+     - at most -8 (own)
+     - -13.49
+     - -12.04
+     - fast_cold
+     - sp_low
+   * - least mu in low gain, 10 MHz to 20 GHz
+     - above 1 (own)
+     - 1.05
+     - 1.04
+     - slow_hot
+     - sp_low
+   * - NF in low gain at 2.4 GHz (dB)
+     - at most 10 (own)
+     - 4.80
+     - 6.27
+     - slow_hot
+     - noise_low
+   * - input P1dB in receive, model (dBm)
+     - none
+     - -16.70
+     - -17.27
+     - fast_cold
+     - model
+   * - input P1dB in low gain, model (dBm)
+     - at least -10 (own stretch)
+     - -9.02
+     - -10.46
+     - slow_hot
+     - model
+   * - model S21 less transistor S21 in low gain (dB)
+     - within 0.5 (own)
+     - -0.27
+     - -0.28
+     - slow_cold
+     - model
+   * - step of a -30 dBm tone through lna_ctrl less the .sp step (dB)
+     - within 1 (own)
+     - -0.06
+     - -0.27
+     - slow_cold
+     - step
+   * - mode pin edge to the step settled within 0.1 dB (ns)
+     - none
+     - 228.33
+     - 237.50
+     - slow_cold
+     - step
+   * - ready held through 01 to 11 (1 when held)
+     - 1 (own)
+     - 1.00
+     - 1.00
+     - fast_cold
+     - step
 
-Written by ``tools/datasheet.py`` (``make datasheet``) from ``signoff sim signoff/hasp-lna.toml sp noise startup power function testmode model --samples 0 -j 4 --out build/datasheet/results``, on the extracted lna_core and rf_detector with bias_cgm and test_switch as schematics. The typ column gives the worst over the supplies that a row sweeps at typ.
+Written by ``tools/datasheet.py`` (``make datasheet``) from ``signoff sim signoff/hasp-lna.toml sp noise sp_low noise_low startup power function step testmode model --samples 0 -j 4 --out build/datasheet/results``, on the extracted lna_core and rf_detector with bias_cgm and test_switch as schematics. The typ column gives the worst over the supplies that a row sweeps at typ.
 
 .. end of results
 
@@ -239,7 +305,7 @@ The transistors' IIP3 and input 1 dB compression point stand beside the model's 
 
    S21, S11, S22 and S12 at the four corners (extracted, ``make datasheet``). The match is
    re-centred for the four corners, so S11 is deepest near 2.5 GHz, just above the band. S12 is
-   -36.8 to -38.5 dB at 2.4 GHz, because M1's source returns through its own pad and bond wires.
+   -37.5 to -39.3 dB at 2.4 GHz, because M1's source returns through its own pad and bond wires.
 
 .. figure:: plot_nf.png
 
@@ -257,8 +323,9 @@ Large signals are limited by the drain's swing into the cascode's knee, so IIP3 
 depend on the output stage as well as on M1. ``make iip3`` runs two tones 20 MHz apart in the band
 from -45 to -28 dBm a tone, keeps the levels whose third-order products rise with a slope of 3
 within 0.3, and runs one tone for the compression point, at typ and at fast_cold. In low gain it
-sweeps 12 dB higher, at typ, fast_cold and slow_cold, where the reference current is least. It keeps
-its figures, with the model's beside them, in ``results/iip3.md``.
+sweeps 12 dB higher, at typ, fast_cold, slow_cold, where the reference current is least, and
+slow_hot, where the model's low-gain compression point is least. It keeps its figures, with the
+model's beside them, in ``results/iip3.md``.
 
 .. figure:: plot_model.png
 
@@ -361,8 +428,8 @@ Open items and limits of this data
   than the eight instances of M1 (the README compares the netlists). This stands open in
   ``signoff/pending`` as a tool row.
 - The detector's error is outside 1.5 dB at 125 C in the model. The gain test is specified at 27 C.
-- The transistor IIP3 and compression were run at typ and fast_cold only. The other corners have
-  the model's figures.
+- The transistor IIP3 and compression were run in receive at typ and fast_cold, and in low gain at
+  typ, fast_cold, slow_cold and slow_hot. The other corners have the model's figures.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
   figure is from .noise in receive mode with the clock not modelled.
 - bias_cgm, test_switch and lna_ctrl are simulated as schematics and RTL, not as extracted layout.
