@@ -350,6 +350,12 @@ most of which is the synchroniser's four to five clock cycles. The low gain's no
 as the results table shows, but at the signal levels where you select it the receiver's noise is no
 longer set by the LNA.
 
+In low gain the whole circuit's input 1 dB compression point is -8.62 dBm at typ, -10.44 dBm at
+slow_hot, -8.31 dBm at fast_cold and -8.93 dBm at slow_cold, and its IIP3 is 1.28, -0.57, 1.18 and
+0.29 dBm (one-tone and two-tone transients, ``make iip3``, extracted core, ``results/iip3.md``). The
+model's low-gain P1dB row asks for at least -10 dBm and is a stretch row, because slow_hot misses it
+by about 0.5 dB.
+
 .. figure:: plot_gain_step.png
 
    S21 in receive (solid) and in low gain (dashed), and S11 in low gain, at the four corners on the

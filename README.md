@@ -202,9 +202,13 @@ typ, and the core alone would put the P1dB 1.8 dB lower. Two simpler estimates a
 `p1db_low_swept_dbm` takes M1's current and M2a's share over one period of the gate's swing on a DC
 sweep of the gate net (`benches/model/gate_low.sp`) and clips the drain at M2a's knee, read under
 the straight line of the low-gain output characteristic because M2c holds mid. `p1db_low_clip_dbm`
-clips M1's current at its bias. Against one-tone transients of the whole circuit at typ and
-slow_cold, the first reads 1.7 to 3.8 dB high and the second 2.5 to 4.9 dB low. `iip3_low_dbm` is M1's gm3 alone referred through
-the low-gain gate voltage gain.
+clips M1's current at its bias. Against one-tone transients of the whole circuit (`make iip3`,
+extracted core) at typ, slow_hot, fast_cold and slow_cold, the fixtures' figure reads within 0.6 dB
+(0.4 dB low at typ, 0.6 dB high at slow_cold), the swept transfer 1.2 to 3.9 dB high and the clip 0.3
+to 4.9 dB low. `iip3_low_dbm` is M1's gm3 alone referred through the low-gain gate voltage gain. It
+leaves out the rest of the core's third-order terms, and where M1's gm3 nearly cancels it reads far
+above the transistors' two-tone figure (14.4 against 1.3 dBm at typ), so `results/iip3.md` gives the
+low gain's IIP3 from the transistors.
 
 `rtl/lna_ctrl.sv` has a self-checking testbench around a reference model and a reset test in Icarus
 (`tb/`, the logic bench), and `flow/run.sh` runs the kit's stock OpenROAD flow on it at 32 MHz with
