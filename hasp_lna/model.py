@@ -83,6 +83,16 @@ def write_parameters(path, parameters, generator):
     Path(path).write_text(json.dumps(document, indent=1) + "\n", encoding="utf-8")
 
 
+def check_keys(path, table, known, what):
+    """Refuse a table that lacks one of the known keys or holds another"""
+    missing = [key for key in known if key not in table]
+    if missing:
+        raise ReadoutError(f"{path}: {what} lack {', '.join(missing)}")
+    unknown = [key for key in table if key not in known]
+    if unknown:
+        raise ReadoutError(f"{path}: unknown {what} {', '.join(unknown)}")
+
+
 def read_parameters(path):
     """Parameters from a file, refused when it is empty, cut short, garbled or lacks a key."""
     path = Path(path)
@@ -99,12 +109,7 @@ def read_parameters(path):
         raise ReadoutError(f"{path}: the generator is not named")
 
     table = document["parameters"]
-    missing = [key for key in PARAMETERS if key not in table]
-    if missing:
-        raise ReadoutError(f"{path}: parameters lack {', '.join(missing)}")
-    unknown = [key for key in table if key not in PARAMETERS]
-    if unknown:
-        raise ReadoutError(f"{path}: unknown parameters {', '.join(unknown)}")
+    check_keys(path, table, PARAMETERS, "parameters")
     parameters = {}
     for key, value in table.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -133,12 +138,7 @@ def read_curves(path, table, bias):
     length, or when the sweep's gate-source voltage does not rise through the bias."""
     if not isinstance(table, dict):
         raise ReadoutError(f"{path}: no 'curves' table")
-    missing = [key for key in CURVES if key not in table]
-    if missing:
-        raise ReadoutError(f"{path}: curves lack {', '.join(missing)}")
-    unknown = [key for key in table if key not in CURVES]
-    if unknown:
-        raise ReadoutError(f"{path}: unknown curves {', '.join(unknown)}")
+    check_keys(path, table, CURVES, "curves")
     curves = {}
     for group, (rising, least) in CURVE_GROUPS.items():
         members = [key for key in CURVES if key.startswith(group + "_")]

@@ -96,8 +96,11 @@ def test_input_bond_beside_source_bond():
     ("vdd_paddle_bonds", 2.0, "more paddle bonds beside vdd and rf_out"),
     ("input_source_k", 1.0, "not a coupling factor"),
     ("output_paddle_k", -0.1, "not a coupling factor"),
+    ("m1_current_a", 0.0, "m1_current_a must be positive"),
+    ("low_cascode_gain", -0.25, "low_cascode_gain must be positive"),
+    ("steer_gain", 0.0, "steer_gain must be positive"),
 ])
-def test_bad_bond_parameters_fail(tmp_path, key, value, message):
+def test_bad_bond_and_low_gain_parameters_fail(tmp_path, key, value, message):
     print(f"model: {key} = {value} is refused")
     p = known()
     p[key] = value
@@ -562,20 +565,6 @@ def test_steer_network_from_its_fixtures():
     low["le_iv"] = 1 / 20 - 1j * 0.01
     with pytest.raises(ReadoutError, match="not a decoupler"):
         model_bench.steer_network(low, omega)
-
-
-@pytest.mark.parametrize("key, value, message", [
-    ("m1_current_a", 0.0, "m1_current_a must be positive"),
-    ("low_cascode_gain", -0.25, "low_cascode_gain must be positive"),
-    ("steer_gain", 0.0, "steer_gain must be positive"),
-])
-def test_bad_low_gain_parameters_fail(tmp_path, key, value, message):
-    print(f"model: {key} = {value} is refused")
-    p = known()
-    p[key] = value
-    model.write_parameters(tmp_path / "parameters.json", p, "tests/test_model.py")
-    with pytest.raises(ReadoutError, match=message):
-        model.read_parameters(tmp_path / "parameters.json")
 
 
 def test_detector_square_law():
