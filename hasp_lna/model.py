@@ -83,6 +83,11 @@ def write_parameters(path, parameters, generator):
     Path(path).write_text(json.dumps(document, indent=1) + "\n", encoding="utf-8")
 
 
+def finite_number(value):
+    """Whether a value read from a parameter file is a finite int or float, and not a bool"""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def check_keys(path, table, known, what):
     """Refuse a table that lacks one of the known keys or holds another"""
     missing = [key for key in known if key not in table]
@@ -112,7 +117,7 @@ def read_parameters(path):
     check_keys(path, table, PARAMETERS, "parameters")
     parameters = {}
     for key, value in table.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not finite_number(value):
             raise ReadoutError(f"{path}: {key} = {value!r} is not a finite number")
         parameters[key] = float(value)
     positive = ("frequency_hz", "coil_q_hz", "lg_q", "ls_q", "ld_q", "paddle_bonds", "source_bonds", "cin_f",
@@ -147,7 +152,7 @@ def read_curves(path, table, bias):
             if not isinstance(values, list) or len(values) < least:
                 raise ReadoutError(f"{path}: curve {key} is not a list of at least {least} numbers")
             for value in values:
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                if not finite_number(value):
                     raise ReadoutError(f"{path}: curve {key} holds {value!r}, not a finite number")
             curves[key] = tuple(float(value) for value in values)
         lengths = {len(curves[key]) for key in members}
