@@ -88,8 +88,11 @@ def netlist_words(config):
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     if not drawn:
         return "schematic netlists"
-    return (f"with {' and '.join(drawn)} extracted from their layouts (capacitance only) and the other "
-            "cells as schematics")
+    listed = config.get("library", {}).get("cells", [])
+    names = ", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else drawn[0]
+    if all(cell in drawn for cell in listed):
+        return f"with {names} extracted from their layouts (capacitance only) and the kit's standard cells"
+    return f"with {names} extracted from their layouts (capacitance only) and the other cells as schematics"
 
 
 def curve_config(config):

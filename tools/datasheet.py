@@ -439,15 +439,25 @@ def table_rows(out):
     return rows
 
 
-def write_results_table(out, words):
+def cells_words(config):
+    """The cells that a run simulates as extracted and those it simulates as schematics, in words."""
+    drawn = drawn_cells(config)
+    schematic = [cell for cell in config.get("library", {}).get("cells", []) if cell not in drawn]
+    words = "the extracted " + (", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else drawn[0])
+    if schematic:
+        return words + " with " + " and ".join(schematic) + " as schematics"
+    return words + " with the kit's standard cells"
+
+
+def write_results_table(out, words, cells):
     """The datasheet's results table, written between its markers in doc/datasheet.rst."""
     rows = table_rows(out)
     lines = [TABLE_BEGIN, "", ".. list-table::", "   :header-rows: 1", "   :widths: 34 18 10 10 18 10", "",
              "   * - Figure", "     - Limit", "     - typ", "     - Worst", "     - Worst at", "     - Bench"]
     for row in rows:
         lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
-    lines += ["", f"Written by ``tools/datasheet.py`` (``make datasheet``) from ``{words}``, on the "
-              "extracted lna_core and rf_detector with bias_cgm and test_switch as schematics. The typ "
+    lines += ["", f"Written by ``tools/datasheet.py`` (``make datasheet``) from ``{words}``, on "
+              f"{cells}. The typ "
               "column gives the worst over the supplies that a row sweeps at typ.", "", TABLE_END]
     text = read_text(DATASHEET)
     if text.count(TABLE_BEGIN) != 1 or text.count(TABLE_END) != 1:
@@ -460,7 +470,7 @@ def write_results_table(out, words):
     say(f"wrote the results table of {DATASHEET}")
 
 
-def simulate_table():
+def simulate_table(cells):
     """Every bench at its rows' corners on the extracted cells, for the results table."""
     out = WORK / "results"
     command = ["signoff", "sim", str(CONFIG), *TABLE_BENCHES, "--samples", "0", "-j", str(TABLE_JOBS),
@@ -471,7 +481,7 @@ def simulate_table():
     print(textwrap.indent(result.stdout.rstrip(), "  "), flush=True)
     if result.returncode != 0:
         raise DatasheetError(f"{words} exited with {result.returncode}")
-    write_results_table(out, words)
+    write_results_table(out, words, cells)
     return out
 
 
@@ -636,7 +646,7 @@ def main(argv=None):
         failures.append("plot_detector_curve.png")
 
     # Run every bench for the results table
-    step("results table", simulate_table)
+    step("results table", simulate_table, cells_words(config))
 
     # Draw the model's figures
     table = step("model table", read_model_table, MODEL)

@@ -16,7 +16,7 @@ from hasp_lna.frsnim import SPICEINIT, header  # noqa: E402
 CONFIG = "signoff/hasp-lna.toml"
 BENCHES = ["sp", "noise", "sp_low", "noise_low", "startup", "power", "function", "step", "testmode", "model"]
 CORNERS = ["typ", "slow_hot", "fast_cold", "slow_cold"]
-DRAWN = ["lna_core", "rf_detector"]
+DRAWN = ["lna_core", "bias_cgm", "test_switch", "rf_detector", "hasp_lna_die"]
 
 # The conversion curve is taken on the extracted cells, so the test-mode readout refuses the schematic
 EXTRACTED_ONLY = ["testmode"]
@@ -302,7 +302,7 @@ def table(outs, cpu, cells, whole, fingers_out, devices, gate):
     lines = [
         BEGIN,
         "",
-        "Each cell gives the schematic figure, then the figure with lna_core and rf_detector extracted. "
+        "Each cell gives the schematic figure, then the figure with the four analog cells extracted. "
         "A limit marked own is a row of the project's own in `signoff/hasp-lna.toml`, a target of the "
         "quieter core or of the gain step beyond the specification, judged on the extracted cells like the "
         "locked rows.",
