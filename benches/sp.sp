@@ -29,8 +29,8 @@ xdut rf_in rf_out det_p det_n en det_en tsw_en gs_en bias_ok vdd 0 hasp_lna_pkg
 * Check the core's operating point with the ports at 0 V
 op
 let supply_ma = -i(vsup) * 1e3
-let gate_v = v(xdut.xdie.xcore.gate)
-let mid_v = v(xdut.xdie.xcore.mid)
+let gate_v = v(xdut.xdie.xblock.xcore.gate)
+let mid_v = v(xdut.xdie.xblock.xcore.mid)
 let drain_v = v(xdut.xdie.d)
 echo "supply_ma = $&supply_ma"
 echo "gate_v = $&gate_v"

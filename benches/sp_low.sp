@@ -29,9 +29,9 @@ xdut rf_in rf_out det_p det_n en det_en tsw_en gs_en bias_ok vdd 0 hasp_lna_pkg
 * Check the core's operating point in low gain
 op
 let supply_ma = -i(vsup) * 1e3
-let mid_v = v(xdut.xdie.xcore.mid)
+let mid_v = v(xdut.xdie.xblock.xcore.mid)
 let drain_v = v(xdut.xdie.d)
-let steer_v = v(xdut.xdie.xcore.steer)
+let steer_v = v(xdut.xdie.xblock.xcore.steer)
 echo "supply_ma = $&supply_ma"
 echo "mid_v = $&mid_v"
 echo "drain_v = $&drain_v"

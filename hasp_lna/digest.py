@@ -14,6 +14,7 @@ CELLS = "cells.spice"
 # The hand-written levels above the cells, which signoff copies into the deck itself
 LEVELS = (
     "spice/coil.spice",
+    "spice/hasp_lna_die.spice",
     "spice/hasp_lna.spice",
     "spice/package.spice",
     "spice/hasp_lna_top.spice",

@@ -23,7 +23,7 @@ INPUTS = "model_inputs.spice"
 OPERATING_POINT = "operating_point.spice"
 FREQUENCY = 2.4e9
 
-# Kit cells that spice/hasp_lna.spice places and that the cells of a command bench may lack
+# Kit cells that spice/hasp_lna_die.spice places and that the cells of a command bench may lack
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1")
 KIT_CELL_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -313,7 +313,7 @@ def gate_wiring_capacitance(netlist):
 # Run folder
 
 def write_cells(work, netlist, name=CELLS, writer="hasp_lna.model_bench"):
-    """signoff's cells with the kit cells that spice/hasp_lna.spice places and they lack."""
+    """signoff's cells with the kit cells that spice/hasp_lna_die.spice places and they lack."""
     cells = f"* signoff's cells with the kit cells they lack, written by {writer}\n" + read_text(netlist)
     defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", cells, re.IGNORECASE | re.MULTILINE))
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

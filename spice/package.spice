@@ -1,6 +1,7 @@
 * hasp-lna in its package
 
 .include spice/coil.spice
+.include spice/hasp_lna_die.spice
 .include spice/hasp_lna.spice
 
 * Pins on the board side, pads on the chip side

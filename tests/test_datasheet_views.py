@@ -65,9 +65,11 @@ def test_ground_pins_side_by_side_at_the_bottom():
     assert views.pin_places("lna_core", ["g", "vdd", "vss"])[0]["vss"][0] == 0
 
 
-def test_top_symbol_includes_its_netlist():
+def test_top_symbol_includes_the_die_level_and_its_netlist():
     text = views.symbol_text(views.TOP, ["a", "b"], "spice/hasp_lna.spice", views.top_definition())
+    print(f"top symbol definition: {views.top_definition()}")
     assert 'spice_sym_def="tcleval(.include [file normalize [file dirname [abs_sym_path hasp_lna.sym]]' \
+           '/../spice/hasp_lna_die.spice]\n.include [file normalize [file dirname [abs_sym_path hasp_lna.sym]]' \
            '/../spice/hasp_lna.spice])"' in text
     assert "type=subcircuit" in text
 

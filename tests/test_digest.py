@@ -131,7 +131,7 @@ def test_file_order_and_boundaries_count(tmp_path):
 
 
 def test_run_digest_takes_the_run_cells_and_the_levels_in_order(tmp_path):
-    """run_digest covers the run folder's cells and the five SPICE levels of the root in their order."""
+    """run_digest covers the run folder's cells and the six SPICE levels of the root in their order."""
     root = tmp_path / "root"
     run = tmp_path / "runs" / "typ"
     run.mkdir(parents=True)
@@ -140,8 +140,8 @@ def test_run_digest_takes_the_run_cells_and_the_levels_in_order(tmp_path):
         path = root / name
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(f"* {name}\nr{index} a b {index + 1}k\n")
-    assert [Path(name).name for name in LEVELS] == ["coil.spice", "hasp_lna.spice", "package.spice",
-                                                    "hasp_lna_top.spice", "package_top.spice"]
+    assert [Path(name).name for name in LEVELS] == ["coil.spice", "hasp_lna_die.spice", "hasp_lna.spice",
+                                                    "package.spice", "hasp_lna_top.spice", "package_top.spice"]
     expected = netlist_digest([run / CELLS] + [root / name for name in LEVELS], root)
     assert run_digest(run, root) == expected
 

@@ -21,6 +21,10 @@ from hasp_lna.touchstone import read_s2p  # noqa: E402
 LEAVES = ("lna_core", "bias_cgm", "test_switch", "rf_detector")
 TOP = "hasp_lna"
 TOP_NETLIST = Path("spice/hasp_lna.spice")
+DIE_NETLIST = Path("spice/hasp_lna_die.spice")
+
+# Netlists that the top symbol includes, the die level first
+DEFINITIONS = (DIE_NETLIST, TOP_NETLIST)
 SYMBOLS = Path("xschem")
 WORK = Path("build/views")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -170,9 +174,10 @@ def symbol_text(name, pins, source, definition=None):
 
 
 def top_definition():
-    """spice_sym_def that includes the analog top's own netlist, found beside the symbol's folder."""
-    return ("tcleval(.include [file normalize [file dirname [abs_sym_path hasp_lna.sym]]/../"
-            f"{TOP_NETLIST.as_posix()}])")
+    """spice_sym_def that includes the die level and the analog top, found beside the symbol's folder."""
+    lines = [f".include [file normalize [file dirname [abs_sym_path hasp_lna.sym]]/../{path.as_posix()}]"
+             for path in DEFINITIONS]
+    return "tcleval(" + "\n".join(lines) + ")"
 
 
 def write_symbols():
@@ -186,8 +191,9 @@ def write_symbols():
         (SYMBOLS / f"{cell}.sym").write_text(symbol_text(cell, pins[cell], source))
         say(f"wrote {SYMBOLS / cell}.sym, pins {' '.join(pins[cell])}")
     pins[TOP] = subckt_pins(TOP_NETLIST, TOP)
-    (SYMBOLS / f"{TOP}.sym").write_text(symbol_text(TOP, pins[TOP], TOP_NETLIST, top_definition()))
-    say(f"wrote {SYMBOLS / TOP}.sym, pins {' '.join(pins[TOP])}, defined by {TOP_NETLIST}")
+    sources = " and ".join(path.as_posix() for path in DEFINITIONS)
+    (SYMBOLS / f"{TOP}.sym").write_text(symbol_text(TOP, pins[TOP], sources, top_definition()))
+    say(f"wrote {SYMBOLS / TOP}.sym, pins {' '.join(pins[TOP])}, defined by {sources}")
     return pins
 
 
@@ -265,10 +271,11 @@ def check_placements(pins):
     for cell in LEAVES:
         if subckt_pins(netlist, cell) != pins[cell]:
             raise DatasheetError(f"{netlist}: .subckt {cell} pins differ from the symbol's")
-    include = f".include {(ROOT / TOP_NETLIST).resolve()}"
-    if include not in code_lines(netlist):
-        raise DatasheetError(f"{netlist}: no line '{include}' from the spice_sym_def of {TOP}.sym")
-    say(f"{TOP}.sym brings in its definition by '{include}'")
+    for path in DEFINITIONS:
+        include = f".include {(ROOT / path).resolve()}"
+        if include not in code_lines(netlist):
+            raise DatasheetError(f"{netlist}: no line '{include}' from the spice_sym_def of {TOP}.sym")
+        say(f"{TOP}.sym brings in {path} by '{include}'")
 
 
 # A testbench of the top symbol, with the bias of the sp bench at typ

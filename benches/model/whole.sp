@@ -29,12 +29,12 @@ xdut rf_in rf_out det_p det_n en det_en tsw_en gs_en bias_ok vdd 0 hasp_lna_pkg
 * Read the operating point through the labelled nets
 op
 let supply_a = -i(vsup)
-let gate_v = v(xdut.xdie.xcore.gate)
+let gate_v = v(xdut.xdie.xblock.xcore.gate)
 let source_v = v(xdut.xdie.s)
 let drain_v = v(xdut.xdie.d)
-let mid_v = v(xdut.xdie.xcore.mid)
-let casc_v = v(xdut.xdie.xcore.casc)
-let ibias_v = v(xdut.xdie.ibias)
+let mid_v = v(xdut.xdie.xblock.xcore.mid)
+let casc_v = v(xdut.xdie.xblock.xcore.casc)
+let ibias_v = v(xdut.xdie.xblock.ibias)
 let die_ground_v = v(xdut.vss_die)
 print supply_a gate_v source_v drain_v mid_v casc_v ibias_v die_ground_v
 

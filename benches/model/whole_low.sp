@@ -29,15 +29,15 @@ xdut rf_in rf_out det_p det_n en det_en tsw_en gs_en bias_ok vdd 0 hasp_lna_pkg
 * Read the operating point through the labelled nets
 op
 let supply_a = -i(vsup)
-let gate_v = v(xdut.xdie.xcore.gate)
+let gate_v = v(xdut.xdie.xblock.xcore.gate)
 let source_v = v(xdut.xdie.s)
 let drain_v = v(xdut.xdie.d)
-let mid_v = v(xdut.xdie.xcore.mid)
-let casc_v = v(xdut.xdie.xcore.casc)
-let ibias_v = v(xdut.xdie.ibias)
-let steer_v = v(xdut.xdie.xcore.steer)
-let casc_lo_v = v(xdut.xdie.xcore.casc_lo)
-let casc_hi_v = v(xdut.xdie.xcore.casc_hi)
+let mid_v = v(xdut.xdie.xblock.xcore.mid)
+let casc_v = v(xdut.xdie.xblock.xcore.casc)
+let ibias_v = v(xdut.xdie.xblock.ibias)
+let steer_v = v(xdut.xdie.xblock.xcore.steer)
+let casc_lo_v = v(xdut.xdie.xblock.xcore.casc_lo)
+let casc_hi_v = v(xdut.xdie.xblock.xcore.casc_hi)
 print supply_a gate_v source_v drain_v mid_v steer_v casc_lo_v casc_hi_v
 
 * Transistor S21 and S11 at 2.4 GHz in low gain

@@ -42,7 +42,7 @@ xdut rf_in rf_out det_p det_n clk rst_n mode1 mode0 ready vdd 0 hasp_lna_top_pkg
 * Keep the truncation tolerance of the benches without logic, which ngspice drops from 7 to 1
 * once the circuit holds XSPICE devices
 set xtrtol=7
-save rf_out tone ready xdut.xdie.xanalog.gs_on
+save rf_out tone ready xdut.xdie.xanalog.xblock.gs_on
 tran 2n 5.25u
 
 * Time ready and the least it reached after rising
@@ -54,7 +54,7 @@ meas tran ready_least_v min v(ready) from=$&after to=5.25u
 echo "ready_least_v = $&ready_least_v"
 
 * Time the gain control inside the die
-meas tran gs_on_rise when v(xdut.xdie.xanalog.gs_on)=0.6 rise=1
+meas tran gs_on_rise when v(xdut.xdie.xanalog.xblock.gs_on)=0.6 rise=1
 let gs_on_us = gs_on_rise * 1e6
 echo "gs_on_us = $&gs_on_us"
 let stop_us = time[length(time)-1] * 1e6
