@@ -33,11 +33,3 @@ C {lab_pin.sym} 580 200 0 0 {name=l14 lab=on}
 C {lab_pin.sym} 620 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l16 lab=vss}
 T {Inverter for the shunt gate: near minimum, it drives one small gate} 540 260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 300 0 0 {name=C1 value=10f m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l17 lab=a}
-C {lab_pin.sym} 0 330 0 0 {name=l18 lab=vss}
-T {Estimated wire load on a, from the core's output tap} 20 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 300 0 0 {name=C2 value=10f m=1}
-C {lab_pin.sym} 300 270 0 0 {name=l19 lab=b}
-C {lab_pin.sym} 300 330 0 0 {name=l20 lab=vss}
-T {Estimated wire load on b, the run to the detector} 320 290 0 0 0.2 0.2 {}
