@@ -10,12 +10,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 DRAWN := lna_core rf_detector test_switch
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+DIE := hasp_lna_die
 CONFIG := signoff/hasp-lna.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all venv netlists layout extracted cosim layout-png results check test frsnim curve crossings mismatch \
-	model iip3 recentre settling trial flow datasheet views clean
+	model iip3 recentre settling trial flow datasheet views loads clean
 
 all: netlists results
 
@@ -39,15 +40,19 @@ results: $(SIM)
 # Netlist the leaf cells
 netlists: $(NETLISTS)
 
-# Draw the core cells with the kit's PCells
-layout: $(LAYOUTS)
+# Draw the core cells with the kit's PCells, then the die level that places them
+layout: $(LAYOUTS) build/gds/$(DIE).gds
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
-# Extract lna_core and merge each RF device's fingers into the schematic's instances
-EXTRACTED := build/extracted_rf/lna_core.spice
+build/gds/$(DIE).gds: layout/$(DIE).py $(LAYOUTS) spice/$(DIE).spice $(NETLISTS)
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
+
+# Extract lna_core and the die level, and merge each RF device's fingers into the schematic's instances
+EXTRACTED := build/extracted_rf/lna_core.spice build/extracted_rf/$(DIE).spice
 
 extracted: $(EXTRACTED)
 
@@ -57,6 +62,29 @@ build/magic/lna_core.spice: build/gds/lna_core.gds build/xschem/lna_core.spice s
 build/extracted_rf/lna_core.spice: build/magic/lna_core.spice build/xschem/lna_core.spice hasp_lna/fingers.py \
 		| $(VENV)/installed
 	$(PYTHON) -m hasp_lna.fingers build/magic/lna_core.spice build/xschem/lna_core.spice $@
+
+# The die level as drawn, without its straps' wire loads, which LVS would refuse as ideal elements
+LVS_DIE := build/lvs/$(DIE).spice
+
+$(LVS_DIE): spice/$(DIE).spice
+	@mkdir -p build/lvs
+	{ echo "* spice/$(DIE).spice without its wire loads, written by make for LVS"; \
+	  grep -v '^\.include $(DIE)_loads\.spice' $<; } > $@
+
+build/magic/$(DIE).spice: build/gds/$(DIE).gds $(LVS_DIE) $(NETLISTS) signoff/$(DIE).toml
+	signoff extract signoff/$(DIE).toml $(DIE) -D merged= --to build/magic --out build/magic/signoff_$(DIE)
+
+build/extracted_rf/$(DIE).spice: build/magic/$(DIE).spice $(LVS_DIE) $(NETLISTS) hasp_lna/fingers.py \
+		| $(VENV)/installed
+	$(PYTHON) -m hasp_lna.fingers build/magic/$(DIE).spice $(LVS_DIE) $@ --top $(DIE) --cells $(NETLISTS)
+
+# Extract each other drawn cell alone, for the die level's strap loads
+build/magic/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $* --to build/magic --out build/magic/signoff_$*
+
+# Write the die level's strap wire loads from the extractions of the die level and its drawn cells
+loads: build/magic/$(DIE).spice $(DRAWN:%=build/magic/%.spice) | $(VENV)/installed
+	$(PYTHON) tools/strap_loads.py
 
 # Compile lna_ctrl for d_cosim in the function and testmode benches
 COSIM := build/cosim/lna_ctrl
@@ -70,7 +98,7 @@ $(COSIM): rtl/lna_ctrl.sv spice/lna_ctrl_cosim.sv
 # Draw the layouts again and write their committed pictures
 layout-png:
 	@mkdir -p build/gds
-	for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds --png doc/layout_$$cell.png || exit 1; done
+	for cell in $(DRAWN) $(DIE); do $(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds --png doc/layout_$$cell.png || exit 1; done
 
 build/xschem/%.spice: xschem/%.sch tools/netlist.sh
 	tools/netlist.sh $< build/xschem

@@ -15,6 +15,7 @@ CELLS = "cells.spice"
 LEVELS = (
     "spice/coil.spice",
     "spice/hasp_lna_die.spice",
+    "spice/hasp_lna_die_loads.spice",
     "spice/hasp_lna.spice",
     "spice/package.spice",
     "spice/hasp_lna_top.spice",

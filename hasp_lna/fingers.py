@@ -1,5 +1,6 @@
 """RF device fingers merged into the schematic's instances."""
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -188,6 +189,74 @@ def match_groups(extracted_keys, schematic_keys, extracted_nets, schematic_nets)
     return chosen, mapping
 
 
+def logical_lines(text):
+    """Lines of a netlist with their + continuations joined, comments and blank lines dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def read_subckts(texts):
+    """Every .subckt of the given netlists: name to (ports, body lines)."""
+    subckts = {}
+    for where, text in texts:
+        current = None
+        for line in logical_lines(text):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                if words[1] in subckts:
+                    raise ReadoutError(f"{where}: .subckt {words[1]} is defined twice")
+                current = words[1]
+                subckts[current] = ([word for word in words[2:] if "=" not in word], [])
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None:
+                subckts[current][1].append(line)
+    return subckts
+
+
+def flatten(texts, top):
+    """A cell's netlist with every subcircuit of the given netlists expanded in place.
+
+    Nets and device names inside an instance x1 are written x1_n, as signoff's flat extraction
+    writes them, and a device X2 inside x1 becomes Xx1_2. Lines that place a subcircuit the
+    netlists do not define, such as a kit cell, are kept as devices.
+    """
+    subckts = read_subckts(texts)
+    if top not in subckts:
+        raise ReadoutError(f"no .subckt {top} in {', '.join(where for where, _ in texts)}")
+    ports = subckts[top][0]
+    lines = [f".subckt {top} {' '.join(ports)}"]
+
+    def expand(cell, nets, prefix, depth):
+        if depth > 20:
+            raise ReadoutError(f"subcircuit {cell} places itself")
+        for line in subckts[cell][1]:
+            words = line.split()
+            if words[0][0] not in "Xx":
+                continue
+            positional = [word for word in words[1:] if "=" not in word]
+            name, model = words[0], positional[-1]
+            mapped = [nets.get(net, f"{prefix}{net}") for net in positional[:-1]]
+            if model in subckts:
+                inner_ports = subckts[model][0]
+                if len(inner_ports) != len(mapped):
+                    raise ReadoutError(f"{name} places {model} with {len(mapped)} nets, it has {len(inner_ports)} ports")
+                expand(model, dict(zip(inner_ports, mapped)), f"{prefix}{name}_", depth + 1)
+            else:
+                flat_name = f"X{prefix}{name[1:]}" if prefix else name
+                rest = [word for word in words[1:] if "=" in word]
+                lines.append(" ".join([flat_name] + mapped + [model] + rest))
+
+    expand(top, {port: port for port in ports}, "", 0)
+    lines.append(f".ends {top}")
+    return "\n".join(lines) + "\n"
+
+
 def merge_fingers(text, schematic_text, where="netlist", schematic_where="schematic"):
     """The netlist with each group of one-finger RF devices written as the schematic's instances.
 
@@ -236,7 +305,7 @@ def merge_fingers(text, schematic_text, where="netlist", schematic_where="schema
         rest = " ".join(f"{name}={value}" for name, value in group["rest"].items())
         share = {name: value / len(names) for name, value in sums.items()}
         kept[group["slot"]] = "\n".join(
-            f"XRF_{name.lstrip('Xx')} {drain} {gate} {source} {bulk} {RF_MODELS[0]} "
+            f"XRF_{name[1:]} {drain} {gate} {source} {bulk} {RF_MODELS[0]} "
             f"ad={share['ad']:.6g} pd={share['pd']:.6g} as={share['as']:.6g} ps={share['ps']:.6g} "
             f"w={share['w']:.6g} l={length} ng={per_instance} {rest}".rstrip()
             for name in names)
@@ -245,13 +314,29 @@ def merge_fingers(text, schematic_text, where="netlist", schematic_where="schema
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: python3 -m hasp_lna.fingers EXTRACTED.spice SCHEMATIC.spice MERGED.spice", file=sys.stderr)
-        return 2
-    source, schematic, target = (Path(argument) for argument in arguments)
+    parser = argparse.ArgumentParser(prog="python3 -m hasp_lna.fingers",
+                                     description="Merge the RF fingers of an extracted netlist into the schematic's "
+                                                 "instances")
+    parser.add_argument("extracted", type=Path)
+    parser.add_argument("schematic", type=Path)
+    parser.add_argument("merged", type=Path)
+    parser.add_argument("--top", help="the cell to flatten from the schematic, for an extraction of a level above "
+                                      "the leaf cells")
+    parser.add_argument("--cells", type=Path, nargs="+", default=[],
+                        help="netlists of the subcircuits that the top cell places")
     try:
-        text, summary = merge_fingers(read_text(source, "extracted netlist is missing"),
-                                      read_text(schematic, "schematic netlist is missing"),
+        args = parser.parse_args(arguments)
+    except SystemExit as stop:
+        return stop.code
+    source, schematic, target = args.extracted, args.schematic, args.merged
+    try:
+        schematic_text = read_text(schematic, "schematic netlist is missing")
+        if args.top:
+            texts = [(str(schematic), schematic_text)]
+            texts += [(str(path), read_text(path, "cell netlist is missing")) for path in args.cells]
+            schematic_text = flatten(texts, args.top)
+            print(f"fingers: {args.top} flattened from {', '.join(where for where, _ in texts)}")
+        text, summary = merge_fingers(read_text(source, "extracted netlist is missing"), schematic_text,
                                       str(source), str(schematic))
     except ReadoutError as error:
         print(f"fingers: error: {error}", file=sys.stderr)

@@ -22,4 +22,8 @@ xbuf_gs gs_on gs_en vdd vss sg13g2_buf_1
 * bias, and lna_core filters it into its gate with its own rppd and cmim.
 xinv_hi gain_hi gs_on vdd vss sg13g2_inv_1
 xbuf_lo gain_lo gs_on vdd vss sg13g2_buf_1
+
+* Wire loads of the drawn straps, which the leaf cells' own extractions do not hold. LVS compares
+* the drawing with this level less the loads (make lvs-netlist).
+.include hasp_lna_die_loads.spice
 .ends hasp_lna_die

@@ -131,7 +131,7 @@ def test_file_order_and_boundaries_count(tmp_path):
 
 
 def test_run_digest_takes_the_run_cells_and_the_levels_in_order(tmp_path):
-    """run_digest covers the run folder's cells and the six SPICE levels of the root in their order."""
+    """run_digest covers the run folder's cells and the SPICE levels of the root in their order."""
     root = tmp_path / "root"
     run = tmp_path / "runs" / "typ"
     run.mkdir(parents=True)
@@ -140,13 +140,18 @@ def test_run_digest_takes_the_run_cells_and_the_levels_in_order(tmp_path):
         path = root / name
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(f"* {name}\nr{index} a b {index + 1}k\n")
-    assert [Path(name).name for name in LEVELS] == ["coil.spice", "hasp_lna_die.spice", "hasp_lna.spice",
-                                                    "package.spice", "hasp_lna_top.spice", "package_top.spice"]
+    assert [Path(name).name for name in LEVELS] == ["coil.spice", "hasp_lna_die.spice", "hasp_lna_die_loads.spice",
+                                                    "hasp_lna.spice", "package.spice", "hasp_lna_top.spice",
+                                                    "package_top.spice"]
     expected = netlist_digest([run / CELLS] + [root / name for name in LEVELS], root)
     assert run_digest(run, root) == expected
 
     # Check that an extracted capacitor changed in the run's cells changes the digest
     (run / CELLS).write_text("* The cells of bench sp\nr0 a b 1k\nc0 a 0 1.2f\n")
+    assert run_digest(run, root) != expected
+
+    # Check that a changed wire load of the die level changes the digest
+    (root / "spice" / "hasp_lna_die_loads.spice").write_text("* loads\ncwire_ibias ibias vss 40f\n")
     assert run_digest(run, root) != expected
 
     # Check that a missing netlist is an error that names it

@@ -3,7 +3,7 @@
 import pytest
 
 from hasp_lna import ReadoutError
-from hasp_lna.fingers import main, merge_fingers
+from hasp_lna.fingers import flatten, main, merge_fingers
 
 
 def devices(text):
@@ -173,3 +173,69 @@ def test_netlist_without_rf_devices_fails(cases, tmp_path, capsys):
     errors = capsys.readouterr().err
     assert "no one-finger RF device" in errors and "schematic netlist is missing" in errors
     assert not (tmp_path / "out.spice").exists()
+
+
+# A level above the leaf cells
+
+def die_texts(cases):
+    return [("die", (cases / "fingers_die_level.spice").read_text()),
+            ("cell", (cases / "fingers_schematic.spice").read_text())]
+
+
+def test_flatten_writes_nets_and_names_as_the_flat_extraction(cases):
+    """Nets inside xcore1 become xcore1_n, its devices Xxcore1_n, and a kit cell stays one line."""
+    text = flatten(die_texts(cases), "die")
+    print(text)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt die g1 g2 d s ibias vss vdd en" and lines[-1] == ".ends die"
+    assert "Xxcore1_M1 d g1 s vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 rfmode=1" in lines
+    assert "Xxcore2_C1 xcore2_c1 vss cap_cmim w=10u l=10u m=1" in lines
+    assert "xbuf en_in en vdd vss sg13g2_buf_1" in lines
+    assert not any(".include" in line for line in lines)
+
+
+def test_die_level_fingers_merge_into_each_cells_instances(cases):
+    """The fingers on g1 and on g2 go to the device of xcore1 and of xcore2, and the two mirrors,
+    which share every net, are one group of two fingers written as the two cells' instances."""
+    schematic = flatten(die_texts(cases), "die")
+    text, summary = merge_fingers((cases / "fingers_die_extracted.spice").read_text(), schematic)
+    merged = devices(text)
+    print("\n".join(" ".join(fields) for fields in merged))
+    assert [fields[:6] for fields in merged] == [
+        ["XRF_xcore1_M1", "d", "g1", "s", "vss", "sg13_lv_nmos"],
+        ["XRF_xcore2_M1", "d", "g2", "s", "vss", "sg13_lv_nmos"],
+        ["XRF_xcore1_Mb", "ibias", "ibias", "vss", "vss", "sg13_lv_nmos"],
+        ["XRF_xcore2_Mb", "ibias", "ibias", "vss", "vss", "sg13_lv_nmos"]]
+    assert parameters(merged[0])["ng"] == "2" and float(parameters(merged[1])["ad"]) == pytest.approx(5e-12)
+    assert "X8 vdd en xbuf_net1 vdd sg13_lv_pmos" in text and "X1 xcore1_c1 vss cap_cmim" in text
+
+
+def test_main_flattens_the_top_from_the_cell_netlists(cases, tmp_path, capsys):
+    out = tmp_path / "merged.spice"
+    arguments = [str(cases / "fingers_die_extracted.spice"), str(cases / "fingers_die_level.spice"), str(out),
+                 "--top", "die", "--cells", str(cases / "fingers_schematic.spice")]
+    assert main(arguments) == 0
+    printed = capsys.readouterr().out
+    assert "die flattened from" in printed and "written as 2 x 1 (Xxcore1_Mb, Xxcore2_Mb)" in printed
+    assert out.read_text().count("XRF_") == 4
+
+    # Check that a mirror finger missing in one cell is refused, the count no longer dividing
+    cut = tmp_path / "cut.spice"
+    cut.write_text("\n".join(line for line in (cases / "fingers_die_extracted.spice").read_text().splitlines()
+                             if not line.startswith("X7 ")) + "\n")
+    assert main([str(cut)] + arguments[1:]) == 1
+    assert "1 fingers on gate ibias" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("xcore2 d g2 s ibias vss cell", "xcore2 d g2 s vss cell"),
+     "xcore2 places cell with 4 nets, it has 5 ports"),
+    (lambda text: text + ".subckt cell a b\n.ends\n", ".subckt cell is defined twice"),
+])
+def test_flatten_refuses_a_netlist_it_cannot_expand(cases, edit, message):
+    texts = die_texts(cases)
+    texts[0] = ("die", edit(texts[0][1]))
+    with pytest.raises(ReadoutError, match=message):
+        flatten(texts, "die")
+    with pytest.raises(ReadoutError, match="no .subckt top"):
+        flatten(die_texts(cases), "top")
