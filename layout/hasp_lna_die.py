@@ -184,18 +184,28 @@ class Placed:
     def shapes(self, port, layer):
         return self.nets[self.ports[port]].get(layer, db.Region())
 
-    def edge(self, port, layer, side):
-        """The box where a port's metal on layer meets the cell's side (left, right, bottom, top)."""
+    def edges(self, port, side):
+        """Where a port's metal meets the cell's side (left, right, bottom, top): the longest span of
+        each metal, as (layer, box in um)."""
         box = self.box
         band = {"left": db.Box(box.left, box.bottom, box.left + 10, box.top),
                 "right": db.Box(box.right - 10, box.bottom, box.right, box.top),
                 "bottom": db.Box(box.left, box.bottom, box.right, box.bottom + 10),
                 "top": db.Box(box.left, box.top - 10, box.right, box.top)}[side]
-        found = (self.shapes(port, layer) & db.Region(band)).merged()
-        if found.is_empty():
-            raise SystemExit(f"hasp_lna_die: error: {self.name} {port} has no {layer} on its {side} side")
-        spans = sorted((polygon.bbox() for polygon in found.each()), key=lambda b: -(b.width() + b.height()))
-        return spans[0]
+        found = []
+        for layer in METALS:
+            region = (self.shapes(port, layer) & db.Region(band)).merged()
+            if not region.is_empty():
+                spans = sorted((polygon.bbox() for polygon in region.each()), key=lambda b: -(b.width() + b.height()))
+                found.append((layer, um(spans[0])))
+        return found
+
+    def edge(self, port, layer, side):
+        """The box where a port's metal on layer meets the cell's side, in um."""
+        for found, box in self.edges(port, side):
+            if found == layer:
+                return box
+        raise SystemExit(f"hasp_lna_die: error: {self.name} {port} has no {layer} on its {side} side")
 
 
 # Drawing
@@ -515,7 +525,7 @@ def assemble(die, sources, instances):
     # Place the core above the bottom channel, and the switch right of its output in the top channel
     core = place("xcore", 0.0, BOTTOM_CHANNEL)
     core_box = um(core.box)
-    out = um(core.edge("out", "TopMetal1", "top"))
+    out = core.edge("out", "TopMetal1", "top")
     switch = place("xswitch", out.right + 2.6, core_box.top + VSS_BUS[1] + 1.0)
     switch_box = um(switch.box)
 
@@ -564,13 +574,13 @@ def route_core(die, placed, floor):
     core, core_box, tracks = placed["xcore"], floor["core"], floor["tracks"]
 
     # Take g out of the left side on TopMetal1
-    g = um(core.edge("g", "TopMetal1", "left"))
+    g = core.edge("g", "TopMetal1", "left")
     rect("g", "TopMetal1", g.left, g.bottom, g.left + 2.0, g.top)
     label("TopMetal1", "g", g.left + 0.5, g.center().y)
 
     # Take s and vss down to the bottom edge on Metal5
     for port in ("s", "vss"):
-        span = um(core.edge(port, "Metal5", "bottom"))
+        span = core.edge(port, "Metal5", "bottom")
         rect(port, "Metal5", span.left, 0.0, span.right, span.top)
         label("Metal5", port, span.center().x, 0.5)
 
@@ -578,13 +588,13 @@ def route_core(die, placed, floor):
     lane = core_box.right + LANE_GAP
     below = {"ibias": 1.5, "gain_hi": 2.5, "gain_lo": 3.5}
     lanes = {"ibias": lane + 0.5, "gain_hi": lane + 1.5, "gain_lo": lane + 2.5}
-    ibias = um(core.edge("ibias", "TopMetal1", "bottom"))
+    ibias = core.edge("ibias", "TopMetal1", "bottom")
     x = ibias.center().x
     rect("ibias", "TopMetal1", ibias.left, below["ibias"] - 0.95, ibias.right, ibias.top)
     lift(die, "ibias", "TopMetal1", "Metal3", x, below["ibias"])
     starts = {"ibias": x}
     for port in ("gain_hi", "gain_lo"):
-        span = um(core.edge(port, "Metal3", "bottom"))
+        span = core.edge(port, "Metal3", "bottom")
         rect(port, "Metal3", span.left, below[port] - 0.15, span.right, span.top)
         starts[port] = span.center().x
 
@@ -598,10 +608,10 @@ def route_core(die, placed, floor):
         floor["ends"][net].append(x)
 
     # Join the core's vdd up to the vdd bus, and its top vss plate to the vss bus
-    core_vdd = um(core.edge("vdd", "TopMetal1", "top"))
+    core_vdd = core.edge("vdd", "TopMetal1", "top")
     rect("vdd", "TopMetal1", core_vdd.left, core_vdd.bottom, core_vdd.right, floor["vdd_bus"][1])
     floor["vdd_ends"].append(core_vdd.right)
-    core_vss = um(core.edge("vss", "Metal5", "top"))
+    core_vss = core.edge("vss", "Metal5", "top")
     rect("vss", "Metal5", core_vss.left, core_vss.bottom, core_vss.right, core_box.top + VSS_BUS[1])
     floor["vss_ends"].append(core_vss.right)
 
@@ -615,19 +625,19 @@ def route_test_path(die, placed, floor):
 
     # Take d and rf_out up to the top edge on TopMetal1, beside the detector
     for port, net in (("d", "d"), ("out", "rf_out")):
-        span = um(core.edge(port, "TopMetal1", "top"))
+        span = core.edge(port, "TopMetal1", "top")
         rect(net, "TopMetal1", span.left, span.bottom, span.right, top_edge)
         label("TopMetal1", net, span.center().x, top_edge - 0.5)
 
     # Join the switch's a to rf_out on Metal4 and lift it under the rf_out line
-    out = um(core.edge("out", "TopMetal1", "top"))
-    a = um(switch.edge("a", "Metal4", "left"))
+    out = core.edge("out", "TopMetal1", "top")
+    a = switch.edge("a", "Metal4", "left")
     rect("rf_out", "Metal4", out.left, a.bottom, a.right, a.top)
     stack("rf_out", "Metal4", "TopMetal1", out.left, a.center().y - 1.15, out.right, a.center().y + 1.15)
 
     # Join the switch's b to the detector's rf plate on Metal5
-    b = um(switch.edge("b", "Metal4", "right"))
-    plate = um(detector.edge("rf", "Metal5", "bottom"))
+    b = switch.edge("b", "Metal4", "right")
+    plate = detector.edge("rf", "Metal5", "bottom")
     column = (b.right + 0.6, b.right + 3.0)
     if column[1] > plate.right:
         raise SystemExit("hasp_lna_die: error: the detector's rf plate does not reach over the switch's b")
@@ -636,14 +646,14 @@ def route_test_path(die, placed, floor):
     rect("det_rf", "Metal5", column[0], b.bottom, column[1], plate.bottom)
 
     # Take the switch's on up to its track over the switch
-    on = um(switch.edge("on", "Metal4", "top"))
+    on = switch.edge("on", "Metal4", "top")
     x = on.center().x
     rect("tsw_on", "Metal4", x - 0.15, on.top - 0.3, x + 0.15, tracks["tsw_on"])
     lift(die, "tsw_on", "Metal4", "Metal3", x, tracks["tsw_on"])
     ends["tsw_on"].append(x)
 
     # Join the switch's vdd up to the vdd bus, and its vss down to the vss bus
-    foot = um(switch.edge("vss", "Metal3", "bottom"))
+    foot = switch.edge("vss", "Metal3", "bottom")
     low = core_box.top + VSS_BUS[0]
     rect("vss", "Metal3", foot.left, low, foot.right, foot.top)
     stack("vss", "Metal3", "Metal5", foot.left, low, foot.right, core_box.top + VSS_BUS[1])
@@ -665,7 +675,7 @@ def route_test_path(die, placed, floor):
     floor["vdd_ends"].append(strap.center().x + 0.95)
 
     # Drop the detector's vss from its C2 plate to the vss bus
-    plates = um(detector.edge("vss", "Metal5", "bottom"))
+    plates = detector.edge("vss", "Metal5", "bottom")
     rect("vss", "Metal5", plates.left, core_box.top + VSS_BUS[0], plates.left + 10.0, plates.bottom)
     floor["vss_ends"].append(plates.left + 10.0)
 
@@ -685,9 +695,9 @@ def route_row(die, placed, floor):
     floor["vss_ends"].append(x + 0.63)
     row_vdd = floor["row_vdd"]
     lift(die, "vdd", "Metal1", "TopMetal1", row_vdd, row_box.top)
-    rect("vdd", "TopMetal1", row_vdd - 1.0, floor["vdd_bus"][0], row_vdd + 1.0, top_edge)
+    rect("vdd", "TopMetal1", row_vdd - 1.5, floor["vdd_bus"][0], row_vdd + 1.5, top_edge)
     label("TopMetal1", "vdd", row_vdd, top_edge - 20.0)
-    floor["vdd_ends"].append(row_vdd + 1.0)
+    floor["vdd_ends"].append(row_vdd + 1.5)
 
     # Join gs_on over the row on Metal3
     gs_on = [pin_stack(die, placed[name], port, "Metal3", 2.6) for name, port in GS_ON]
@@ -709,40 +719,61 @@ def route_row(die, placed, floor):
         label("Metal4", net, x, top_edge - 0.5 - 4.0 * index)
 
 
+def nearest_edge(placed, port, side, layer):
+    """The metal of a port that meets a side of its cell nearest to layer in the stack, and its span."""
+    found = placed.edges(port, side)
+    if not found:
+        raise SystemExit(f"hasp_lna_die: error: {placed.name} {port} reaches none of its {side} side")
+    return min(found, key=lambda pair: abs(METALS.index(pair[0]) - METALS.index(layer)))
+
+
+def side_exit(die, placed, port, side, to, layer, width=0.3):
+    """Leave a cell where a port's metal meets its side, on that metal, out to the coordinate to, and
+    lift the far end to layer; returns the far end."""
+    metal, span = nearest_edge(placed, port, side, layer)
+    net = placed.ports[port]
+    half = width / 2
+    if side in ("left", "right"):
+        end = db.DPoint(to, span.center().y)
+        die.rect(net, metal, min(to, span.left) - half, end.y - half, max(to, span.right) + half, end.y + half)
+    else:
+        end = db.DPoint(span.center().x, to)
+        die.rect(net, metal, end.x - half, min(to, span.bottom) - half, end.x + half, max(to, span.top) + half)
+    if metal != layer:
+        lift(die, net, metal, layer, end.x, end.y)
+    return end
+
+
 def route_bias(die, placed, floor):
     """The bias: ibias and idet from its left side, en and bias_ok from its right, vss and vdd."""
-    rect, label = die.rect, die.label
     bias, bias_box, tracks = placed["xbias"], floor["bias"], floor["tracks"]
 
-    # Take ibias and idet left into the gap and down to their tracks, idet the outer
-    for index, port in enumerate(("ibias", "idet")):
-        span = um(bias.edge(port, "Metal4", "left"))
-        x = bias_box.left - 1.0 - 1.2 * index
-        y = span.center().y
-        rect(port, "Metal4", x - 0.15, y - 0.15, span.right, y + 0.15)
-        rect(port, "Metal4", x - 0.15, tracks[port], x + 0.15, y + 0.15)
-        lift(die, port, "Metal4", "Metal3", x, tracks[port])
-        floor["ends"][port].append(x)
+    # Take ibias and idet left into the gap and down to their tracks, the higher one the outer
+    ports = sorted(("ibias", "idet"), key=lambda port: nearest_edge(bias, port, "left", "Metal4")[1].center().y)
+    for index, port in enumerate(ports):
+        net = bias.ports[port]
+        end = side_exit(die, bias, port, "left", bias_box.left - 1.0 - 1.2 * index, "Metal4")
+        die.rect(net, "Metal4", end.x - 0.15, tracks[net], end.x + 0.15, end.y + 0.15)
+        lift(die, net, "Metal4", "Metal3", end.x, tracks[net])
+        floor["ends"][net].append(end.x)
 
     # Take en right and down to its track, and bias_ok out to the right edge
-    span = um(bias.edge("en", "Metal4", "right"))
-    x, y = bias_box.right + 1.5, span.center().y
-    rect("en_core", "Metal4", span.left, y - 0.15, x + 0.15, y + 0.15)
-    rect("en_core", "Metal4", x - 0.15, tracks["en_core"], x + 0.15, y + 0.15)
-    lift(die, "en_core", "Metal4", "Metal3", x, tracks["en_core"])
-    floor["ends"]["en_core"].append(x)
-    span = um(bias.edge("bias_ok", "Metal4", "right"))
-    y = span.center().y
-    rect("bias_ok", "Metal4", span.left, y - 0.15, floor["right_edge"], y + 0.15)
-    label("Metal4", "bias_ok", bias_box.right + 0.5, y)
+    end = side_exit(die, bias, "en", "right", bias_box.right + 1.5, "Metal4")
+    die.rect("en_core", "Metal4", end.x - 0.15, tracks["en_core"], end.x + 0.15, end.y + 0.15)
+    lift(die, "en_core", "Metal4", "Metal3", end.x, tracks["en_core"])
+    floor["ends"]["en_core"].append(end.x)
+    end = side_exit(die, bias, "bias_ok", "right", floor["right_edge"], "Metal4")
+    die.label("Metal4", "bias_ok", bias_box.right + 0.5, end.y)
 
     # Drop vss from the bias's foot to the vss bus, and join its vdd head to the row's vdd line
     middle = floor["core"].top + sum(VSS_BUS) / 2
     strap = access(die, bias, "vss", "bottom", "Metal4", 1.0, beyond=bias_box.bottom - middle, finish="Metal5")
     floor["vss_ends"].append(strap.center().x + 0.63)
-    span = um(bias.edge("vdd", "Metal4", "top"))
-    y = span.center().y
-    rect("vdd", "Metal4", floor["row_vdd"], y - 0.5, span.left + 2.0, y + 0.5)
+    metal, span = nearest_edge(bias, "vdd", "top", "Metal4")
+    x, y = span.left + 0.5, span.center().y
+    if metal != "Metal4":
+        lift(die, "vdd", metal, "Metal4", x, y)
+    die.rect("vdd", "Metal4", floor["row_vdd"], y - 0.5, x + 0.5, y + 0.5)
     lift(die, "vdd", "Metal4", "TopMetal1", floor["row_vdd"], y)
 
 

@@ -24,6 +24,6 @@ xinv_hi gain_hi gs_on vdd vss sg13g2_inv_1
 xbuf_lo gain_lo gs_on vdd vss sg13g2_buf_1
 
 * Wire loads of the drawn straps, which the leaf cells' own extractions do not hold. LVS compares
-* the drawing with this level less the loads (make lvs-netlist).
+* the drawing with this level less this line, which make writes into build/lvs/.
 .include hasp_lna_die_loads.spice
 .ends hasp_lna_die
