@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-DRAWN := lna_core rf_detector
+DRAWN := lna_core rf_detector bias_cgm
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CONFIG := signoff/hasp-lna.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))

@@ -9,7 +9,7 @@ T {Beta multiplier} -100 -520 0 0 0.4 0.4 {}
 T {Output legs and bias good} 500 -520 0 0 0.4 0.4 {}
 T {Start-up} 1400 -520 0 0 0.4 0.4 {}
 T {Power-down} 2000 -520 0 0 0.4 0.4 {}
-T {Wire loads, estimated} -100 560 0 0 0.4 0.4 {}
+T {Rcompare and the rppd unit} -100 560 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=en}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=ibias}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=idet}
@@ -39,10 +39,17 @@ C {lab_pin.sym} 20 130 0 0 {name=l11 lab=degen}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=vss}
 T {16 fingers of 10u/4u, four times Mn_diode} -100 160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rdegen w=2e-6 l=14.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rdegen1 w=0.5e-6 l=11.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l13 lab=degen}
 C {lab_pin.sym} 0 330 0 0 {name=l14 lab=vss}
-T {About 1.9 kohm, sets Iref near 50 uA at typ} 40 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=Rdegen2 w=0.5e-6 l=11.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 270 0 0 {name=l89 lab=degen}
+C {lab_pin.sym} 100 330 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=Rdegen3 w=0.5e-6 l=11.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 270 0 0 {name=l91 lab=degen}
+C {lab_pin.sym} 200 330 0 0 {name=l92 lab=vss}
+T {Rdegen, three rppd units in parallel, about 1.92 kohm,
+sets Iref near 50 uA at typ} -100 360 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=Mn_diode l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l15 lab=ngate}
@@ -90,11 +97,6 @@ C {lab_pin.sym} 1220 100 0 0 {name=l38 lab=vss}
 T {2 fingers, 20 uA at nominal Iref,
 twice the current that Rcompare trips at} 1100 160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 1200 -100 0 0 {name=Rcompare w=0.5e-6 l=102e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -130 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 1200 -70 0 0 {name=l40 lab=compare}
-T {About 53 kohm, so bias_ok trips near
-Iref = 25 uA at typ, half of nominal} 1240 -110 0 0 0.2 0.2 {}
 
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1500 100 0 0 {name=xinv_ok VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1460 100 0 0 {name=l41 lab=compare}
@@ -175,22 +177,36 @@ C {lab_pin.sym} 2060 100 0 0 {name=l75 lab=en}
 C {lab_pin.sym} 2140 100 0 0 {name=l76 lab=en_b}
 T {Kit inverter makes en_b} 2040 130 0 0 0.2 0.2 {}
 
-C {capa.sym} 0 700 0 0 {name=Cwire_pgate value=5f m=1}
-C {lab_pin.sym} 0 670 0 0 {name=l77 lab=pgate}
-C {lab_pin.sym} 0 730 0 0 {name=l78 lab=vss}
-T {Estimate, 5 fF of mirror gate line} 30 690 0 0 0.2 0.2 {}
-
-C {capa.sym} 300 700 0 0 {name=Cwire_ngate value=3f m=1}
-C {lab_pin.sym} 300 670 0 0 {name=l79 lab=ngate}
-C {lab_pin.sym} 300 730 0 0 {name=l80 lab=vss}
-T {Estimate, 3 fF of NMOS gate line} 330 690 0 0 0.2 0.2 {}
-
-C {capa.sym} 600 700 0 0 {name=Cwire_ibias value=10f m=1}
-C {lab_pin.sym} 600 670 0 0 {name=l81 lab=ibias}
-C {lab_pin.sym} 600 730 0 0 {name=l82 lab=vss}
-T {Estimate, 10 fF of line to the core} 630 690 0 0 0.2 0.2 {}
-
-C {capa.sym} 900 700 0 0 {name=Cwire_idet value=10f m=1}
-C {lab_pin.sym} 900 670 0 0 {name=l83 lab=idet}
-C {lab_pin.sym} 900 730 0 0 {name=l84 lab=vss}
-T {Estimate, 10 fF of line to the detector} 930 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=Rcompare1 w=0.5e-6 l=11.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 670 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 0 730 0 0 {name=l94 lab=rcompare1}
+C {sg13g2_pr/rppd.sym} 100 700 0 0 {name=Rcompare2 w=0.5e-6 l=11.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 670 0 0 {name=l95 lab=rcompare1}
+C {lab_pin.sym} 100 730 0 0 {name=l96 lab=rcompare2}
+C {sg13g2_pr/rppd.sym} 200 700 0 0 {name=Rcompare3 w=0.5e-6 l=11.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 670 0 0 {name=l97 lab=rcompare2}
+C {lab_pin.sym} 200 730 0 0 {name=l98 lab=rcompare3}
+C {sg13g2_pr/rppd.sym} 300 700 0 0 {name=Rcompare4 w=0.5e-6 l=11.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 670 0 0 {name=l99 lab=rcompare3}
+C {lab_pin.sym} 300 730 0 0 {name=l100 lab=rcompare4}
+C {sg13g2_pr/rppd.sym} 400 700 0 0 {name=Rcompare5 w=0.5e-6 l=11.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 670 0 0 {name=l101 lab=rcompare4}
+C {lab_pin.sym} 400 730 0 0 {name=l102 lab=rcompare5}
+C {sg13g2_pr/rppd.sym} 500 700 0 0 {name=Rcompare6 w=0.5e-6 l=11.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 670 0 0 {name=l103 lab=rcompare5}
+C {lab_pin.sym} 500 730 0 0 {name=l104 lab=rcompare6}
+C {sg13g2_pr/rppd.sym} 600 700 0 0 {name=Rcompare7 w=0.5e-6 l=11.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 670 0 0 {name=l105 lab=rcompare6}
+C {lab_pin.sym} 600 730 0 0 {name=l106 lab=rcompare7}
+C {sg13g2_pr/rppd.sym} 700 700 0 0 {name=Rcompare8 w=0.5e-6 l=11.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 670 0 0 {name=l107 lab=rcompare7}
+C {lab_pin.sym} 700 730 0 0 {name=l108 lab=rcompare8}
+C {sg13g2_pr/rppd.sym} 800 700 0 0 {name=Rcompare9 w=0.5e-6 l=11.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 670 0 0 {name=l109 lab=rcompare8}
+C {lab_pin.sym} 800 730 0 0 {name=l110 lab=compare}
+T {Rcompare, nine rppd units in series from vdd to compare, about 52 kohm,
+so bias_ok trips near Iref = 25 uA at typ, half of nominal} -100 770 0 0 0.2 0.2 {}
+T {Every rppd is one unit, 0.5 um by 11.08 um (5.77 kohm at typ). The width is Rcompare's own, and the
+length makes Rdegen three units in parallel and Rcompare nine in series, each within 0.5% of its
+former value at the four corners. One unit size lets the layout draw both in one row, common-centroid,
+with dummy units at its ends} -100 820 0 0 0.2 0.2 {}
