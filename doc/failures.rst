@@ -392,3 +392,41 @@ Meeting -10 dBm at slow_hot would take a change to the input stage or the core's
 receive rows also see (for example M1 at a larger overdrive, or less voltage gain at the gate in low
 gain); none was tried. The row stands as a stretch row with its best figure, -10.46 dBm at
 slow_hot, and is listed in ``signoff/pending``.
+
+test_switch on-resistance above the schematic's
+-----------------------------------------------
+
+The first drawing of test_switch ran interleaved Metal2 fingers over M1's strips with a row of Via1
+on each strip. It passed DRC and LVS, but its extraction with wiring resistance read 72.7 ohm at
+2.4 GHz at typ against the schematic's 65.1 ohm, because each Via1 cut and each contact adds its own
+resistance in series with the channel. The strips now run on Metal1 straight into a spine on each
+side, which drops to its port through wide Via1 to Via3 fields, and the gate is contacted on poly
+above the active. The extraction reads 70.9 ohm.
+
+test_switch via fields off the grid
+-----------------------------------
+
+Widening the spine on a put the via fields off the 5 nm grid, and some Via2 cuts fell outside the
+Metal3 of a's landing (M3.c1). The via centres are snapped to the grid and a's landing is 2.95 um
+wide.
+
+Equal rppd units of bias_cgm with their heads in series
+-------------------------------------------------------
+
+Drawing Rdegen and Rcompare from one unit first took four units in parallel and seven in series,
+because Rdegen is exactly four 0.5 um strips. Rcompare came out 3.6% high, because every series unit
+adds the resistance of its two heads. Three units in parallel and nine in series, with a unit of
+0.5 um by 11.08 um, keep both values within 0.1% at typ and 0.5% at every corner (an operating point
+of the kit's rppd).
+
+bias_cgm DRC on the first drawings
+----------------------------------
+
+The first drawings of bias_cgm failed DRC in five places. The mirror's gate bar on Metal1 stopped at
+the last finger, short of the last unit's diode-connected drain strip (M1.b), and now runs from the
+first unit's source strip to the last unit's drain strip. The kit inverter's pin centres sit on a
+2.5 nm grid, so the vias onto them are snapped to 5 nm. Pads of 0.29 um square broke the minimum
+areas (M1.d, M2.d, M3.d) and are larger. Some Metal3 columns sat over dummy columns that the unit
+tracks do not reach, so their Via2 had no landing, and the columns were moved with the supply tracks
+run over the dummies. Paired vias at 0.6 um wide Metal3 and Metal4 crossings broke V3.c1, and the
+crossings are 0.8 um wide with the pair set along the column.
