@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-DRAWN := lna_core rf_detector test_switch
+DRAWN := lna_core rf_detector bias_cgm test_switch
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 DIE := hasp_lna_die
 CONFIG := signoff/hasp-lna.toml
