@@ -249,8 +249,11 @@ class Die:
         self.drawn.setdefault(net, {}).setdefault(layer, []).append(box)
         return box.to_dtype(self.dbu)
 
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layout.layer(LAYERS[layer][0], LABEL)).insert(db.DText(text, x, y))
+    def label(self, layer, text, x, y, right=False):
+        label = db.DText(text, x, y)
+        if right:
+            label.halign = db.HAlign.HAlignRight
+        self.top.shapes(self.layout.layer(LAYERS[layer][0], LABEL)).insert(label)
 
     def vias(self, level, x1, y1, x2, y2):
         """As many cuts of one via level as fit in the box, inside the enclosure of both metals."""
@@ -652,7 +655,7 @@ def route_test_path(die, placed, floor):
     lift(die, "tsw_on", "Metal4", "Metal3", x, tracks["tsw_on"])
     ends["tsw_on"].append(x)
 
-    # Join the switch's vdd up to the vdd bus, and its vss down to the vss bus
+    # Join the switch's vss down to the vss bus; its vdd landing lies under the vdd bus
     foot = switch.edge("vss", "Metal3", "bottom")
     low = core_box.top + VSS_BUS[0]
     rect("vss", "Metal3", foot.left, low, foot.right, foot.top)
@@ -674,7 +677,7 @@ def route_test_path(die, placed, floor):
                    finish="TopMetal1")
     floor["vdd_ends"].append(strap.center().x + 0.95)
 
-    # Drop the detector's vss from its C2 plate to the vss bus
+    # Drop the detector's vss from its widest plate on the bottom side to the vss bus
     plates = detector.edge("vss", "Metal5", "bottom")
     rect("vss", "Metal5", plates.left, core_box.top + VSS_BUS[0], plates.left + 10.0, plates.bottom)
     floor["vss_ends"].append(plates.left + 10.0)
@@ -763,7 +766,7 @@ def route_bias(die, placed, floor):
     lift(die, "en_core", "Metal4", "Metal3", end.x, tracks["en_core"])
     floor["ends"]["en_core"].append(end.x)
     end = side_exit(die, bias, "bias_ok", "right", floor["right_edge"], "Metal4")
-    die.label("Metal4", "bias_ok", bias_box.right + 0.5, end.y)
+    die.label("Metal4", "bias_ok", floor["right_edge"] - 0.5, end.y, right=True)
 
     # Drop vss from the bias's foot to the vss bus, and join its vdd head to the row's vdd line
     middle = floor["core"].top + sum(VSS_BUS) / 2
