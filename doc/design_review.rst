@@ -142,7 +142,7 @@ that shows it fixed.
      - Every inner net that a bench or the model probes (gate, mid, casc, tap, dec) is labelled on
        metal in the top cell of lna_core, so it keeps its name in the extracted netlist. The model
        takes terminal quantities of the cells.
-     - The sp bench, which reads ``v(xdut.xdie.xcore.gate)`` and ``v(xdut.xdie.xcore.mid)`` on the
+     - The sp bench, which reads ``v(xdut.xdie.xblock.xcore.gate)`` and ``v(xdut.xdie.xblock.xcore.mid)`` on the
        extracted netlist, and the model bench (rows iip3 and model_s21 at every corner), which fits
        gm, gm2 and gm3 to the core current against ``v(xcore.gate)`` and reads the core's two-port
        from ``benches/model/core.sp``.
