@@ -404,14 +404,62 @@ model's error is outside 1.5 dB, and no row of the specification holds it.
 Layout
 ------
 
-lna_core and rf_detector are drawn with the kit's PCells, and each passes DRC, LVS and extraction
-in its own sign-off (``signoff/lna_core.toml``, ``signoff/rf_detector.toml``). The README gives
-their areas from those runs.
-bias_cgm, test_switch and the logic are not drawn in this release.
+Every analog cell is drawn with the kit's PCells, and each passes DRC, LVS and extraction in its own
+sign-off (``signoff/CELL.toml``), with one row on the cell alone. The die level ``hasp_lna_die`` is
+the block that you place: the four cells, the kit's buffers and the gate-drive inverter, with the
+coil ends, the supply, the grounds, the outputs and the control inputs as pins on metal. It holds no
+coils. It passes DRC and LVS against ``spice/hasp_lna_die.spice`` in its own sign-off, whose row is
+S21 at 2.4 GHz of its extracted netlist inside the coils and the package.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Row on the drawn cell
+   * - lna_core
+     - 315.1 x 119.8
+     - 37,747
+     - S21 of the core with its coils, at least 9 dB
+   * - bias_cgm
+     - 77.00 x 59.05
+     - 4,547
+     - reference current after start-up, at least 10 uA
+   * - test_switch
+     - 8.20 x 7.90
+     - 65
+     - on-resistance at 2.4 GHz, at most 150 ohm
+   * - rf_detector
+     - 139.6 x 37.7
+     - 5,263
+     - detector difference for a -30 dBm tone, at least 1 mV
+   * - hasp_lna_die
+     - 333.88 x 203.05
+     - 67,794
+     - S21 at 2.4 GHz with coils and package, at least 12.5 dB
+
+The areas are the bounding boxes that each cell's sign-off reports (``signoff run signoff/CELL.toml``),
+and the README gives them again with the CPU time of each run. Pads and their ESD protection are not
+part of the die level in this release.
+
+.. figure:: layout_hasp_lna_die.png
+
+   hasp_lna_die. lna_core fills the lower part, the detector and the test switch sit above the
+   core's output, and the bias with the control buffers is at the top right.
 
 .. figure:: layout_lna_core.png
 
    lna_core.
+
+.. figure:: layout_bias_cgm.png
+
+   bias_cgm. The PMOS mirror legs are at the left, Mn_degen and Mn_diode at the right, and the rppd
+   units, the start-up devices and the kit inverters along the bottom.
+
+.. figure:: layout_test_switch.png
+
+   test_switch.
 
 .. figure:: layout_rf_detector.png
 
@@ -438,4 +486,4 @@ Open items and limits of this data
   typ, fast_cold, slow_cold and slow_hot. The other corners have the model's figures.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
   figure is from .noise in receive mode with the clock not modelled.
-- bias_cgm, test_switch and lna_ctrl are simulated as schematics and RTL, not as extracted layout.
+- lna_ctrl is simulated as RTL, and its routed layout is not part of the die level.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before design work began, and again from a
 second reading of the plan. Rows F9 to F12 were measured on the first release's Touchstone views,
 netlists and CI script, and rows G1 and G3 come from a reading of the plan for the quieter core.
-Rows G2 and G5 come from the same reading of the plan for the switched gain step.
+Rows G2 and G5 come from the same reading of the plan for the switched gain step, and row G4 from
+the same reading of the plan for drawing every analog block.
 Each row gives a failing case, its severity, the fix that the design carries, and the test or run
 that shows it fixed.
 
@@ -221,3 +222,14 @@ that shows it fixed.
        1 to 3 was checked against the low-gain .sp of the extracted core.
      - The rows gain_step, s11_low and mu_low of the sp_low bench at every corner, which also
        prints steer_v, and the planted swap of the two gate drives, which the gain_step row fails.
+   * - G4. A top drawn from the four cells cannot be LVS clean against ``hasp_lna``, which holds
+       the lumped coils and the kit's buffers, and the kit's PCell library has no standard cells.
+     - serious
+     - ``hasp_lna`` is split into the die level ``hasp_lna_die`` (the four cells, the kit's buffers
+       and inverter, with the coil ends, grounds, supply, outputs and control inputs as ports) and the
+       level above, which adds the coils. ``layout/hasp_lna_die.py`` places the four drawn cells and
+       copies the kit's buffers and inverter from the kit's standard-cell GDS. The straps' extracted
+       capacitance goes back into the die level as wire loads (``make loads``).
+     - ``signoff run signoff/hasp_lna_die.toml``: DRC, LVS against the die level less its wire loads,
+       and the row die_s21 on the extracted die level with its RF fingers merged, inside the coils
+       and the package, at every corner.

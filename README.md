@@ -8,9 +8,11 @@ detector, so a tester can read the gain of each part with a CW tone and a DC vol
 logic lna_ctrl (SystemVerilog) sets the modes, sequences the test switch and raises ready once the
 bias has settled. A low-gain receive mode (mode 11) steers three quarters of M1's signal current
 past the drain tank, for about 12 dB less gain with the same input match and supply current, so the
-radio's gain control can take a strong interferer. The core (lna_core) and the detector (rf_detector) are drawn, DRC and LVS clean,
-and every row of the specification is simulated on their extracted netlists. The datasheet, written
-as a user guide, is `doc/datasheet.rst`.
+radio's gain control can take a strong interferer. The four analog cells (lna_core, bias_cgm,
+test_switch and rf_detector) are drawn, DRC and LVS clean, and every row of the specification is
+simulated on their extracted netlists. They are assembled with the kit's buffers into the die level
+`hasp_lna_die`, the block without its coils that a chip team places, which is DRC and LVS clean on its
+own. The datasheet, written as a user guide, is `doc/datasheet.rst`.
 
 The input device is sized by finger-regulated simultaneous noise and input matching (FRSNIM): the
 finger count, the width per finger, the number of parallel instances that the fingers are split into
@@ -142,19 +144,43 @@ sits there. The least mu above 1 GHz is the amplifier's RF margin and is shown o
 crossings of the supply, temperature and passive ranges outside the four corners (`make crossings`,
 outside CI) in `doc/crossings.md`.
 
-## The drawn core
+## The drawn cells and the die level
 
-| lna_core | rf_detector |
-|---|---|
-| ![lna_core](doc/layout_lna_core.png) | ![rf_detector](doc/layout_rf_detector.png) |
+| lna_core | bias_cgm | test_switch | rf_detector |
+|---|---|---|---|
+| ![lna_core](doc/layout_lna_core.png) | ![bias_cgm](doc/layout_bias_cgm.png) | ![test_switch](doc/layout_test_switch.png) | ![rf_detector](doc/layout_rf_detector.png) |
 
-`layout/lna_core.py` and `layout/rf_detector.py` place the kit's PCells one at a time and draw their
-own straps, and `make layout` writes `build/gds/CELL.gds`. Each script prints, from the shapes it drew,
-the farthest N+ point from a substrate tie (LU.b, 20 um) and the least space beside each wide line
-with the rule it was drawn to. Each cell has its own configuration of kind analog
-(`signoff/lna_core.toml`, `signoff/rf_detector.toml`) where DRC, LVS and extraction are judged, with
-one row on the cell alone. Every net that a bench probes (gate, mid, casc, casc_hi, casc_lo, steer, tap
-and dec in lna_core) is labelled on metal in the top cell.
+![hasp_lna_die](doc/layout_hasp_lna_die.png)
+
+Each leaf cell is drawn by its script in `layout/`, which places the kit's PCells one at a time and
+draws its own straps, and `make layout` writes `build/gds/CELL.gds`. Each script prints, from the
+shapes it drew, the farthest N+ point from a substrate tie (LU.b, 20 um), and in the cells with PMOS
+the farthest P+ point from an n-well tie (LU.a), and the least space beside each wide line with the
+rule it was drawn to. Each cell has its own configuration of kind analog (`signoff/CELL.toml`) where
+DRC, LVS and extraction are judged, with one row on the cell alone. Every net that a bench probes
+(gate, mid, casc, casc_hi, casc_lo, steer, tap and dec in lna_core) is labelled on metal in the top
+cell.
+
+bias_cgm draws its PMOS mirror legs as 33 unit fingers of 10 um by 2 um in three common-centroid rows
+with end dummies, Mn_degen and Mn_diode as 20 units of 10 um by 4 um in four common-centroid rows,
+and Rdegen and Rcompare from one rppd unit of 0.5 um by 11.08 um (three in parallel and nine in
+series) in one row with a dummy at each end and one at the centre. Its two kit inverters are copied
+from the kit's standard-cell GDS. test_switch turns M1 across the cell, so the RF path from a to b
+is a few microns of Metal1 spines and via fields, and its own row is the on-resistance at 2.4 GHz,
+at most 150 ohm.
+
+`layout/hasp_lna_die.py` places the four drawn cells and the kit's buffers and inverter from the
+kit's standard-cell GDS, finds every port from the cells' own labels, and draws its straps and pins
+without a router. The coil ends g, s and d, rf_out and the path through test_switch to the detector
+are a few microns to at most 78 um of top metal, and the script checks that its metal joins exactly
+the nets that `spice/hasp_lna_die.spice` joins before it writes the layout. The die level's LVS
+compares the drawing with `spice/hasp_lna_die.spice` less its wire loads (make writes that copy into
+`build/lvs/`), and its row is S21 at 2.4 GHz of the extracted die level, fingers merged, inside the
+coils and the package. `make loads` (`tools/strap_loads.py`) takes each net's capacitance in the die
+level's extraction less that of the drawn cells' own extractions and writes it as a wire load into
+`spice/hasp_lna_die_loads.spice`, which the die level includes, so the rows of
+`signoff/hasp-lna.toml`, which simulate the extracted leaf cells under the hand-written die level,
+see the straps too.
 
 signoff's extraction writes the RF devices finger by finger, M1 as 32 one-finger devices and M2a as
 8. The kit's RF card gives every instance its own fixed gate resistance, so 32 one-finger devices in parallel read
@@ -178,8 +204,7 @@ extracted cells, which the results above list. What is not met yet, and every ro
 built yet, is listed in `signoff/pending`, which CI prints. It holds the tool row on signoff's
 finger-by-finger extraction of the RF devices, described above, the low-gain input P1dB, which misses
 -10 dBm at slow_hot (-10.46 dBm from the model, -10.44 dBm from the transistors) and stands as a
-stretch row after three recorded attempts (`doc/failures.rst`), and the parts of the second release
-not built yet: the layouts of bias_cgm and test_switch, and the die level.
+stretch row after three recorded attempts (`doc/failures.rst`).
 
 ## The model, the logic and the whole circuit
 
@@ -245,9 +270,10 @@ Further targets:
 
 | target | what it does |
 |---|---|
-| `make layout` | draws lna_core and rf_detector into `build/gds/` |
-| `make extracted` | extracts lna_core through signoff and merges its RF fingers into `build/extracted_rf/` |
-| `make layout-png` | redraws both cells and writes their pictures in `doc/` |
+| `make layout` | draws the four leaf cells and then the die level into `build/gds/` |
+| `make extracted` | extracts lna_core and the die level through signoff and merges their RF fingers into `build/extracted_rf/` |
+| `make loads` | extracts the die level and each drawn cell and writes the straps' wire loads into `spice/hasp_lna_die_loads.spice` |
+| `make layout-png` | redraws every layout and writes its picture in `doc/` |
 | `make frsnim` | the FRSNIM sweep of M1, kept in `results/frsnim.csv` and `results/frsnim.md` |
 | `make curve` | the detector's conversion curve at the typical corner, kept in `results/curve.csv`; retake it after any change to a cell or to `spice/`, because the testmode bench refuses a curve whose netlist digest differs |
 | `make results` | the results table above, with every `signoff run` timed |
@@ -295,15 +321,15 @@ lna_ctrl and gives bias_ok.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: lna_core, bias_cgm, test_switch, rf_detector, and the symbols of these and of `hasp_lna` (written by `make views`) |
-| `spice/` | the analog top `hasp_lna`, `hasp_lna_top` with lna_ctrl by d_cosim, their packages and the coil and bond-wire models |
+| `spice/` | the die level `hasp_lna_die` with its strap loads, the analog top `hasp_lna` (the die level and its coils), `hasp_lna_top` with lna_ctrl by d_cosim, their packages and the coil and bond-wire models |
 | `rtl/` | lna_ctrl |
 | `tb/` | lna_ctrl's self-checking testbench, reference model and reset test, and `run_logic.py` |
 | `flow/` | the OpenROAD flow script of lna_ctrl with its configuration and constraints |
 | `benches/` | ngspice testbenches, one for each group of rows, the model's block decks in `benches/model/`, the test-mode decks in `benches/testmode/`, and the decks of `make iip3` and `make datasheet` |
 | `tools/` | the results table, the crossing runs, the IIP3 runs, the datasheet's plots and the views |
-| `layout/` | layout scripts of lna_core and rf_detector |
+| `layout/` | layout scripts of the four leaf cells and of the die level |
 | `hasp_lna/` | readouts (S-parameters, stability, noise, detector), the netlist digest, the FRSNIM sweep, the conversion curve, the mismatch statistics, the RF finger merge, the model with its bench and sweep, and the testmode bench |
-| `signoff/` | the sign-off configurations (the whole circuit, and each drawn cell), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole circuit, each drawn cell and the die level), the locked limits and the pending list |
 | `results/` | the kept FRSNIM sweep, conversion curve, mismatch run, model sweep, IIP3 runs and low-gain trial, with their generators named inside |
 | `doc/` | the datasheet and its plots, design review table, design failures, crossing runs and the layout pictures |
 | `tests/` | pytest cases, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
