@@ -11,6 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 DRAWN := lna_core rf_detector bias_cgm test_switch
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 DIE := hasp_lna_die
+LOADS := build/loads/$(DIE)_loads.spice
 CONFIG := signoff/hasp-lna.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -21,7 +22,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 all: netlists results
 
 # Everything a simulation of the whole circuit needs
-SIM := venv netlists layout extracted cosim
+SIM := venv netlists layout extracted cosim $(LOADS)
 
 # Make the virtual environment from the system's python3
 venv: $(VENV)/installed
@@ -82,9 +83,14 @@ build/extracted_rf/$(DIE).spice: build/magic/$(DIE).spice $(LVS_DIE) $(NETLISTS)
 build/magic/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $* --to build/magic --out build/magic/signoff_$*
 
-# Write the die level's strap wire loads from the extractions of the die level and its drawn cells
-loads: build/magic/$(DIE).spice $(DRAWN:%=build/magic/%.spice) | $(VENV)/installed
-	$(PYTHON) tools/strap_loads.py
+# Write the die level's strap wire loads from the extractions of the die level and its drawn cells.
+# The die level's sign-off compares the committed file with the one built here.
+$(LOADS): build/magic/$(DIE).spice $(DRAWN:%=build/magic/%.spice) tools/strap_loads.py | $(VENV)/installed
+	@mkdir -p build/loads
+	$(PYTHON) tools/strap_loads.py --out $@
+
+loads: $(LOADS)
+	cp $(LOADS) spice/$(DIE)_loads.spice
 
 # Compile lna_ctrl for d_cosim in the function and testmode benches
 COSIM := build/cosim/lna_ctrl

@@ -180,7 +180,9 @@ coils and the package. `make loads` (`tools/strap_loads.py`) takes each net's ca
 level's extraction less that of the drawn cells' own extractions and writes it as a wire load into
 `spice/hasp_lna_die_loads.spice`, which the die level includes, so the rows of
 `signoff/hasp-lna.toml`, which simulate the extracted leaf cells under the hand-written die level,
-see the straps too.
+see the straps too. The die level's sign-off checks that the committed loads equal the ones that
+`make` builds from the drawing into `build/loads/`, so a redrawn cell or strap cannot leave stale
+loads behind.
 
 signoff's extraction writes the RF devices finger by finger, M1 as 32 one-finger devices and M2a as
 8. The kit's RF card gives every instance its own fixed gate resistance, so 32 one-finger devices in parallel read
@@ -272,7 +274,7 @@ Further targets:
 |---|---|
 | `make layout` | draws the four leaf cells and then the die level into `build/gds/` |
 | `make extracted` | extracts lna_core and the die level through signoff and merges their RF fingers into `build/extracted_rf/` |
-| `make loads` | extracts the die level and each drawn cell and writes the straps' wire loads into `spice/hasp_lna_die_loads.spice` |
+| `make loads` | extracts the die level and each drawn cell and writes the straps' wire loads into `build/loads/` and `spice/hasp_lna_die_loads.spice` |
 | `make layout-png` | redraws every layout and writes its picture in `doc/` |
 | `make frsnim` | the FRSNIM sweep of M1, kept in `results/frsnim.csv` and `results/frsnim.md` |
 | `make curve` | the detector's conversion curve at the typical corner, kept in `results/curve.csv`; retake it after any change to a cell or to `spice/`, because the testmode bench refuses a curve whose netlist digest differs |
