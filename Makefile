@@ -44,11 +44,11 @@ netlists: $(NETLISTS)
 # Draw the core cells with the kit's PCells, then the die level that places them
 layout: $(LAYOUTS) build/gds/$(DIE).gds
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/common.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
-build/gds/$(DIE).gds: layout/$(DIE).py $(LAYOUTS) spice/$(DIE).spice $(NETLISTS)
+build/gds/$(DIE).gds: layout/$(DIE).py layout/common.py $(LAYOUTS) spice/$(DIE).spice $(NETLISTS)
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 

@@ -1,11 +1,7 @@
 # bias_cgm layout
 import argparse
 import os
-import struct
 import sys
-import zlib
-
-import numpy
 
 KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2')
 PYCELLS = os.path.join(KIT, 'libs.tech/klayout/python')
@@ -14,6 +10,8 @@ STDCELLS = os.path.join(KIT, 'libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds')
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
+
+import common  # noqa: E402
 
 LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'pSD': (14, 0), 'NWell': (31, 0), 'EXTBlock': (111, 0),
@@ -24,11 +22,10 @@ LAYERS = {
 METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4']
 VIAS = ['Via1', 'Via2', 'Via3']
 
-# Wide-line spaces drawn to: layer, width above, run above, space
-WIDE_RULES = [('Metal1', 0.3, 1.0, 0.22), ('Metal1', 10.0, 10.0, 0.6)]
-WIDE_RULES += [(metal, 0.39, 1.0, 0.24) for metal in METALS[1:]]
-WIDE_RULES += [(metal, 10.0, 10.0, 0.6) for metal in METALS[1:]]
-TIE_REACH = 20.0
+# Picture, devices filled and the upper metals hatched
+STYLES = [('NWell', 0xd9d9d9, 0), ('pSD', 0xc8c800, 2), ('Activ', 0x2ca02c, 0), ('GatPoly', 0xd62728, 0),
+          ('Metal1', 0x1f77b4, 5), ('Metal2', 0x9467bd, 9), ('Metal3', 0x17becf, 10),
+          ('Metal4', 0xff7f0e, 1), ('Text', 0x000000, 1)]
 
 # Unit fingers and the spacing of the arrays
 PMOS_UNIT = {'w': '10u', 'l': '2u', 'ng': '1'}
@@ -100,44 +97,16 @@ CONTROL_LINES = {'compare': 3.4, 'ibias': 4.15, 'sense': 4.9, 'start': 5.65, 'en
 CROSSING_Y = {'ngate': 33.0, 'pgate': 35.0}
 
 
-class Drawing:
+class Drawing(common.Drawing):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = 'sg13g2'
-        self.top = self.layout.create_cell('bias_cgm')
-        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        super().__init__('bias_cgm', LAYERS)
         self.cells = {}
-
-    def rect(self, layer, x1, y1, x2, y2):
-        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.index[layer]).insert(box)
-        return box
-
-    def label(self, layer, text, point):
-        index = self.layout.layer(LAYERS[layer][0], 25)
-        self.top.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(point))))
 
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
-            cell = self.layout.create_cell(name, 'SG13_dev', params)
-            if cell is None:
-                raise SystemExit(f'bias_cgm: error: PCell {name} {params} was not made')
-            self.cells[key] = cell
+            self.cells[key] = super().pcell(name, params)
         return self.cells[key]
-
-    def place(self, name, params, x, y, rotation=0):
-        cell = self.pcell(name, params)
-        trans = db.DTrans(rotation, False, x, y)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        return cell, trans
-
-    def boxes(self, placed, layer):
-        cell, trans = placed
-        region = db.Region(cell.begin_shapes_rec(self.index[layer])).merged()
-        found = [trans * p.bbox().to_dtype(self.layout.dbu) for p in region.each()]
-        return sorted(found, key=lambda b: (b.left, b.bottom))
 
     def vias(self, layer, x, y, columns=1, rows=1, size=0.19, pitch=0.41):
         for i in range(columns):
@@ -155,9 +124,6 @@ class Drawing:
             self.rect(METALS[level], x - half_x, y - half_y, x + half_x, y + half_y)
         for level in range(low, high):
             self.vias(VIAS[level], x, y, columns, rows)
-
-    def region(self, layer):
-        return db.Region(self.top.begin_shapes_rec(self.index[layer])).merged()
 
 
 def strip_via(draw, strip, y, rows=2):
@@ -619,102 +585,6 @@ def build(draw):
     return width, height
 
 
-def tie_reach(draw, wells, step=0.1):
-    """Find the farthest active point of one kind from a tie of its well, on a grid over every box.
-
-    wells False: N+ outside the n-well against substrate ties (LU.b); True: P+ in the n-well against
-    n-well ties (LU.a)."""
-    activ, psd, well = draw.region('Activ'), draw.region('pSD'), draw.region('NWell')
-    if wells:
-        devices, ties = (activ & psd) & well, (activ - psd) & well
-    else:
-        devices, ties = (activ - psd) - well, (activ & psd) - well
-
-    def boxes(region):
-        return [t.bbox().to_dtype(draw.layout.dbu) for p in region.each() for t in p.decompose_trapezoids()]
-
-    found, taps = boxes(devices), boxes(ties)
-    if not found or not taps:
-        raise SystemExit('bias_cgm: error: no active area or no tie to measure')
-    low = numpy.array([[t.left, t.bottom] for t in taps])
-    high = numpy.array([[t.right, t.top] for t in taps])
-    worst, where = -1.0, None
-    for box in found:
-        xs = numpy.append(numpy.arange(box.left, box.right, step), box.right)
-        ys = numpy.append(numpy.arange(box.bottom, box.top, step), box.top)
-        grid = numpy.stack(numpy.meshgrid(xs, ys), axis=-1).reshape(-1, 2)
-        gap = numpy.maximum(numpy.maximum(low[None] - grid[:, None], grid[:, None] - high[None]), 0.0)
-        distance = numpy.sqrt((gap ** 2).sum(axis=2)).min(axis=1)
-        if distance.max() > worst:
-            worst, where = float(distance.max()), grid[int(distance.argmax())]
-
-    # Add half a grid diagonal, so the figure bounds the true distance from above
-    return worst + step / 2 ** 0.5, where
-
-
-def measure_wide_spaces(draw, reach=20.0):
-    """Find the least space beside the lines of each wide class, layer by layer."""
-    results = []
-    for layer, width, run, rule in WIDE_RULES:
-        metal = draw.region(layer)
-        least, lines = None, 0
-        half = int(round(width * 500))
-        for polygon in metal.each():
-            shape = db.Region(polygon)
-            wide = shape.sized(-half).sized(half) & shape
-            if wide.is_empty():
-                continue
-            lines += 1
-            pairs = wide.separation_check(metal - shape, int(reach * 1000), False,
-                                          db.Metrics.Projection, None, int(round(run * 1000)) + 1)
-            for pair in pairs.each():
-                space = pair.distance() * draw.layout.dbu
-                least = space if least is None else min(least, space)
-        results.append((layer, width, run, rule, lines, least))
-    return results
-
-
-def write_png(gds, path):
-    """Render the cell with devices filled and the upper metals hatched, and name the generator in it."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config('background-color', '#ffffff')
-    view.set_config('grid-visible', 'false')
-    view.set_config('text-visible', 'true')
-    view.set_config('default-text-size', '1.0')
-    index = view.load_layout(gds, False)
-    view.clear_layers()
-    styles = [('NWell', 0xd9d9d9, 0), ('pSD', 0xc8c800, 2), ('Activ', 0x2ca02c, 0), ('GatPoly', 0xd62728, 0),
-              ('Metal1', 0x1f77b4, 5), ('Metal2', 0x9467bd, 9), ('Metal3', 0x17becf, 10),
-              ('Metal4', 0xff7f0e, 1), ('Text', 0x000000, 1)]
-    for name, colour, pattern in styles:
-        props = lay.LayerPropertiesNode()
-        props.source = '{}/{}@{}'.format(*LAYERS[name], index + 1)
-        props.name = name
-        props.fill_color = props.frame_color = colour
-        props.dither_pattern = pattern
-        props.width = 2 if pattern == 1 else 1
-        view.insert_layer(view.end_layers(), props)
-    for name in ('Metal4',):
-        props = lay.LayerPropertiesNode()
-        props.source = f'{LAYERS[name][0]}/25@{index + 1}'
-        props.frame_color = 0x000000
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    view.zoom_fit()
-    box = view.active_cellview().cell.dbbox()
-    view.save_image(path, 1200, int(1200 * box.height() / box.width()) + 20)
-
-    # Name the generator in a text chunk after the PNG header
-    with open(path, 'rb') as handle:
-        data = handle.read()
-    text = b'Software\0generated by layout/bias_cgm.py (make layout-png)'
-    chunk = struct.pack('>I', len(text)) + b'tEXt' + text + struct.pack('>I', zlib.crc32(b'tEXt' + text) & 0xFFFFFFFF)
-    with open(path, 'wb') as handle:
-        handle.write(data[:33] + chunk + data[33:])
-    print(f'bias_cgm: wrote {path} ({os.path.getsize(path) // 1024} kB)')
-
-
 def main():
     parser = argparse.ArgumentParser(description='Draw bias_cgm with the kit PCells')
     parser.add_argument('gds')
@@ -732,18 +602,22 @@ def main():
     failed = abs(box.width() - width) > 0.01 or abs(box.height() - height) > 0.01
     if failed:
         print(f'bias_cgm: error: shapes reach beyond the {width:.2f} x {height:.2f} um frame', file=sys.stderr)
-    for wells, rule, name in ((False, 'LU.b', 'N+ point outside the well from a substrate tie'),
-                              (True, 'LU.a', 'P+ point in a well from a well tie')):
-        reach, where = tie_reach(draw, wells)
-        failed |= reach > TIE_REACH
+    activ, psd, well = draw.region('Activ'), draw.region('pSD'), draw.region('NWell')
+    limit = common.TIE_REACH
+    for rule, devices, ties, name in (
+            ('LU.b', (activ - psd) - well, (activ & psd) - well, 'N+ point outside the well from a substrate tie'),
+            ('LU.a', (activ & psd) & well, (activ - psd) & well, 'P+ point in a well from a well tie')):
+        reach, where = common.tie_reach(draw, devices, ties, step=0.1)
+        failed |= reach > limit
         print(f'bias_cgm: {rule}, farthest {name} {reach:.2f} um at ({where[0]:.2f}, {where[1]:.2f}),'
-              f' rule {TIE_REACH:.0f} um, margin {TIE_REACH - reach:.2f} um')
-    for layer, width, run, rule, lines, least in measure_wide_spaces(draw):
+              f' rule {limit:.0f} um, margin {limit - reach:.2f} um')
+    for layer, width, run, rule, lines, least in common.wide_spaces(draw, common.wide_rules(METALS)):
         name = f'{layer} wider than {width} um, run above {run} um'
         if not lines:
             print(f'bias_cgm: {name}: no such line drawn, rule {rule} um')
         elif least is None:
-            print(f'bias_cgm: {name}: {lines} lines, no neighbour within 20 um, rule {rule} um')
+            print(f'bias_cgm: {name}: {lines} lines, no neighbour within {common.WIDE_REACH:g} um,'
+                  f' rule {rule} um')
         else:
             failed |= least < rule
             print(f'bias_cgm: {name}: {lines} lines, least space {least:.3f} um, rule {rule} um,'
@@ -757,7 +631,9 @@ def main():
     draw.layout.write(args.gds)
     print(f'bias_cgm: wrote {args.gds}')
     if args.png:
-        write_png(args.gds, args.png)
+        common.write_png(draw, args.png, STYLES, labels=('Metal4',), width=1200, pad=20, text_size=1.0,
+                         hollow_width=2)
+        print(f'bias_cgm: wrote {args.png} ({os.path.getsize(args.png) // 1024} kB)')
     if failed:
         print('bias_cgm: error: a measured margin is negative', file=sys.stderr)
         sys.exit(1)

@@ -3,13 +3,11 @@
 import argparse
 import math
 import os
-import struct
 import sys
-import zlib
-
-import numpy
 
 import klayout.db as db
+
+import common
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -48,13 +46,13 @@ KEEP = {"Metal1": 0.58, "Metal2": 0.61, "Metal3": 0.61, "Metal4": 0.61, "Metal5"
 PAD = {"Metal1": 0.3, "Metal2": 0.39, "Metal3": 0.39, "Metal4": 0.39, "Metal5": 0.39, "TopMetal1": 1.64,
        "TopMetal2": 2.0}
 
-# Rules the script measures its own drawing against: layer, wider than, run above, space
-WIDE_RULES = [("Metal1", 0.3, 1.0, 0.22), ("Metal1", 10.0, 10.0, 0.6)]
-WIDE_RULES += [(metal, 0.39, 1.0, 0.24) for metal in METALS[1:5]]
-WIDE_RULES += [(metal, 10.0, 10.0, 0.6) for metal in METALS[1:5]]
-WIDE_RULES += [("TopMetal2", 5.0, 50.0, 5.0)]
-LATCHUP_UM = 20.0
+# Area the die level is drawn within
 AREA_TARGET_UM2 = 100000.0
+
+# Picture, the lower layers solid and the cap layers open, so the devices show through the plates
+STYLES = [("Activ", 0x2ca02c, 0), ("GatPoly", 0xd62728, 0), ("Metal1", 0x1f77b4, 5), ("Metal2", 0x9467bd, 5),
+          ("Metal3", 0x17becf, 4), ("Metal4", 0xbcbd22, 8), ("Metal5", 0x8c564b, 1), ("MIM", 0xf4b6d2, 3),
+          ("TopMetal1", 0xff7f0e, 8), ("TopMetal2", 0x7f7f7f, 9)]
 
 
 # Netlists
@@ -210,21 +208,21 @@ class Placed:
 
 # Drawing
 
-def snap(value, grid=0.005):
-    return round(value / grid) * grid
-
-
 class Die:
     def __init__(self):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.dbu = self.layout.dbu
         self.top = self.layout.create_cell(TOP)
+        self.layers = LAYERS
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.copies = {}
         self.occupied = {layer: {} for layer in METALS}
         self.cuts = {via[0]: db.Region() for via in VIAS}
         self.drawn = {}
+
+    def region(self, layer):
+        return db.Region(self.top.begin_shapes_rec(self.index[layer])).merged()
 
     def copy(self, source):
         """The die's copy of a source cell, made once."""
@@ -264,8 +262,8 @@ class Die:
         rows = int(math.floor((y2 - y1 - 2 * margin - size) / pitch + 1e-6)) + 1
         if columns < 1 or rows < 1:
             raise SystemExit(f"hasp_lna_die: error: no room for {name} in ({x1:.3f},{y1:.3f};{x2:.3f},{y2:.3f})")
-        left = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
-        bottom = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
+        left = common.snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
+        bottom = common.snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
         for i in range(columns):
             for j in range(rows):
                 x, y = left + i * pitch, bottom + j * pitch
@@ -332,9 +330,9 @@ def access(die, placed, port, side, exit_layer, width, near=None, beyond=0.0, fi
                 middle = piece.center().y if horizontal else piece.center().x
                 count = int((high - low - 2 * half) / step) + 1
                 for k in range(count):
-                    along = snap(low + half + k * step)
+                    along = common.snap(low + half + k * step)
                     x, y = (along, middle) if horizontal else (middle, along)
-                    x, y = snap(x), snap(y)
+                    x, y = common.snap(x), common.snap(y)
                     cost = strap_length(box, side, x, y)
                     if near is not None:
                         cost += sum(abs(value - aim) for value, aim in zip((x, y), near) if aim is not None)
@@ -371,7 +369,7 @@ def lift_pads(lower, upper, x, y):
 
 def lift(die, net, lower, upper, x, y):
     """A one-cut via stack between two metals at (x, y), refused where a pad comes near another net."""
-    x, y = snap(x), snap(y)
+    x, y = common.snap(x), common.snap(y)
     pads = lift_pads(lower, upper, x, y)
     for layer, box in pads:
         if not die.clear(net, layer, box.to_itype(die.dbu), SPACE[layer]):
@@ -426,7 +424,7 @@ def fits(die, net, own, level, top, side, box, x, y, width, beyond, finish=None)
             if not die.clear(net, layer, landing.to_itype(dbu)):
                 return False
         first, last = sorted((top, METALS.index(finish)))
-        if not all(die.cut_clear(current, snap(end.x), snap(end.y)) for current in range(first, last)):
+        if not all(die.cut_clear(current, common.snap(end.x), common.snap(end.y)) for current in range(first, last)):
             return False
     return True
 
@@ -468,8 +466,8 @@ def pin_stack(die, placed, port, upper, y=None):
     """
     net = placed.ports[port]
     box = pin_box(die, placed, port)
-    x = snap(box.center().x)
-    y = snap(min(max(box.center().y if y is None else y, box.bottom + 0.145), box.top - 0.145))
+    x = common.snap(box.center().x)
+    y = common.snap(min(max(box.center().y if y is None else y, box.bottom + 0.145), box.top - 0.145))
     die.top.shapes(die.index["Via1"]).insert(db.DBox(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
     for level in range(1, METALS.index(upper) + 1):
         half = pad(level) / 2
@@ -883,114 +881,30 @@ def check_nets(die, placed, ports):
 
 # Margins
 
-def flat(die, layer):
-    return db.Region(die.top.begin_shapes_rec(die.index[layer])).merged()
-
-
-def latchup_margin(die, step=0.1):
+def latchup_margin(die):
     """Farthest N+ point outside a well from a substrate tie, on a grid over every N+ piece."""
-    well, psd, activ = flat(die, "NWell"), flat(die, "pSD"), flat(die, "Activ")
-
-    def boxes(region):
-        return numpy.array([[box.left, box.bottom, box.right, box.top] for polygon in region.each()
-                            for box in (piece.bbox().to_dtype(die.dbu) for piece in polygon.decompose_trapezoids())])
-
-    nplus, ties = boxes((activ - psd) - well), boxes((activ & psd) - well)
-    if not len(nplus) or not len(ties):
-        raise SystemExit("hasp_lna_die: error: no N+ area or no substrate tie to measure")
-    worst, where = -1.0, None
-    for left, bottom, right, top in nplus:
-        # Keep the ties that can be nearest to this piece
-        gap_x = numpy.maximum(numpy.maximum(ties[:, 0] - right, left - ties[:, 2]), 0.0)
-        gap_y = numpy.maximum(numpy.maximum(ties[:, 1] - top, bottom - ties[:, 3]), 0.0)
-        reach = numpy.hypot(gap_x, gap_y)
-        near = ties[reach <= reach.min() + math.hypot(right - left, top - bottom)]
-        xs = numpy.append(numpy.arange(left, right, step), right)
-        ys = numpy.append(numpy.arange(bottom, top, step), top)
-        grid = numpy.stack(numpy.meshgrid(xs, ys), axis=-1).reshape(-1, 2)
-        gap = numpy.maximum(numpy.maximum(near[None, :, :2] - grid[:, None], grid[:, None] - near[None, :, 2:]), 0.0)
-        distance = numpy.sqrt((gap ** 2).sum(axis=2)).min(axis=1)
-        if distance.max() > worst:
-            worst, where = float(distance.max()), grid[int(distance.argmax())]
-
-    # Add half a grid diagonal, so the figure bounds the true distance from above
-    worst += step / 2 ** 0.5
-    print(f"hasp_lna_die: LU.b, farthest N+ point from a substrate tie is {worst:.2f} um at "
-          f"({where[0]:.2f}, {where[1]:.2f}), rule {LATCHUP_UM:.0f} um, margin {LATCHUP_UM - worst:.2f} um")
-    return LATCHUP_UM - worst
+    well, psd, activ = die.region("NWell"), die.region("pSD"), die.region("Activ")
+    reach, where = common.tie_reach(die, (activ - psd) - well, (activ & psd) - well, step=0.1)
+    limit = common.TIE_REACH
+    print(f"hasp_lna_die: LU.b, farthest N+ point from a substrate tie is {reach:.2f} um at "
+          f"({where[0]:.2f}, {where[1]:.2f}), rule {limit:.0f} um, margin {limit - reach:.2f} um")
+    return limit - reach
 
 
 def wide_margins(die):
     """Least space beside each wide line, per layer, against the rule it was drawn to."""
-    dbu = die.dbu
     worst = math.inf
-    for layer, wider, run, space in WIDE_RULES:
-        metal = flat(die, layer)
-        half = int(round(wider / 2 / dbu))
-        wide = metal.sized(-half).sized(half) & metal
-        if wide.is_empty():
+    for layer, wider, run, space, lines, least in common.wide_spaces(die, common.wide_rules(METALS)):
+        if not lines:
             print(f"hasp_lna_die: {layer}, no line wider than {wider:g} um")
-            continue
-        reach = int(round((space + 2.0) / dbu))
-        pairs = metal.separation_check(wide, reach, False, db.Metrics.Projection, None, int(round(run / dbu)) + 1)
-        found = [pair.distance() * dbu for pair in pairs.each() if pair.distance() > 0]
-        if not found:
-            print(f"hasp_lna_die: {layer}, nothing within {space + 2.0:g} um of a line wider than {wider:g} um "
+        elif least is None:
+            print(f"hasp_lna_die: {layer}, nothing within {common.WIDE_REACH:g} um of a line wider than {wider:g} um "
                   f"over a run above {run:g} um, rule {space:g} um")
-            continue
-        least = min(found)
-        worst = min(worst, least - space)
-        print(f"hasp_lna_die: {layer}, least space beside a line wider than {wider:g} um over a run above {run:g} um "
-              f"is {least:.3f} um, rule {space:g} um, margin {least - space:.3f} um")
+        else:
+            worst = min(worst, least - space)
+            print(f"hasp_lna_die: {layer}, least space beside a line wider than {wider:g} um over a run above "
+                  f"{run:g} um is {least:.3f} um, rule {space:g} um, margin {least - space:.3f} um")
     return worst
-
-
-# Picture
-
-def write_png(die, path):
-    """A small picture of the die with a few layers in plain colours."""
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-visible", "true"),
-                       ("default-text-size", "4"), ("text-color", "#000000"), ("apply-text-trans", "true")):
-        view.set_config(key, value)
-    index = view.show_layout(die.layout, False)
-    view.active_cellview().cell = die.top
-    view.clear_layers()
-
-    # Draw the lower layers solid and the cap layers open, so the devices show through the plates
-    styles = [("Activ", 0x2ca02c, 0), ("GatPoly", 0xd62728, 0), ("Metal1", 0x1f77b4, 5), ("Metal2", 0x9467bd, 5),
-              ("Metal3", 0x17becf, 4), ("Metal4", 0xbcbd22, 8), ("Metal5", 0x8c564b, 1), ("MIM", 0xf4b6d2, 3),
-              ("TopMetal1", 0xff7f0e, 8), ("TopMetal2", 0x7f7f7f, 9)]
-    for name, colour, pattern in styles:
-        props = lay.LayerPropertiesNode()
-        props.source = f"{LAYERS[name][0]}/{LAYERS[name][1]}@{index + 1}"
-        props.fill_color = props.frame_color = colour
-        props.dither_pattern = pattern
-        view.insert_layer(view.end_layers(), props)
-
-    # Show the die's own port labels, not those inside the cells
-    for name in METALS:
-        props = lay.LayerPropertiesNode()
-        props.source = f"{LAYERS[name][0]}/{LABEL}@{index + 1}"
-        props.frame_color = 0x000000
-        props.set_upper_hier_level(1, False)
-        props.set_lower_hier_level(0, False)
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    view.zoom_fit()
-    box = die.top.dbbox()
-    view.save_image(path, 1000, int(1000 * box.height() / box.width()) + 40)
-
-    # Name the generator in a text chunk after the PNG header
-    with open(path, "rb") as handle:
-        data = handle.read()
-    text = b"Software\0generated by layout/hasp_lna_die.py (make layout-png)"
-    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xFFFFFFFF)
-    header_end = 8 + 25
-    with open(path, "wb") as handle:
-        handle.write(data[:header_end] + chunk + data[header_end:])
 
 
 def main():
@@ -1024,7 +938,7 @@ def main():
     die.layout.write(args.gds)
     print(f"hasp_lna_die: wrote {args.gds}")
     if args.png:
-        write_png(die, args.png)
+        common.write_png(die, args.png, STYLES, labels=METALS, text_size=4, text_colour="#000000")
         print(f"hasp_lna_die: wrote {args.png} ({os.path.getsize(args.png) // 1024} kB)")
     if faults:
         print(f"hasp_lna_die: error: {faults} faults in the straps or the nets", file=sys.stderr)

@@ -3,15 +3,15 @@
 import argparse
 import math
 import os
-import struct
 import sys
-import zlib
 
 # Load the kit's PCells
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
+
+import common  # noqa: E402
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -24,16 +24,10 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 VIAS = [("Via1", 0.19, 0.29, 0.05), ("Via2", 0.19, 0.29, 0.05), ("Via3", 0.19, 0.29, 0.05),
         ("Via4", 0.19, 0.29, 0.05), ("TopVia1", 0.42, 0.42, 0.42), ("TopVia2", 0.9, 1.06, 0.5)]
 
-# Rules the script measures its own drawing against
-LATCHUP_UM = 20.0
-WIDE_RULES = {  # layer: [(wider than, run above, space)]
-    "Metal1": [(0.3, 1.0, 0.22), (10.0, 10.0, 0.6)],
-    "Metal2": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
-    "Metal3": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
-    "Metal4": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
-    "Metal5": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
-    "TopMetal2": [(5.0, 50.0, 5.0)],
-}
+# Picture, the lower layers solid and the cap layers open, so the transistors show through the plates
+STYLES = [("Metal5", 0x8c564b, 1), ("MIM", 0xf4b6d2, 3), ("TopMetal1", 0xff7f0e, 8),
+          ("Activ", 0x2ca02c, 0), ("GatPoly", 0xd62728, 0), ("Metal1", 0x1f77b4, 5),
+          ("Metal2", 0x9467bd, 5), ("Metal3", 0x17becf, 4), ("Metal4", 0xbcbd22, 8)]
 
 # Device sizes from the schematic
 CIN_UM, CDEC_UM, CEXT_UM = 57.28, 57.5, 15.0
@@ -75,6 +69,7 @@ class Drawing:
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
+        self.layers = LAYERS
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
 
     def rect(self, layer, x1, y1, x2, y2):
@@ -99,8 +94,8 @@ class Drawing:
         rows = int(math.floor((y2 - y1 - 2 * margin - size) / pitch + 1e-6)) + 1
         if columns < 1 or rows < 1:
             raise SystemExit(f"no room for {name} in ({x1:.3f},{y1:.3f};{x2:.3f},{y2:.3f})")
-        left = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
-        bottom = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
+        left = common.snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
+        bottom = common.snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
         for i in range(columns):
             for j in range(rows):
                 x, y = left + i * pitch, bottom + j * pitch
@@ -117,10 +112,6 @@ class Drawing:
         found = pya.Region(self.top.begin_shapes_rec(self.index[layer]))
         found.merge()
         return found
-
-
-def snap(value, grid=0.005):
-    return round(value / grid) * grid
 
 
 def mim(drawing, size, x, y):
@@ -285,7 +276,7 @@ def build(drawing):
     # Work out M2c's column beside M1, on M1's middle
     side_x = cell_x + 7.6
     m2c_height = M2C_INSTANCES * nmos_height(M2C_FINGERS) + (M2C_INSTANCES - 1) * NMOS_GAP
-    m2c = nmos_stack(snap((y_m1 + m1_top - m2c_height) / 2), M2C_INSTANCES, M2C_FINGERS)
+    m2c = nmos_stack(common.snap((y_m1 + m1_top - m2c_height) / 2), M2C_INSTANCES, M2C_FINGERS)
     m2c_top = m2c[-1] + nmos_height(M2C_FINGERS)
 
     # Extend the gate plate into a strip beside M1
@@ -533,7 +524,7 @@ def build(drawing):
     width = bottom(cdec[3]).right + edge
 
     # Place Rsteer in the lane beside Csteer, steer end onto its top plate
-    rsteer_x, rsteer_y = lane[0] + 2.53, snap(csteer.center().y - 5.0)
+    rsteer_x, rsteer_y = lane[0] + 2.53, common.snap(csteer.center().y - 5.0)
     drawing.place("rppd", {"w": "10u", "l": "0.5u", "b": "0"}, rsteer_x, rsteer_y, 90)
     steer_head = (rsteer_x - 0.93, rsteer_x - 0.63)
     vdd_head = (rsteer_x + 0.13, rsteer_x + 0.43)
@@ -603,101 +594,29 @@ def draw_ring(drawing, width, height):
 
 def latchup_margin(drawing):
     """Farthest point of N+ outside a well from a substrate tie, sampled on a 0.1 um grid."""
-    well = drawing.region("NWell")
-    psd = drawing.region("pSD")
-    activ = drawing.region("Activ")
-    nplus = (activ - psd) - well
-    ties = (activ & psd) - well
-    boxes = [polygon.bbox() for polygon in ties.decompose_trapezoids_to_region().each()]
-    dbu = drawing.layout.dbu
-    worst, where = 0.0, (0, 0)
-    step = int(0.1 / dbu)
-    for polygon in nplus.each():
-        box = polygon.bbox()
-        for x in range(box.left, box.right + 1, step):
-            for y in range(box.bottom, box.top + 1, step):
-                if not polygon.inside(pya.Point(x, y)):
-                    continue
-                near = min(math.hypot(max(b.left - x, 0, x - b.right), max(b.bottom - y, 0, y - b.top)) for b in boxes)
-                if near > worst:
-                    worst, where = near, (x, y)
-    worst *= dbu
-    print(f"lna_core: LU.b, farthest N+ point from a substrate tie is {worst:.2f} um at "
-          f"({where[0] * dbu:.2f}, {where[1] * dbu:.2f}), rule {LATCHUP_UM:.0f} um, margin {LATCHUP_UM - worst:.2f} um")
-    return LATCHUP_UM - worst
+    well, psd, activ = drawing.region("NWell"), drawing.region("pSD"), drawing.region("Activ")
+    reach, where = common.tie_reach(drawing, (activ - psd) - well, (activ & psd) - well, step=0.1)
+    limit = common.TIE_REACH
+    print(f"lna_core: LU.b, farthest N+ point from a substrate tie is {reach:.2f} um at "
+          f"({where[0]:.2f}, {where[1]:.2f}), rule {limit:.0f} um, margin {limit - reach:.2f} um")
+    return limit - reach
 
 
 def wide_margins(drawing):
     """Least space beside each wide line, per layer, against the rule it was drawn to."""
-    dbu = drawing.layout.dbu
     worst = math.inf
-    for layer, rules in WIDE_RULES.items():
-        metal = drawing.region(layer)
-        if metal.is_empty():
-            print(f"lna_core: {layer}, not used")
-            continue
-        for wider, run, space in rules:
-            half = int(round(wider / 2 / dbu))
-            wide = metal.sized(-half).sized(half)
-            if wide.is_empty():
-                print(f"lna_core: {layer}, no line wider than {wider:g} um")
-                continue
-            reach = int(round((space + 2.0) / dbu))
-            # Check unshielded, because every edge of the wide part lies on an edge of the layer itself
-            pairs = metal.separation_check(wide, reach, False, pya.Region.Projection, None,
-                                           int(round(run / dbu)) + 1, None, False)
-            found = [pair.distance() * dbu for pair in pairs.each() if pair.distance() > 0]
-            if not found:
-                print(f"lna_core: {layer}, nothing within {space + 2.0:g} um of a line wider than {wider:g} um "
-                      f"over a run above {run:g} um, rule {space:g} um")
-                worst = min(worst, 2.0)
-                continue
-            least = min(found)
+    rules = sorted(common.wide_rules(METALS), key=lambda rule: METALS.index(rule[0]))
+    for layer, wider, run, space, lines, least in common.wide_spaces(drawing, rules):
+        if not lines:
+            print(f"lna_core: {layer}, no line wider than {wider:g} um")
+        elif least is None:
+            print(f"lna_core: {layer}, nothing within {common.WIDE_REACH:g} um of a line wider than {wider:g} um "
+                  f"over a run above {run:g} um, rule {space:g} um")
+        else:
             worst = min(worst, least - space)
-            print(f"lna_core: {layer}, least space beside a line wider than {wider:g} um over a run above {run:g} um "
-                  f"is {least:.3f} um, rule {space:g} um, margin {least - space:.3f} um")
+            print(f"lna_core: {layer}, least space beside a line wider than {wider:g} um over a run above {run:g} "
+                  f"um is {least:.3f} um, rule {space:g} um, margin {least - space:.3f} um")
     return worst
-
-
-def write_png(drawing, path):
-    """A small picture of the cell with a few layers in plain colours."""
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-visible", "true"),
-                       ("default-text-size", "3"), ("text-color", "#000000"), ("apply-text-trans", "true")):
-        view.set_config(key, value)
-    index = view.show_layout(drawing.layout, False)
-    view.active_cellview().cell = drawing.top
-    # Draw the lower layers solid and the cap layers open, so the transistors show through the plates
-    styles = [("Metal5", 0x8c564b, 1), ("MIM", 0xf4b6d2, 3), ("TopMetal1", 0xff7f0e, 8),
-              ("Activ", 0x2ca02c, 0), ("GatPoly", 0xd62728, 0), ("Metal1", 0x1f77b4, 5),
-              ("Metal2", 0x9467bd, 5), ("Metal3", 0x17becf, 4), ("Metal4", 0xbcbd22, 8)]
-    for name, colour, pattern in styles:
-        props = pya.LayerPropertiesNode()
-        props.source = f"{LAYERS[name][0]}/{LAYERS[name][1]}@{index + 1}"
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = pattern
-        view.insert_layer(view.end_layers(), props)
-    for name in ("Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1"):
-        props = pya.LayerPropertiesNode()
-        props.source = f"{LAYERS[name][0]}/25@{index + 1}"
-        props.frame_color = 0x000000
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    view.zoom_fit()
-    box = drawing.top.dbbox()
-    view.save_image(path, 1000, int(1000 * box.height() / box.width()) + 40)
-
-    # Name the generator in a text chunk after the PNG header
-    with open(path, "rb") as handle:
-        data = handle.read()
-    text = b"Software\0generated by layout/lna_core.py (make layout-png)"
-    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xFFFFFFFF)
-    header_end = 8 + 25
-    with open(path, "wb") as handle:
-        handle.write(data[:header_end] + chunk + data[header_end:])
 
 
 def main():
@@ -720,7 +639,9 @@ def main():
     drawing.layout.write(args.gds)
     print(f"lna_core: wrote {args.gds}")
     if args.png:
-        write_png(drawing, args.png)
+        # Keep KLayout's own layer list under the styles, which draws the ring, contacts and vias
+        common.write_png(drawing, args.png, STYLES, labels=("Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1"),
+                         text_size=3, text_colour="#000000", defaults=True)
         print(f"lna_core: wrote {args.png} ({os.path.getsize(args.png) // 1024} kB)")
 
     if latch < 0 or wide < 0:

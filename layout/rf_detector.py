@@ -3,13 +3,13 @@ import argparse
 import os
 import sys
 
-import numpy
-
 PYCELLS = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2/libs.tech/klayout/python')
 sys.path += [PYCELLS, os.path.join(PYCELLS, 'pycell4klayout-api/source/python')]
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
+
+import common  # noqa: E402
 
 LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'pSD': (14, 0),
@@ -21,12 +21,10 @@ LAYERS = {
 METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5']
 VIAS = ['Via1', 'Via2', 'Via3', 'Via4']
 
-# Wide-line spaces drawn to: layer, width above, run above, space
-WIDE_RULES = [('Metal1', 0.3, 1.0, 0.22), ('Metal1', 10.0, 10.0, 0.6)]
-WIDE_RULES += [(metal, 0.39, 1.0, 0.24) for metal in METALS[1:]]
-WIDE_RULES += [(metal, 10.0, 10.0, 0.6) for metal in METALS[1:]]
-WIDE_RULES += [('TopMetal2', 5.0, 50.0, 5.0)]
-TIE_REACH = 20.0
+# Picture, capacitor plates as outlines over filled devices and wiring
+STYLES = [('pSD', 0xc8c800, 2), ('Activ', 0x2ca02c, 0), ('GatPoly', 0xd62728, 0), ('Metal1', 0x1f77b4, 5),
+          ('Metal2', 0x9467bd, 9), ('Metal3', 0x17becf, 10), ('Metal4', 0xff7f0e, 10),
+          ('Metal5', 0x8c564b, 1), ('MIM', 0x555555, 1), ('TopMetal1', 0xe377c2, 1), ('Text', 0x000000, 1)]
 
 # Quad: four units of 4 x 5 um a device, each row read left to right
 UNIT = {'w': '20u', 'l': '0.3u', 'ng': '4'}
@@ -56,36 +54,9 @@ VB_TAB_Y = 9.0
 DET_TAB_Y = 14.0
 
 
-class Drawing:
+class Drawing(common.Drawing):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = 'sg13g2'
-        self.top = self.layout.create_cell('rf_detector')
-        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def rect(self, layer, x1, y1, x2, y2):
-        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.index[layer]).insert(box)
-        return box
-
-    def label(self, layer, text, point):
-        index = self.layout.layer(LAYERS[layer][0], 25)
-        self.top.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(point))))
-
-    def place(self, name, params, x, y, rotation=0):
-        cell = self.layout.create_cell(name, 'SG13_dev', params)
-        if cell is None:
-            raise SystemExit(f'rf_detector: error: PCell {name} {params} was not made')
-        trans = db.DTrans(rotation, False, x, y)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        return cell, trans
-
-    def boxes(self, placed, layer):
-        cell, trans = placed
-        region = db.Region(cell.begin_shapes_rec(self.index[layer])).merged()
-        found = [trans * p.bbox().to_dtype(self.layout.dbu) for p in region.each()]
-        return sorted(found, key=lambda b: (b.left, b.bottom))
+        super().__init__('rf_detector', LAYERS)
 
     def vias(self, layer, x, y, columns=2, rows=2, size=0.19, pitch=0.41):
         for i in range(columns):
@@ -100,9 +71,6 @@ class Drawing:
             self.rect(METALS[level], x - pad, y - pad, x + pad, y + pad)
         for level in range(low, high):
             self.vias(VIAS[level], x, y, columns, rows)
-
-    def region(self, layer):
-        return db.Region(self.top.begin_shapes_rec(self.index[layer])).merged()
 
 
 def gate_bar(draw, fingers, side, edge):
@@ -368,84 +336,6 @@ def route(draw, caps, ends, quad, tails):
     return labels
 
 
-def measure_tie_reach(draw, step=0.05):
-    """Find the N+ point farthest from a substrate tie, on a grid over every N+ box."""
-    activ, psd = draw.region('Activ'), draw.region('pSD')
-
-    def boxes(region):
-        return [t.bbox().to_dtype(draw.layout.dbu) for p in region.each() for t in p.decompose_trapezoids()]
-
-    nplus, ties = boxes(activ - psd), boxes(activ & psd)
-    if not nplus or not ties:
-        raise SystemExit('rf_detector: error: no N+ area or no substrate tie to measure')
-    low = numpy.array([[t.left, t.bottom] for t in ties])
-    high = numpy.array([[t.right, t.top] for t in ties])
-    worst, where = -1.0, None
-    for box in nplus:
-        xs = numpy.append(numpy.arange(box.left, box.right, step), box.right)
-        ys = numpy.append(numpy.arange(box.bottom, box.top, step), box.top)
-        grid = numpy.stack(numpy.meshgrid(xs, ys), axis=-1).reshape(-1, 2)
-        gap = numpy.maximum(numpy.maximum(low[None] - grid[:, None], grid[:, None] - high[None]), 0.0)
-        distance = numpy.sqrt((gap ** 2).sum(axis=2)).min(axis=1)
-        if distance.max() > worst:
-            worst, where = float(distance.max()), grid[int(distance.argmax())]
-
-    # Add half a grid diagonal, so the figure bounds the true distance from above
-    return worst + step / 2 ** 0.5, where
-
-
-def measure_wide_spaces(draw, reach=20.0):
-    """Find the least space beside the lines of each wide class, layer by layer."""
-    results = []
-    for layer, width, run, rule in WIDE_RULES:
-        metal = draw.region(layer)
-        least, lines = None, 0
-        half = int(round(width * 500))
-        for polygon in metal.each():
-            shape = db.Region(polygon)
-            wide = shape.sized(-half).sized(half) & shape
-            if wide.is_empty():
-                continue
-            lines += 1
-            pairs = wide.separation_check(metal - shape, int(reach * 1000), False,
-                                          db.Metrics.Projection, None, int(round(run * 1000)) + 1)
-            for pair in pairs.each():
-                space = pair.distance() * draw.layout.dbu
-                least = space if least is None else min(least, space)
-        results.append((layer, width, run, rule, lines, least))
-    return results
-
-
-def write_png(gds, path):
-    """Render the cell, capacitor plates as outlines over filled devices and wiring."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config('background-color', '#ffffff')
-    view.set_config('grid-visible', 'false')
-    view.set_config('text-visible', 'true')
-    view.set_config('default-text-size', '1.2')
-    index = view.load_layout(gds, False)
-    view.clear_layers()
-    styles = [('pSD', 0xc8c800, 2), ('Activ', 0x2ca02c, 0), ('GatPoly', 0xd62728, 0), ('Metal1', 0x1f77b4, 5),
-              ('Metal2', 0x9467bd, 9), ('Metal3', 0x17becf, 10), ('Metal4', 0xff7f0e, 10),
-              ('Metal5', 0x8c564b, 1), ('MIM', 0x555555, 1), ('TopMetal1', 0xe377c2, 1), ('Text', 0x000000, 1)]
-    for name, colour, pattern in styles:
-        props = lay.LayerPropertiesNode()
-        props.source = '{}/{}@{}'.format(*LAYERS[name], index + 1)
-        props.name = name
-        props.fill_color = props.frame_color = colour
-        props.dither_pattern = pattern
-        props.width = 2 if pattern == 1 else 1
-        if name == 'Text':
-            props.set_upper_hier_level(1, False)
-            props.set_lower_hier_level(0, False)
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 1600, 460)
-    print(f'rf_detector: wrote {path}')
-
-
 def main():
     parser = argparse.ArgumentParser(description='Draw rf_detector with the kit PCells')
     parser.add_argument('gds')
@@ -474,16 +364,20 @@ def main():
     # Report size and the two measured margins
     box = draw.top.dbbox()
     print(f'rf_detector: cell {box.width():.2f} x {box.height():.2f} um, area {box.width() * box.height():.0f} um2')
-    reach, where = measure_tie_reach(draw)
-    failed = reach > TIE_REACH
+    activ, psd = draw.region('Activ'), draw.region('pSD')
+    limit = common.TIE_REACH
+    reach, where = common.tie_reach(draw, activ - psd, activ & psd, step=0.05)
+    failed = reach > limit
     print(f'rf_detector: farthest N+ point from a substrate tie {reach:.2f} um at ({where[0]:.2f}, {where[1]:.2f}),'
-          f' rule {TIE_REACH:.0f} um, margin {TIE_REACH - reach:.2f} um')
-    for layer, width, run, rule, lines, least in measure_wide_spaces(draw):
+          f' rule {limit:.0f} um, margin {limit - reach:.2f} um')
+    rules = common.wide_rules(METALS + ['TopMetal2'])
+    for layer, width, run, rule, lines, least in common.wide_spaces(draw, rules):
         name = f'{layer} wider than {width} um, run above {run} um'
         if not lines:
             print(f'rf_detector: {name}: no such line drawn, rule {rule} um')
         elif least is None:
-            print(f'rf_detector: {name}: {lines} lines, no neighbour within 20 um, rule {rule} um')
+            print(f'rf_detector: {name}: {lines} lines, no neighbour within {common.WIDE_REACH:g} um,'
+                  f' rule {rule} um')
         else:
             failed |= least < rule
             print(f'rf_detector: {name}: {lines} lines, least space {least:.3f} um, rule {rule} um,'
@@ -494,7 +388,9 @@ def main():
     draw.layout.write(args.gds)
     print(f'rf_detector: wrote {args.gds}')
     if args.png:
-        write_png(args.gds, args.png)
+        common.write_png(draw, args.png, STYLES, top_only=('Text',), width=1600, height=460, text_size=1.2,
+                         hollow_width=2, stamp=False)
+        print(f'rf_detector: wrote {args.png}')
     if failed:
         print('rf_detector: error: a measured margin is negative', file=sys.stderr)
         sys.exit(1)

@@ -1,9 +1,7 @@
 # test_switch layout
 import argparse
 import os
-import struct
 import sys
-import zlib
 
 import numpy
 
@@ -12,6 +10,8 @@ sys.path += [PYCELLS, os.path.join(PYCELLS, 'pycell4klayout-api/source/python')]
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
+
+import common  # noqa: E402
 
 LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'pSD': (14, 0), 'NWell': (31, 0),
@@ -23,11 +23,9 @@ METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4']
 VIAS = ['Via1', 'Via2', 'Via3']
 ABOVE = ['Via4', 'Metal5', 'TopVia1', 'TopMetal1', 'TopVia2', 'TopMetal2']
 
-# Wide-line spaces drawn to: layer, width above, run above, space
-WIDE_RULES = [('Metal1', 0.3, 1.0, 0.22), ('Metal1', 10.0, 10.0, 0.6)]
-WIDE_RULES += [(metal, 0.39, 1.0, 0.24) for metal in METALS[1:]]
-WIDE_RULES += [(metal, 10.0, 10.0, 0.6) for metal in METALS[1:]]
-TIE_REACH = 20.0
+# Picture, lower layers first, so the wiring is painted over the devices
+STYLES = [('NWell', 0xbcbd22, 2), ('pSD', 0xc8c800, 1), ('Activ', 0x2ca02c, 0), ('GatPoly', 0xd62728, 0),
+          ('Metal1', 0x1f3f9f, 5), ('Metal2', 0x9467bd, 9), ('Metal3', 0x17becf, 1), ('Metal4', 0xff7f0e, 1)]
 
 # Device sizes from the schematic
 SERIES = {'w': '10u', 'l': '0.13u', 'ng': '4'}
@@ -60,42 +58,15 @@ OFF_LINE = (5.2, 5.45)
 VDD_LINE = (6.0, 6.4)
 
 
-class Drawing:
+class Drawing(common.Drawing):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = 'sg13g2'
-        self.top = self.layout.create_cell('test_switch')
-        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def rect(self, layer, x1, y1, x2, y2):
-        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.index[layer]).insert(box)
-        return box
-
-    def label(self, layer, text, point):
-        index = self.layout.layer(LAYERS[layer][0], 25)
-        self.top.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(point))))
-
-    def place(self, name, params, x, y, rotation=0):
-        cell = self.layout.create_cell(name, 'SG13_dev', params)
-        if cell is None:
-            raise SystemExit(f'test_switch: error: PCell {name} {params} was not made')
-        trans = db.DTrans(rotation, False, x, y)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        return cell, trans
-
-    def boxes(self, placed, layer):
-        cell, trans = placed
-        region = db.Region(cell.begin_shapes_rec(self.index[layer])).merged()
-        found = [(trans * p.bbox().to_dtype(self.layout.dbu)) for p in region.each()]
-        return sorted(found, key=lambda b: (b.left, b.bottom))
+        super().__init__('test_switch', LAYERS)
 
     def vias(self, layer, x, y, columns=2, rows=2, size=0.19, pitch=0.48):
         for i in range(columns):
             for j in range(rows):
-                cx = snap(x + (i - (columns - 1) / 2) * pitch)
-                cy = snap(y + (j - (rows - 1) / 2) * pitch)
+                cx = common.snap(x + (i - (columns - 1) / 2) * pitch)
+                cy = common.snap(y + (j - (rows - 1) / 2) * pitch)
                 self.rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
     def stack(self, x, y, bottom, top, columns=2, rows=2, pad=0.4):
@@ -104,13 +75,6 @@ class Drawing:
             self.rect(METALS[level], x - pad, y - pad, x + pad, y + pad)
         for level in range(low, high):
             self.vias(VIAS[level], x, y, columns, rows)
-
-    def region(self, layer):
-        return db.Region(self.top.begin_shapes_rec(self.index[layer])).merged()
-
-
-def snap(value, grid=0.005):
-    return round(value / grid) * grid
 
 
 def via_field(draw, layer, box, size=0.19, pitch=0.48, margin=0.15):
@@ -280,95 +244,6 @@ def route(draw, series, shunt, inverter, ptap_metal, ntap_metal):
     return labels
 
 
-def measure_tie_reach(draw, devices, ties, step=0.05):
-    """Find the device point farthest from a tie, on a grid over every device box."""
-    def boxes(region):
-        return [t.bbox().to_dtype(draw.layout.dbu) for p in region.each() for t in p.decompose_trapezoids()]
-
-    devices, ties = boxes(devices), boxes(ties)
-    if not devices or not ties:
-        raise SystemExit('test_switch: error: no diffusion or no tie to measure')
-    low = numpy.array([[t.left, t.bottom] for t in ties])
-    high = numpy.array([[t.right, t.top] for t in ties])
-    worst, where = -1.0, None
-    for box in devices:
-        xs = numpy.append(numpy.arange(box.left, box.right, step), box.right)
-        ys = numpy.append(numpy.arange(box.bottom, box.top, step), box.top)
-        grid = numpy.stack(numpy.meshgrid(xs, ys), axis=-1).reshape(-1, 2)
-        gap = numpy.maximum(numpy.maximum(low[None] - grid[:, None], grid[:, None] - high[None]), 0.0)
-        distance = numpy.sqrt((gap ** 2).sum(axis=2)).min(axis=1)
-        if distance.max() > worst:
-            worst, where = float(distance.max()), grid[int(distance.argmax())]
-
-    # Add half a grid diagonal, so the figure bounds the true distance from above
-    return worst + step / 2 ** 0.5, where
-
-
-def measure_wide_spaces(draw, reach=20.0):
-    """Find the least space beside the lines of each wide class, layer by layer."""
-    results = []
-    for layer, width, run, rule in WIDE_RULES:
-        metal = draw.region(layer)
-        least, lines = None, 0
-        half = int(round(width * 500))
-        for polygon in metal.each():
-            shape = db.Region(polygon)
-            wide = shape.sized(-half).sized(half) & shape
-            if wide.is_empty():
-                continue
-            lines += 1
-            pairs = wide.separation_check(metal - shape, int(reach * 1000), False,
-                                          db.Metrics.Projection, None, int(round(run * 1000)) + 1)
-            for pair in pairs.each():
-                space = pair.distance() * draw.layout.dbu
-                least = space if least is None else min(least, space)
-        results.append((layer, width, run, rule, lines, least))
-    return results
-
-
-def write_png(gds, path):
-    """Render the cell, landings and straps as outlines over filled devices and wiring."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config('background-color', '#ffffff')
-    view.set_config('grid-visible', 'false')
-    view.set_config('text-visible', 'true')
-    view.set_config('default-text-size', '0.6')
-    index = view.load_layout(gds, False)
-    view.clear_layers()
-
-    # List the lower layers first, so the wiring is painted over the devices
-    styles = [('NWell', 0xbcbd22, 2), ('pSD', 0xc8c800, 1), ('Activ', 0x2ca02c, 0), ('GatPoly', 0xd62728, 0),
-              ('Metal1', 0x1f3f9f, 5), ('Metal2', 0x9467bd, 9), ('Metal3', 0x17becf, 1), ('Metal4', 0xff7f0e, 1)]
-    for name, colour, pattern in styles:
-        props = lay.LayerPropertiesNode()
-        props.source = '{}/{}@{}'.format(*LAYERS[name], index + 1)
-        props.name = name
-        props.fill_color = props.frame_color = colour
-        props.dither_pattern = pattern
-        props.width = 2 if pattern == 1 else 1
-        view.insert_layer(view.end_layers(), props)
-    for name in ('Metal2', 'Metal3', 'Metal4'):
-        props = lay.LayerPropertiesNode()
-        props.source = f'{LAYERS[name][0]}/25@{index + 1}'
-        props.frame_color = 0x000000
-        props.set_upper_hier_level(1, False)
-        props.set_lower_hier_level(0, False)
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 800, int(800 * HEIGHT / WIDTH) + 20)
-
-    # Name the generator in a text chunk after the PNG header
-    with open(path, 'rb') as handle:
-        data = handle.read()
-    text = b'Software\0generated by layout/test_switch.py (make layout-png)'
-    chunk = struct.pack('>I', len(text)) + b'tEXt' + text + struct.pack('>I', zlib.crc32(b'tEXt' + text) & 0xFFFFFFFF)
-    with open(path, 'wb') as handle:
-        handle.write(data[:33] + chunk + data[33:])
-    print(f'test_switch: wrote {path} ({os.path.getsize(path) // 1024} kB)')
-
-
 def main():
     parser = argparse.ArgumentParser(description='Draw test_switch with the kit PCells')
     parser.add_argument('gds')
@@ -392,19 +267,21 @@ def main():
     print(f'test_switch: cell {box.width():.2f} x {box.height():.2f} um, area {box.width() * box.height():.1f} um2')
     activ, psd, well = draw.region('Activ'), draw.region('pSD'), draw.region('NWell')
     failed = False
+    limit = common.TIE_REACH
     for rule, devices, ties, name in (
             ('LU.b', (activ - psd) - well, (activ & psd) - well, 'N+ point from a substrate tie'),
             ('LU.a', (activ & psd) & well, (activ - psd) & well, 'P+ point in the n-well from an n-well tie')):
-        reach, where = measure_tie_reach(draw, devices, ties)
-        failed |= reach > TIE_REACH
+        reach, where = common.tie_reach(draw, devices, ties, step=0.05)
+        failed |= reach > limit
         print(f'test_switch: {rule}, farthest {name} {reach:.2f} um at ({where[0]:.2f}, {where[1]:.2f}),'
-              f' rule {TIE_REACH:.0f} um, margin {TIE_REACH - reach:.2f} um')
-    for layer, width, run, rule, lines, least in measure_wide_spaces(draw):
+              f' rule {limit:.0f} um, margin {limit - reach:.2f} um')
+    for layer, width, run, rule, lines, least in common.wide_spaces(draw, common.wide_rules(METALS)):
         name = f'{layer} wider than {width} um, run above {run} um'
         if not lines:
             print(f'test_switch: {name}: no such line drawn, rule {rule} um')
         elif least is None:
-            print(f'test_switch: {name}: {lines} lines, no neighbour within 20 um, rule {rule} um')
+            print(f'test_switch: {name}: {lines} lines, no neighbour within {common.WIDE_REACH:g} um,'
+                  f' rule {rule} um')
         else:
             failed |= least < rule
             print(f'test_switch: {name}: {lines} lines, least space {least:.3f} um, rule {rule} um,'
@@ -420,7 +297,9 @@ def main():
     draw.layout.write(args.gds)
     print(f'test_switch: wrote {args.gds}')
     if args.png:
-        write_png(args.gds, args.png)
+        common.write_png(draw, args.png, STYLES, labels=('Metal2', 'Metal3', 'Metal4'), width=800, pad=20,
+                         text_size=0.6, hollow_width=2)
+        print(f'test_switch: wrote {args.png} ({os.path.getsize(args.png) // 1024} kB)')
     if failed:
         print('test_switch: error: a measured margin is negative or Metal5 and above are used', file=sys.stderr)
         sys.exit(1)
