@@ -235,7 +235,7 @@ def draw_array(draw, spec, x0, y0):
     for row, pattern in enumerate(rows):
         nets = {spec['source'][letter] for letter in pattern}
         nets |= {spec['drain'][letter] for letter in pattern} - {'gate'}
-        for net in nets:
+        for net in sorted(nets):
             y = row_y[row] + spec['slots'][net]
             ends = (0, -1) if net == spec['supply'] else (1, -2)
             draw.rect('Metal2', units[row][ends[0]]['source'].left - 0.1, y - TRACK_H / 2,
