@@ -48,7 +48,9 @@ re-centred on the extracted core with the whole package at the four corners (`ma
   lna_ctrl (hasp_lna_top) <-- clk 32 MHz, rst_n, mode[1:0]   --> ready
 ```
 
-The coils and bond wires are lumped models outside the core: a coil is a series L and R with
+The four cells, the kit's buffers and the gate-drive inverter form the die level `hasp_lna_die`
+(`spice/hasp_lna_die.spice`), which `hasp_lna` places between its coils. The coils and bond wires
+are lumped models outside the die level: a coil is a series L and R with
 R = 2 pi f0 L / Q at 2.4 GHz. Every pad has a 1 nH bond wire and an estimated 100 fF of pad
 capacitance. The ground is an exposed paddle with four 1 nH down-bonds shared by every block, except
 M1's source coil, which returns through a pad (vss_src) and two bond wires of its own beside rf_in.
