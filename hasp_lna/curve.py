@@ -91,7 +91,8 @@ def netlist_words(config):
     listed = config.get("library", {}).get("cells", [])
     names = ", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else drawn[0]
     if all(cell in drawn for cell in listed):
-        return f"with {names} extracted from their layouts (capacitance only) and the kit's standard cells from the kit's netlists"
+        return (f"with {names} extracted from their layouts (capacitance only) and the kit's standard cells "
+                "from the kit's netlists")
     return f"with {names} extracted from their layouts (capacitance only) and the other cells as schematics"
 
 
