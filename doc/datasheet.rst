@@ -148,14 +148,14 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - Bench
    * - S21 at 2.4 GHz (dB)
      - at least 9
-     - 15.79
-     - 13.83
+     - 15.74
+     - 13.75
      - slow_cold
      - sp
    * - S11, worst from 2.4 to 2.4835 GHz (dB)
      - at most -8 (-10 stretch)
-     - -15.92
-     - -14.16
+     - -16.04
+     - -14.23
      - slow_cold
      - sp
    * - least mu, 10 MHz to 20 GHz
@@ -172,7 +172,7 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - noise
    * - reference current after start-up (uA)
      - at least 10
-     - 49.34
+     - 49.33
      - 30.05
      - slow_cold
      - startup
@@ -184,61 +184,61 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - power
    * - gain of a -30 dBm tone from power-up with lna_ctrl (dB)
      - at least 9
-     - 15.76
-     - 13.79
+     - 15.70
+     - 13.71
      - slow_cold
      - function
    * - bias_ok rises, rst_n released at 1.1 us (us)
      - none
-     - 1.38
-     - 1.42
-     - slow_cold
+     - 1.40
+     - 1.45
+     - slow_hot
      - function
    * - ready rises (us)
      - none
-     - 3.43
      - 3.47
+     - 3.50
      - slow_hot
      - function
    * - core current when ready rises, less its settled value (%)
      - within 1, or the gain is refused
-     - -0.001
+     - -0.002
      - -0.002
      - fast_cold
      - function
    * - detector S21 less .sp S21 at 27 C (dB)
      - within 1.5
      - -0.37
-     - -0.39
+     - -0.38
      - fast_cold, temp 27, vdd 1.08
      - testmode
    * - IIP3, model (dBm)
      - at least -12
-     - -2.11
+     - -2.09
      - -4.12
      - slow_hot
      - model
    * - model S21 less transistor S21 (dB)
      - within 0.5
-     - -0.11
-     - -0.21
+     - -0.06
+     - -0.13
      - slow_cold
      - model
    * - gain step, receive less low gain at 2.4 GHz (dB)
      - 10 to 14 (own)
-     - 12.11
-     - 12.11
+     - 12.13
+     - 12.13
      - slow_cold
      - sp_low
    * - S21 in low gain at 2.4 GHz (dB)
      - none
-     - 3.68
-     - 1.72
+     - 3.61
+     - 1.62
      - slow_cold
      - sp_low
    * - S11 in low gain, worst in band (dB)
      - at most -8 (own)
-     - -13.49
+     - -13.50
      - -12.04
      - fast_cold
      - sp_low
@@ -250,27 +250,27 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - sp_low
    * - NF in low gain at 2.4 GHz (dB)
      - at most 10 (own)
-     - 4.80
-     - 6.27
+     - 4.82
+     - 6.30
      - slow_hot
      - noise_low
    * - input P1dB in receive, model (dBm)
      - none
-     - -16.70
-     - -17.27
+     - -16.69
+     - -17.25
      - fast_cold
      - model
    * - input P1dB in low gain, model (dBm)
      - at least -10 (own stretch)
      - -9.02
-     - -10.46
+     - -10.47
      - slow_hot
      - model
    * - model S21 less transistor S21 in low gain (dB)
      - within 0.5 (own)
-     - -0.27
-     - -0.28
-     - slow_cold
+     - -0.20
+     - -0.23
+     - fast_cold
      - model
    * - step of a -30 dBm tone through lna_ctrl less the .sp step (dB)
      - within 1 (own)
@@ -281,7 +281,7 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
    * - mode pin edge to the step settled within 0.1 dB (ns)
      - none
      - 228.33
-     - 237.50
+     - 237.92
      - slow_cold
      - step
    * - ready held through 01 to 11 (1 when held)
@@ -291,7 +291,7 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - fast_cold
      - step
 
-Written by ``tools/datasheet.py`` (``make datasheet``) from ``signoff sim signoff/hasp-lna.toml sp noise sp_low noise_low startup power function step testmode model --samples 0 -j 4 --out build/datasheet/results``, on the extracted lna_core and rf_detector with bias_cgm and test_switch as schematics. The typ column gives the worst over the supplies that a row sweeps at typ.
+Written by ``tools/datasheet.py`` (``make datasheet``) from ``signoff sim signoff/hasp-lna.toml sp noise sp_low noise_low startup power function step testmode model --samples 0 -j 4 --out build/datasheet/results``, on the extracted lna_core, bias_cgm, rf_detector and test_switch with the kit's standard cells. The typ column gives the worst over the supplies that a row sweeps at typ.
 
 .. end of results
 
