@@ -291,7 +291,7 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - fast_cold
      - step
 
-Written by ``tools/datasheet.py`` (``make datasheet``) from ``signoff sim signoff/hasp-lna.toml sp noise sp_low noise_low startup power function step testmode model --samples 0 -j 4 --out build/datasheet/results``, on the extracted lna_core, bias_cgm, rf_detector and test_switch with the kit's standard cells. The typ column gives the worst over the supplies that a row sweeps at typ.
+Written by ``tools/datasheet.py`` (``make datasheet``) from ``signoff sim signoff/hasp-lna.toml sp noise sp_low noise_low startup power function step testmode model --samples 0 -j 4 --out build/datasheet/results``, on the extracted lna_core, bias_cgm, rf_detector and test_switch with the kit's standard cells from the kit's netlists. The typ column gives the worst over the supplies that a row sweeps at typ.
 
 .. end of results
 

@@ -446,7 +446,7 @@ def cells_words(config):
     words = "the extracted " + (", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else drawn[0])
     if schematic:
         return words + " with " + " and ".join(schematic) + " as schematics"
-    return words + " with the kit's standard cells"
+    return words + " with the kit's standard cells from the kit's netlists"
 
 
 def write_results_table(out, words, cells):
