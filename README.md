@@ -74,41 +74,41 @@ automatic gain control (the datasheet's section on the gain step).
 
 <!-- results: written by tools/results.py -->
 
-Each cell gives the schematic figure, then the figure with lna_core and rf_detector extracted. A limit marked own is a row of the project's own in `signoff/hasp-lna.toml`, a target of the quieter core or of the gain step beyond the specification, judged on the extracted cells like the locked rows.
+Each cell gives the schematic figure, then the figure with the four analog cells extracted. A limit marked own is a row of the project's own in `signoff/hasp-lna.toml`, a target of the quieter core or of the gain step beyond the specification, judged on the extracted cells like the locked rows.
 
 | figure | unit | limit | typ | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|---|
-| S21 at 2.4 GHz | dB | at least 9 (12.5 own) | 15.30 / 15.79 | 14.29 / 14.57 | 15.79 / 16.47 | 13.56 / 13.83 |
-| S11, worst from 2.4 to 2.4835 GHz | dB | at most -8 (-10 stretch, -12 own) | -17.29 / -15.92 | -20.61 / -15.74 | -14.90 / -14.63 | -20.63 / -14.16 |
-| S12 at 2.4 GHz | dB | at most -30 (own) | -38.08 / -37.64 | -37.91 / -37.73 | -38.12 / -37.53 | -40.20 / -39.25 |
+| S21 at 2.4 GHz | dB | at least 9 (12.5 own) | 15.28 / 15.74 | 14.25 / 14.50 | 15.79 / 16.45 | 13.51 / 13.75 |
+| S11, worst from 2.4 to 2.4835 GHz | dB | at most -8 (-10 stretch, -12 own) | -17.29 / -16.04 | -20.61 / -15.85 | -14.93 / -14.75 | -20.68 / -14.23 |
+| S12 at 2.4 GHz | dB | at most -30 (own) | -38.09 / -37.69 | -37.95 / -37.80 | -38.11 / -37.55 | -40.24 / -39.33 |
 | least mu, 10 MHz to 20 GHz |  | above 1 | 1.05 / 1.05 | 1.04 / 1.04 | 1.05 / 1.05 | 1.04 / 1.04 |
-| least mu, 1 to 20 GHz |  | no row, the RF margin | 1.11 / 1.11 | 1.12 / 1.12 | 1.10 / 1.10 | 1.12 / 1.12 |
+| least mu, 1 to 20 GHz |  | no row, the RF margin | 1.11 / 1.11 | 1.12 / 1.12 | 1.10 / 1.11 | 1.12 / 1.12 |
 | NF at 2.4 GHz | dB | at most 4.5 (3 stretch at typ, 2.7 own, 2.0 own at typ) | 1.75 / 1.75 | 2.30 / 2.34 | 1.40 / 1.37 | 1.54 / 1.57 |
-| reference current after start-up, least | uA | at least 10 | 49.34 / 49.34 | 59.23 / 59.23 | 45.45 / 45.45 | 30.05 / 30.05 |
+| reference current after start-up, least | uA | at least 10 | 49.33 / 49.33 | 59.30 / 59.31 | 45.36 / 45.37 | 30.04 / 30.05 |
 | supply power, normal mode | mW | at most 12 at typ | 7.07 / 7.07 | not held here | not held here | not held here |
-| whole-circuit gain of a -30 dBm tone | dB | at least 9 | 15.27 / 15.76 | 14.25 / 14.52 | 15.77 / 16.45 | 13.52 / 13.79 |
-| core current when ready rises, less its settled value | % | no row, within 1 or the gain is refused | -0.002 / -0.001 | -0.001 / -0.001 | -0.002 / -0.002 | -0.000 / -0.001 |
-| detector S21 less .sp S21, worst of 1.08, 1.2, 1.32 V at 27 C | dB | within 1.5 | extracted only / -0.37 | extracted only / -0.34 | extracted only / -0.39 | not held here |
-| IIP3 from the model | dBm | at least -12 | -1.49 / -2.11 | -3.73 / -4.12 | -1.94 / -2.76 | 1.59 / 1.13 |
-| model S21 less transistor S21 at 2.4 GHz | dB | within 0.5 | -0.05 / -0.11 | -0.09 / -0.14 | -0.002 / -0.07 | -0.15 / -0.21 |
-| gain step, S21 in receive less S21 in low gain | dB | 10 to 14 (own) | 12.16 / 12.11 | 12.02 / 12.08 | 12.25 / 12.09 | 11.97 / 12.11 |
-| S21 in low gain at 2.4 GHz | dB | no row | 3.14 / 3.68 | 2.27 / 2.50 | 3.53 / 4.38 | 1.59 / 1.72 |
-| S11 in low gain, worst from 2.4 to 2.4835 GHz | dB | at most -8 (own) | -13.27 / -13.49 | -15.71 / -14.22 | -11.45 / -12.04 | -17.35 / -13.65 |
+| whole-circuit gain of a -30 dBm tone | dB | at least 9 | 15.25 / 15.70 | 14.20 / 14.45 | 15.77 / 16.42 | 13.48 / 13.71 |
+| core current when ready rises, less its settled value | % | no row, within 1 or the gain is refused | -0.002 / -0.002 | -0.001 / -0.001 | -0.002 / -0.002 | -0.000 / 0.000 |
+| detector S21 less .sp S21, worst of 1.08, 1.2, 1.32 V at 27 C | dB | within 1.5 | extracted only / -0.37 | extracted only / -0.34 | extracted only / -0.38 | not held here |
+| IIP3 from the model | dBm | at least -12 | -1.46 / -2.09 | -3.72 / -4.12 | -1.91 / -2.74 | 1.61 / 1.14 |
+| model S21 less transistor S21 at 2.4 GHz | dB | within 0.5 | -0.03 / -0.06 | -0.04 / -0.06 | -0.01 / -0.05 | -0.11 / -0.13 |
+| gain step, S21 in receive less S21 in low gain | dB | 10 to 14 (own) | 12.13 / 12.13 | 12.00 / 12.09 | 12.23 / 12.11 | 11.95 / 12.13 |
+| S21 in low gain at 2.4 GHz | dB | no row | 3.15 / 3.61 | 2.25 / 2.41 | 3.56 / 4.34 | 1.56 / 1.62 |
+| S11 in low gain, worst from 2.4 to 2.4835 GHz | dB | at most -8 (own) | -13.27 / -13.50 | -15.71 / -14.23 | -11.45 / -12.04 | -17.35 / -13.66 |
 | least mu in low gain, 10 MHz to 20 GHz |  | above 1 (own) | 1.05 / 1.05 | 1.04 / 1.04 | 1.05 / 1.05 | 1.04 / 1.04 |
-| NF in low gain at 2.4 GHz | dB | at most 10 (own) | 5.03 / 4.80 | 6.43 / 6.27 | 4.05 / 3.79 | 4.79 / 4.71 |
-| input P1dB in low gain from the model | dBm | at least -10 (own stretch) | -7.53 / -9.02 | -9.62 / -10.46 | -6.27 / -8.39 | -6.84 / -8.35 |
-| model S21 less transistor S21 in low gain | dB | within 0.5 (own) | -0.13 / -0.27 | -0.12 / -0.24 | -0.16 / -0.28 | -0.15 / -0.28 |
-| whole-circuit step of a -30 dBm tone through lna_ctrl less the .sp step | dB | within 1 (own) | -0.06 / -0.06 | -0.18 / -0.19 | -0.02 / -0.01 | -0.25 / -0.27 |
-| time from the mode pin's edge to the step settled within 0.1 dB | ns | no row | 227.08 / 228.33 | 234.58 / 235.00 | 213.33 / 214.58 | 237.08 / 237.50 |
+| NF in low gain at 2.4 GHz | dB | at most 10 (own) | 5.04 / 4.82 | 6.44 / 6.30 | 4.06 / 3.81 | 4.80 / 4.73 |
+| input P1dB in low gain from the model | dBm | at least -10 (own stretch) | -7.53 / -9.02 | -9.63 / -10.47 | -6.26 / -8.37 | -6.84 / -8.34 |
+| model S21 less transistor S21 in low gain | dB | within 0.5 (own) | -0.13 / -0.20 | -0.09 / -0.15 | -0.18 / -0.23 | -0.13 / -0.19 |
+| whole-circuit step of a -30 dBm tone through lna_ctrl less the .sp step | dB | within 1 (own) | -0.06 / -0.06 | -0.19 / -0.20 | -0.02 / -0.01 | -0.25 / -0.27 |
+| time from the mode pin's edge to the step settled within 0.1 dB | ns | no row | 227.50 / 228.33 | 234.58 / 235.42 | 213.33 / 214.58 | 237.08 / 237.92 |
 | ready held up through the change from 01 to 11 (1 when held) |  | 1 (own) | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
 
-The figures come from `signoff sim signoff/hasp-lna.toml sp noise sp_low noise_low startup power function step testmode model --samples 0`, once with `--schematic` and once on the extracted cells (capacitance only), written by `make results` (`tools/results.py`). Each bench runs at the corners of its rows, so supply power stands at typ alone and the detector at 27 C. The detector's conversion curve is taken on the extracted cells, so its readout refuses the schematic and the detector row has no schematic figure. The runs took 1385 s of CPU on the schematic and 3399 s on the extracted cells. The longest run of each bench on the extracted cells took 1 s (sp), 1 s (noise), 1 s (sp_low), 1 s (noise_low), 1 s (startup), 5 s (power), 190 s (function), 409 s (step), 98 s (testmode), 152 s (model) of wall time, with eight runs at once.
+The figures come from `signoff sim signoff/hasp-lna.toml sp noise sp_low noise_low startup power function step testmode model --samples 0`, once with `--schematic` and once on the extracted cells (capacitance only), written by `make results` (`tools/results.py`). Each bench runs at the corners of its rows, so supply power stands at typ alone and the detector at 27 C. The detector's conversion curve is taken on the extracted cells, so its readout refuses the schematic and the detector row has no schematic figure. The runs took 1505 s of CPU on the schematic and 4796 s on the extracted cells. The longest run of each bench on the extracted cells took 1 s (sp), 1 s (noise), 2 s (sp_low), 1 s (noise_low), 2 s (startup), 6 s (power), 299 s (function), 584 s (step), 143 s (testmode), 156 s (model) of wall time, with eight runs at once.
 
 | at typ | schematic | signoff's extraction, finger by finger | extraction with the fingers merged |
 |---|---|---|---|
 | NF at 2.4 GHz (dB) | 1.75 | 1.70 | 1.75 |
-| S11, worst in band (dB) | -17.29 | -16.30 | -15.92 |
-| S21 at 2.4 GHz (dB) | 15.30 | 15.38 | 15.79 |
+| S11, worst in band (dB) | -17.29 | -16.45 | -16.04 |
+| S21 at 2.4 GHz (dB) | 15.28 | 15.33 | 15.74 |
 
 | device | schematic | signoff's extraction, finger by finger | extraction with the fingers merged |
 |---|---|---|---|
@@ -122,12 +122,15 @@ The first table comes from the same runs as the results above, and from `signoff
 | drawn cell | area (um2) | own sign-off | CPU time (s) |
 |---|---|---|---|
 | lna_core | 37747 | SIGNOFF PASS (`signoff run signoff/lna_core.toml`) | 21 |
-| rf_detector | 5263 | SIGNOFF PASS (`signoff run signoff/rf_detector.toml`) | 32 |
+| bias_cgm | 4547 | SIGNOFF PASS (`signoff run signoff/bias_cgm.toml`) | 28 |
+| test_switch | 65 | SIGNOFF PASS (`signoff run signoff/test_switch.toml`) | 12 |
+| rf_detector | 5263 | SIGNOFF PASS (`signoff run signoff/rf_detector.toml`) | 26 |
+| hasp_lna_die | 67794 | SIGNOFF PASS (`signoff run signoff/hasp_lna_die.toml`) | 18 |
 
 | row of the whole run | unit | limit | figure |
 |---|---|---|---|
-| mismatch samples, least S21 | dB | at least 9 | 15.62 |
-| mismatch samples, farthest detector error | dB | within 1.5 | -0.36 |
+| mismatch samples, least S21 | dB | at least 9 | 15.54 |
+| mismatch samples, farthest detector error | dB | within 1.5 | -0.39 |
 | failed checks of the logic bench |  | 0 | 0.00 |
 | unknown outputs after reset |  | 0 | 0.00 |
 | worst setup slack, slow and fast, 5% derate | ns | at least 0 | 9.64 |
@@ -136,7 +139,7 @@ The first table comes from the same runs as the results above, and from `signoff
 
 These figures come from the whole run below: the mismatch rows from ten fixed-seed samples at typ on the extracted cells, the logic rows from the RTL in Icarus, and the flow rows from the routed lna_ctrl.
 
-The whole `signoff run signoff/hasp-lna.toml`, with its mismatch samples and faults, took 4473 s of CPU and ended in `SIGNOFF PASS hasp-lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
+The whole `signoff run signoff/hasp-lna.toml`, with its mismatch samples and faults, took 6222 s of CPU and ended in `SIGNOFF PASS hasp-lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
 
 <!-- end of results -->
 
