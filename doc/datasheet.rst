@@ -129,7 +129,7 @@ Results
 -------
 
 The table is written by ``make datasheet`` from its own ``signoff sim`` run of every bench at the
-corners of its rows, with lna_core and rf_detector extracted from their layouts (capacitance only).
+corners of its rows, with the four analog cells extracted from their layouts (capacitance only).
 The figures of the model bench come from the model, with its parameters from block simulations of
 the same cells. ``make results`` writes the same figures, with the schematic beside them, into the
 README, together with the mismatch, logic and flow rows of the whole ``signoff run``.
