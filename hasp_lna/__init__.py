@@ -1,5 +1,6 @@
 """hasp-lna product code."""
 
+import re
 from pathlib import Path
 
 
@@ -7,8 +8,37 @@ from pathlib import Path
 RUN_LOGS = ("run.log", "post.log", "command.log")
 
 
+# SPICE numbers with their scale suffixes
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SPICE_NUMBER = re.compile(rf"({NUMBER})(meg|[fpnumkgt])?", re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
 class ReadoutError(ValueError):
     """A simulator output or netlist that a readout cannot use."""
+
+
+def spice_number(text, where, kind="SPICE number"):
+    """Value of a SPICE number such as 5.25n or 2meg, or a ReadoutError that names where it stood."""
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ReadoutError(f"{where}: '{text}' is not a {kind}")
+    value = float(match.group(1))
+    return value * SCALE[match.group(2).lower()] if match.group(2) else value
+
+
+def logical_lines(text):
+    """Lines of a netlist with their + continuations joined, comments and blank lines dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
 
 
 def read_text(path, missing="file is missing", unreadable="cannot be read"):

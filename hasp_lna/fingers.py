@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from hasp_lna import ReadoutError, read_text
+from hasp_lna import ReadoutError, logical_lines, read_text
 
 RF_MODELS = ("sg13_lv_nmos",)
 GEOMETRY = ("ad", "as", "pd", "ps", "w")
@@ -189,17 +189,6 @@ def match_groups(extracted_keys, schematic_keys, extracted_nets, schematic_nets)
     return chosen, mapping
 
 
-def logical_lines(text):
-    """Lines of a netlist with their + continuations joined, comments and blank lines dropped."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
-
-
 def read_subckts(texts):
     """Every .subckt of the given netlists: name to (ports, body lines)."""
     subckts = {}
@@ -219,6 +208,18 @@ def read_subckts(texts):
     return subckts
 
 
+def instance_lines(body):
+    """Each line of a subcircuit body that places a subcircuit: name, nets, cell and parameters."""
+    found = []
+    for line in body:
+        words = line.split()
+        if words[0][0] not in "Xx":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        found.append((words[0], positional[:-1], positional[-1], [word for word in words[1:] if "=" in word]))
+    return found
+
+
 def flatten(texts, top):
     """A cell's netlist with every subcircuit of the given netlists expanded in place.
 
@@ -235,13 +236,8 @@ def flatten(texts, top):
     def expand(cell, nets, prefix, depth):
         if depth > 20:
             raise ReadoutError(f"subcircuit {cell} places itself")
-        for line in subckts[cell][1]:
-            words = line.split()
-            if words[0][0] not in "Xx":
-                continue
-            positional = [word for word in words[1:] if "=" not in word]
-            name, model = words[0], positional[-1]
-            mapped = [nets.get(net, f"{prefix}{net}") for net in positional[:-1]]
+        for name, instance_nets, model, rest in instance_lines(subckts[cell][1]):
+            mapped = [nets.get(net, f"{prefix}{net}") for net in instance_nets]
             if model in subckts:
                 inner_ports = subckts[model][0]
                 if len(inner_ports) != len(mapped):
@@ -249,7 +245,6 @@ def flatten(texts, top):
                 expand(model, dict(zip(inner_ports, mapped)), f"{prefix}{name}_", depth + 1)
             else:
                 flat_name = f"X{prefix}{name[1:]}" if prefix else name
-                rest = [word for word in words[1:] if "=" in word]
                 lines.append(" ".join([flat_name] + mapped + [model] + rest))
 
     expand(top, {port: port for port in ports}, "", 0)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hasp_lna import ReadoutError, read_complete_text, read_text
+from hasp_lna import NUMBER, ReadoutError, logical_lines, read_complete_text, read_text, spice_number
 from hasp_lna import model
 from hasp_lna.detector import CURVE, check_curve, project_kit, read_curve
 from hasp_lna.digest import run_digest
@@ -57,10 +57,7 @@ LOW_GAIN_ELEMENTS = ("gm_rf_s", "gm_rf_deg", "cascode_gain", "cascode_deg", "gat
 DETECTOR_HALF_WIDTH = 0.02
 DETECTOR_DEGREE = 6
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^(\w+) = ({NUMBER})(?:,({NUMBER}))?\s*$")
-SPICE_NUMBER = re.compile(rf"({NUMBER})(meg|[fpnumkgt])?", re.IGNORECASE)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 def log(text):
@@ -69,26 +66,9 @@ def log(text):
 
 # SPICE text
 
-def spice_number(text, where):
-    match = SPICE_NUMBER.fullmatch(text.strip())
-    if not match:
-        raise ReadoutError(f"{where}: '{text}' is not a SPICE number")
-    value = float(match.group(1))
-    return value * SCALE[match.group(2).lower()] if match.group(2) else value
-
-
 def spice_lines(path):
     """Lines of a SPICE file with continuations joined and comments dropped."""
-    lines = []
-    for line in read_text(path).splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
+    return logical_lines(read_text(path))
 
 
 def instance(lines, name, where):

@@ -10,6 +10,10 @@ import klayout.db as db
 import common
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from hasp_lna import ReadoutError, read_text  # noqa: E402
+from hasp_lna.fingers import instance_lines, read_subckts  # noqa: E402
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELL_GDS = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 STDCELL_SPICE = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -57,45 +61,24 @@ STYLES = [("Activ", 0x2ca02c, 0), ("GatPoly", 0xd62728, 0), ("Metal1", 0x1f77b4,
 
 # Netlists
 
-def spice_lines(path):
-    """Lines of a SPICE file with continuations joined and comments dropped."""
-    with open(path, encoding="utf-8") as handle:
-        lines = []
-        for line in handle:
-            line = line.rstrip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line.strip() and not line.lstrip().startswith("*"):
-                lines.append(line)
-    return lines
-
-
-def subckt_ports(path, name):
-    for line in spice_lines(path):
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return [word for word in words[2:] if "=" not in word]
-    raise SystemExit(f"hasp_lna_die: error: {path} has no .subckt {name}")
-
-
 def die_netlist():
     """The die level's ports and, for each instance, its cell and the die net on each cell port."""
-    ports, instances, inside = None, {}, False
-    for line in spice_lines(DIE_NETLIST):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == TOP:
-            ports, inside = words[2:], True
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0].lower() == "x":
-            cell = words[-1]
-            source = STDCELL_SPICE if cell.startswith("sg13g2_") else os.path.join(LEAF_NETLISTS, f"{cell}.spice")
-            pins = subckt_ports(source, cell)
-            if len(pins) != len(words) - 2:
-                raise SystemExit(f"hasp_lna_die: error: {words[0]} has {len(words) - 2} nets, {cell} {len(pins)} ports")
-            instances[words[0]] = (cell, dict(zip(pins, words[1:-1])))
-    if ports is None:
+    paths = [DIE_NETLIST, STDCELL_SPICE] + [os.path.join(LEAF_NETLISTS, f"{cell}.spice") for cell in LEAVES]
+    try:
+        subckts = read_subckts([(path, read_text(path)) for path in paths])
+    except ReadoutError as error:
+        raise SystemExit(f"hasp_lna_die: error: {error}")
+    if TOP not in subckts:
         raise SystemExit(f"hasp_lna_die: error: {DIE_NETLIST} has no .subckt {TOP}")
+    ports, body = subckts[TOP]
+    instances = {}
+    for name, nets, cell, _ in instance_lines(body):
+        if cell not in subckts:
+            raise SystemExit(f"hasp_lna_die: error: no netlist defines {cell}, which {name} places")
+        pins = subckts[cell][0]
+        if len(pins) != len(nets):
+            raise SystemExit(f"hasp_lna_die: error: {name} has {len(nets)} nets, {cell} {len(pins)} ports")
+        instances[name] = (cell, dict(zip(pins, nets)))
     return ports, instances
 
 

@@ -1,14 +1,13 @@
 """Wire loads of the die level's straps"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from hasp_lna import ReadoutError, read_text  # noqa: E402
-from hasp_lna.fingers import read_subckts  # noqa: E402
+from hasp_lna import ReadoutError, read_text, spice_number  # noqa: E402
+from hasp_lna.fingers import instance_lines, read_subckts  # noqa: E402
 
 TOP = "hasp_lna_die"
 DIE_LEVEL = Path("spice/hasp_lna_die.spice")
@@ -20,19 +19,10 @@ GROUND = "vss"
 # A strap load below this is rounding in the two extractions, and one below its negative is refused
 ROUNDING_F = 0.5e-15
 
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumk]?)", re.IGNORECASE)
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6}
 
 
 def say(text):
     print(f"strap_loads: {text}", flush=True)
-
-
-def farads(text, where):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ReadoutError(f"{where}: '{text}' is not a capacitance")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
 def net_capacitance(path):
@@ -50,7 +40,7 @@ def net_capacitance(path):
         if len(words) < 4:
             raise ReadoutError(f"{path}:{number}: capacitor line has no value")
         first, second = (word.split("__")[0] for word in words[1:3])
-        value = farads(words[3], f"{path}:{number}")
+        value = spice_number(words[3], f"{path}:{number}", "capacitance")
         found += 1
         if first != second:
             totals[first] = totals.get(first, 0.0) + value
@@ -66,13 +56,7 @@ def die_instances(path):
     if TOP not in subckts:
         raise ReadoutError(f"{path}: no .subckt {TOP}")
     ports, body = subckts[TOP]
-    instances = []
-    for line in body:
-        words = line.split()
-        if words[0][0] in "Xx":
-            nets = [word for word in words[1:] if "=" not in word]
-            instances.append((words[0], nets[-1], nets[:-1]))
-    return ports, instances
+    return ports, [(name, cell, nets) for name, nets, cell, _ in instance_lines(body)]
 
 
 def strap_loads(die_level, die_extracted, cell_extracted):
