@@ -415,32 +415,21 @@ S21 at 2.4 GHz of its extracted netlist inside the coils and the package.
    :header-rows: 1
 
    * - Cell
-     - Size (um)
-     - Area (um2)
      - Row on the drawn cell
    * - lna_core
-     - 315.1 x 119.8
-     - 37,747
      - S21 of the core with its coils, at least 9 dB
    * - bias_cgm
-     - 77.00 x 59.05
-     - 4,547
      - reference current after start-up, at least 10 uA
    * - test_switch
-     - 8.20 x 7.90
-     - 65
      - on-resistance at 2.4 GHz, at most 150 ohm
    * - rf_detector
-     - 139.6 x 37.7
-     - 5,263
      - detector difference for a -30 dBm tone, at least 1 mV
    * - hasp_lna_die
-     - 333.88 x 203.05
-     - 67,794
      - S21 at 2.4 GHz with coils and package, at least 12.5 dB
 
-The areas are the bounding boxes that each cell's sign-off reports (``signoff run signoff/CELL.toml``),
-and the README gives them again with the CPU time of each run. Pads and their ESD protection are not
+The README gives the area of each cell and of the die level, as its own sign-off
+(``signoff run signoff/CELL.toml``) reports it, with the CPU time of each run (``make results``).
+The die level is drawn to at most 0.1 mm2 without its coils. Pads and their ESD protection are not
 part of the die level in this release.
 
 .. figure:: layout_hasp_lna_die.png

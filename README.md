@@ -177,7 +177,7 @@ at most 150 ohm.
 `layout/hasp_lna_die.py` places the four drawn cells and the kit's buffers and inverter from the
 kit's standard-cell GDS, finds every port from the cells' own labels, and draws its straps and pins
 without a router. The coil ends g, s and d, rf_out and the path through test_switch to the detector
-are a few microns to at most 78 um of top metal, and the script checks that its metal joins exactly
+are kept short, and the script checks that its metal joins exactly
 the nets that `spice/hasp_lna_die.spice` joins before it writes the layout. The die level's LVS
 compares the drawing with `spice/hasp_lna_die.spice` less its wire loads (make writes that copy into
 `build/lvs/`), and its row is S21 at 2.4 GHz of the extracted die level, fingers merged, inside the
