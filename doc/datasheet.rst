@@ -179,8 +179,8 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
    * - supply power, receive mode (mW)
      - at most 12 at typ
      - 7.07
-     - 7.07
-     - typ
+     - typ alone
+     - no other corner
      - power
    * - gain of a -30 dBm tone from power-up with lna_ctrl (dB)
      - at least 9
@@ -291,7 +291,7 @@ README, together with the mismatch, logic and flow rows of the whole ``signoff r
      - fast_cold
      - step
 
-Written by ``tools/datasheet.py`` (``make datasheet``) from ``signoff sim signoff/hasp-lna.toml sp noise sp_low noise_low startup power function step testmode model --samples 0 -j 4 --out build/datasheet/results``, on the extracted lna_core, bias_cgm, rf_detector and test_switch with the kit's standard cells from the kit's netlists. The typ column gives the worst over the supplies that a row sweeps at typ.
+Written by ``tools/datasheet.py`` (``make datasheet``) from ``signoff sim signoff/hasp-lna.toml sp noise sp_low noise_low startup power function step testmode model --samples 0 -j 4 --out build/datasheet/results``, on the extracted lna_core, bias_cgm, rf_detector and test_switch with the kit's standard cells from the kit's netlists. The typ column gives the worst over the supplies that a row sweeps at typ. The Worst column is the worst of the corners at which the row's bench runs (typ, slow_hot, fast_cold and slow_cold, or typ alone), not the worst over the whole supply and temperature range.
 
 .. end of results
 
@@ -326,6 +326,10 @@ within 0.3, and runs one tone for the compression point, at typ and at fast_cold
 sweeps 12 dB higher, at typ, fast_cold, slow_cold, where the reference current is least, and
 slow_hot, where the model's low-gain compression point is least. It keeps its figures, with the
 model's beside them, in ``results/iip3.md``.
+
+IIP3 and the input 1 dB compression point fall as the part heats, so at 125 C they lie below the
+table's worst. The model reads -6.21 and -18.46 dBm at tt, 1.08 V and 125 C (``results/model.csv``),
+and no run covers fast transistors at 125 C, where they are lower still.
 
 .. figure:: plot_model.png
 

@@ -127,3 +127,22 @@ def test_printed_figures_reads_a_line_that_signoff_shortened():
     assert datasheet.printed_figures(lines, "model", "slow_hot")
     assert not datasheet.printed_figures(lines, "model", "fast_cold")
     assert not datasheet.printed_figures(["model typ: run stopped"], "model", "typ")
+
+
+def test_table_rows_give_no_worst_for_a_bench_at_typ_alone(tmp_path, monkeypatch):
+    print("datasheet: a bench run at typ alone and one run at four corners")
+    figures = {("power", "typ"): "supply_mw = 7.07",
+               ("sp", "typ"): "s21_db = 15.74", ("sp", "slow_hot"): "s21_db = 14.51",
+               ("sp", "fast_cold"): "s21_db = 16.45", ("sp", "slow_cold"): "s21_db = 13.75"}
+    for (bench, folder), line in figures.items():
+        run = tmp_path / "spec" / bench / folder
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(line + "\n")
+    monkeypatch.setattr(datasheet, "TABLE_FIGURES", [
+        ("power", "supply_mw", "supply power (mW)", "at most 12 at typ", "greatest"),
+        ("sp", "s21_db", "S21 (dB)", "at least 9", "least")])
+    power, gain = datasheet.table_rows(tmp_path)
+    print(f"datasheet: {power}")
+    print(f"datasheet: {gain}")
+    assert power[2:5] == ("7.07", "typ alone", "no other corner")
+    assert gain[2:5] == ("15.74", "13.75", "slow_cold")

@@ -432,10 +432,15 @@ def table_rows(out):
         if not found:
             raise DatasheetError(f"{out}: no run of bench {bench} printed {name}")
         typical = [value for value, folder in found if folder == "typ" or folder.startswith("typ_")]
+        typ_column = number(worst(typical, sense)) if typical else "not held"
+
+        # Give no worst for a bench that runs at typ alone, because its figure is not a worst
+        if len(typical) == len(found):
+            rows.append((label, limit, typ_column, "typ alone", "no other corner", bench))
+            continue
         worst_value = worst([value for value, _ in found], sense)
         where = next(folder for value, folder in found if value == worst_value)
-        rows.append((label, limit, number(worst(typical, sense)) if typical else "not held",
-                     number(worst_value), run_words(where), bench))
+        rows.append((label, limit, typ_column, number(worst_value), run_words(where), bench))
     return rows
 
 
@@ -458,7 +463,9 @@ def write_results_table(out, words, cells):
         lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
     lines += ["", f"Written by ``tools/datasheet.py`` (``make datasheet``) from ``{words}``, on "
               f"{cells}. The typ "
-              "column gives the worst over the supplies that a row sweeps at typ.", "", TABLE_END]
+              "column gives the worst over the supplies that a row sweeps at typ. The Worst column is the "
+              "worst of the corners at which the row's bench runs (typ, slow_hot, fast_cold and slow_cold, "
+              "or typ alone), not the worst over the whole supply and temperature range.", "", TABLE_END]
     text = read_text(DATASHEET)
     if text.count(TABLE_BEGIN) != 1 or text.count(TABLE_END) != 1:
         raise DatasheetError(f"{DATASHEET}: the results table's markers are missing")
